@@ -1,0 +1,298 @@
+# Geometry checks read from a generated .mag alone.
+#   tclsh prim/geometry.tcl ring FILE.mag
+# Exit 0 on a pass, 1 on a miss, 2 on a file that is missing or unparsed.
+
+namespace eval prim::geometry {
+    variable ring_pieces {ptap_seg ptap ptap_corner ptap ntap_seg ntap ntap_corner ntap}
+}
+
+# One .mag file as a dict: scale (nm per file unit), rects (layer -> boxes)
+# and uses (cell, instance, transform, box). Boxes come back in nm with the
+# lower left first, whatever order the file gives.
+proc prim::geometry::read_mag {path} {
+    if {![file exists $path]} {
+        error "no such file: $path"
+    }
+    set file [open $path r]
+    set lines [split [read $file] \n]
+    close $file
+
+    if {[string trim [lindex $lines 0]] ne "magic"} {
+        error "$path: not a magic file"
+    }
+    set scale 10.0
+    set layer ""
+    set ended 0
+    set rects {}
+    set uses {}
+    set use {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || $number == 1} {
+            continue
+        }
+        if {$ended} {
+            error "$path:$number: text after the end marker"
+        }
+        set words [split $line]
+        switch -- [lindex $words 0] {
+            tech - timestamp - string - port - rlabel - flabel - label - parameters - properties {
+            }
+            magscale {
+                lassign [integers $path $number [lrange $words 1 end] 2] above below
+                if {$above <= 0 || $below <= 0} {
+                    error "$path:$number: bad magscale"
+                }
+                set scale [expr {10.0 * $above / $below}]
+            }
+            << {
+                if {[llength $words] != 3 || [lindex $words 2] ne ">>"} {
+                    error "$path:$number: unparsed section line \"$line\""
+                }
+                set layer [lindex $words 1]
+                if {$layer eq "end"} {
+                    set ended 1
+                }
+            }
+            rect {
+                if {$layer eq ""} {
+                    error "$path:$number: rect outside a layer section"
+                }
+                set box [integers $path $number [lrange $words 1 end] 4]
+                dict lappend rects $layer [nm_box $box $scale $path $number]
+            }
+            use {
+                if {[llength $words] < 3} {
+                    error "$path:$number: unparsed use line \"$line\""
+                }
+                if {[llength $use]} {
+                    lappend uses [finish_use $use $path $scale]
+                }
+                set use [dict create cell [lindex $words 1] instance [lindex $words 2] line $number]
+            }
+            transform {
+                if {![llength $use]} {
+                    error "$path:$number: transform outside a use"
+                }
+                dict set use transform [integers $path $number [lrange $words 1 end] 6]
+            }
+            box {
+                if {![llength $use]} {
+                    error "$path:$number: box outside a use"
+                }
+                dict set use box [integers $path $number [lrange $words 1 end] 4]
+            }
+            array {
+                error "$path:$number: arrayed uses are not read"
+            }
+            default {
+                error "$path:$number: unparsed line \"$line\""
+            }
+        }
+    }
+    if {!$ended} {
+        error "$path: truncated, no end marker"
+    }
+    if {[llength $use]} {
+        lappend uses [finish_use $use $path $scale]
+    }
+    return [dict create scale $scale rects $rects uses $uses]
+}
+
+proc prim::geometry::integers {path number words count} {
+    set words [lsearch -all -inline -not -exact $words ""]
+    if {[llength $words] != $count} {
+        error "$path:$number: expected $count numbers, got \"$words\""
+    }
+    foreach word $words {
+        if {![string is integer -strict $word]} {
+            error "$path:$number: \"$word\" is not a whole number"
+        }
+    }
+    return $words
+}
+
+proc prim::geometry::nm_box {box scale path number} {
+    set out {}
+    foreach value $box {
+        set nm [expr {$value * $scale}]
+        if {$nm != round($nm)} {
+            error "$path:$number: $value is off the 1 nm grid"
+        }
+        lappend out [expr {round($nm)}]
+    }
+    lassign $out x1 y1 x2 y2
+    return [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+                 [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+# a use's box in the parent, in nm
+proc prim::geometry::finish_use {use path scale} {
+    set number [dict get $use line]
+    foreach key {transform box} {
+        if {![dict exists $use $key]} {
+            error "$path:$number: use [dict get $use instance] has no $key"
+        }
+    }
+    lassign [dict get $use transform] a b c d e f
+    lassign [dict get $use box] x1 y1 x2 y2
+    set xs {}
+    set ys {}
+    foreach {x y} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2] {
+        lappend xs [expr {$a * $x + $b * $y + $c}]
+        lappend ys [expr {$d * $x + $e * $y + $f}]
+    }
+    dict set use parent [nm_box [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] $scale $path $number]
+    return $use
+}
+
+# The pieces of one ring kind, rasterised on the grid of their own edges.
+# Returns {closed 1 inner BOX} or {closed 0 reason TEXT}.
+proc prim::geometry::ring_loop {boxes} {
+    set xs [lsort -integer -unique [concat {*}[lmap b $boxes {list [lindex $b 0] [lindex $b 2]}]]]
+    set ys [lsort -integer -unique [concat {*}[lmap b $boxes {list [lindex $b 1] [lindex $b 3]}]]]
+
+    # one empty cell of margin all round
+    set xs [list [expr {[lindex $xs 0] - 1}] {*}$xs [expr {[lindex $xs end] + 1}]]
+    set ys [list [expr {[lindex $ys 0] - 1}] {*}$ys [expr {[lindex $ys end] + 1}]]
+    set columns [expr {[llength $xs] - 1}]
+    set rows [expr {[llength $ys] - 1}]
+
+    set taken [dict create]
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        for {set i [lsearch -exact $xs $x1]} {[lindex $xs $i] < $x2} {incr i} {
+            for {set j [lsearch -exact $ys $y1]} {[lindex $ys $j] < $y2} {incr j} {
+                dict set taken $i,$j 1
+            }
+        }
+    }
+
+    # the pieces must touch as one shape
+    set first [lindex [dict keys $taken] 0]
+    if {[dict size [fill $first $columns $rows $taken 1]] != [dict size $taken]} {
+        return {closed 0 reason "the pieces are not joined in one piece"}
+    }
+
+    # what the outside cannot reach is enclosed
+    set outside [fill 0,0 $columns $rows $taken 0]
+    set inner {}
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            if {![dict exists $taken $i,$j] && ![dict exists $outside $i,$j]} {
+                lappend inner [list $i $j]
+            }
+        }
+    }
+    if {![llength $inner]} {
+        return {closed 0 reason "nothing is enclosed"}
+    }
+    set is [lmap cell $inner {lindex $cell 0}]
+    set js [lmap cell $inner {lindex $cell 1}]
+    set i1 [tcl::mathfunc::min {*}$is]
+    set i2 [tcl::mathfunc::max {*}$is]
+    set j1 [tcl::mathfunc::min {*}$js]
+    set j2 [tcl::mathfunc::max {*}$js]
+    if {[llength $inner] != ($i2 - $i1 + 1) * ($j2 - $j1 + 1)} {
+        return {closed 0 reason "the enclosed area is not one box"}
+    }
+    return [list closed 1 inner [list [lindex $xs $i1] [lindex $ys $j1] \
+        [lindex $xs [expr {$i2 + 1}]] [lindex $ys [expr {$j2 + 1}]]]]
+}
+
+# flood fill over cells that are taken (want 1) or free (want 0)
+proc prim::geometry::fill {start columns rows taken want} {
+    set seen [dict create $start 1]
+    set stack [list $start]
+    while {[llength $stack]} {
+        set cell [lindex $stack end]
+        set stack [lrange $stack 0 end-1]
+        lassign [split $cell ,] i j
+        foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+            set ni [expr {$i + $di}]
+            set nj [expr {$j + $dj}]
+            if {$ni < 0 || $nj < 0 || $ni >= $columns || $nj >= $rows} {
+                continue
+            }
+            set key $ni,$nj
+            if {[dict exists $seen $key] || [dict exists $taken $key] != $want} {
+                continue
+            }
+            dict set seen $key 1
+            lappend stack $key
+        }
+    }
+    return $seen
+}
+
+proc prim::geometry::inside {box outer} {
+    lassign $box x1 y1 x2 y2
+    lassign $outer a b c d
+    return [expr {$x1 >= $a && $y1 >= $b && $x2 <= $c && $y2 <= $d}]
+}
+
+proc prim::geometry::um_box {box} {
+    return [join [lmap value $box {format %.3f [expr {$value / 1000.0}]}]]
+}
+
+# Ring check of one layout: every ring kind present closes on itself and
+# holds every device leaf. Returns {ok LINES}.
+proc prim::geometry::ring {path} {
+    variable ring_pieces
+    set mag [read_mag $path]
+    set kinds [dict create]
+    set devices {}
+    foreach use [dict get $mag uses] {
+        set cell [dict get $use cell]
+        if {[dict exists $ring_pieces $cell]} {
+            dict lappend kinds [dict get $ring_pieces $cell] [dict get $use parent]
+        } else {
+            lappend devices $use
+        }
+    }
+    if {![dict size $kinds]} {
+        return [list 0 [list "ring open: $path places no ring segment"]]
+    }
+
+    set ok 1
+    set lines {}
+    foreach kind [lsort [dict keys $kinds]] {
+        set result [ring_loop [dict get $kinds $kind]]
+        if {![dict get $result closed]} {
+            set ok 0
+            lappend lines "ring open: $kind ring of $path, [dict get $result reason]"
+            continue
+        }
+        set inner [dict get $result inner]
+        lappend lines "ring $kind closed, [llength [dict get $kinds $kind]] pieces, inner box [um_box $inner] um"
+        foreach use $devices {
+            if {![inside [dict get $use parent] $inner]} {
+                set ok 0
+                lappend lines "ring open: [dict get $use instance] lies outside the $kind ring"
+            }
+        }
+    }
+    return [list $ok $lines]
+}
+
+proc prim::geometry::main {arguments} {
+    if {[llength $arguments] != 2 || [lindex $arguments 0] ni {ring}} {
+        puts stderr "usage: geometry.tcl ring FILE.mag"
+        return 2
+    }
+    lassign $arguments check path
+    if {[catch {$check $path} result]} {
+        puts stderr "geometry $check: $result"
+        return 2
+    }
+    lassign $result ok lines
+    puts [join $lines \n]
+    return [expr {$ok ? 0 : 1}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [prim::geometry::main $argv]
+}

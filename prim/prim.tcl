@@ -1,0 +1,103 @@
+# Placement helper: an instance is described once, as a dict, and both the
+# Magic drawing and the SPICE netlist are written from that description.
+# Coordinates are integers in the leaves' own unit of 10 nm.
+
+namespace eval prim {
+    variable unit_um 0.01
+    variable grid 20
+
+    # leaf frames, width and height
+    variable frame [dict create \
+        nmos_unit {200 200} pmos_unit {200 200} \
+        nmos_cont {40 200}  pmos_cont {40 200} \
+        nmos_dummy {280 200} pmos_dummy {280 200} \
+        strap {40 40} \
+        ptap_seg {120 60} ptap_corner {60 60} \
+        ntap_seg {120 80} ntap_corner {80 80}]
+
+    # unit finger devices, one per leaf type
+    variable finger [dict create \
+        nmos {model sg13_lv_nmos w 1u l 2u} \
+        pmos {model sg13_lv_pmos w 1u l 2u}]
+}
+
+proc prim::new {name ports} {
+    return [dict create name $name ports $ports places {} paint {} labels {} devices {}]
+}
+
+proc prim::on_grid {args} {
+    variable grid
+    foreach value $args {
+        if {![string is integer -strict $value] || $value % $grid != 0} {
+            error "coordinate $value is not on the $grid-unit placement grid"
+        }
+    }
+}
+
+# leaf size after an orientation of 90 or 270 degrees
+proc prim::size {leaf {orient 0}} {
+    variable frame
+    if {![dict exists $frame $leaf]} {
+        error "unknown leaf $leaf"
+    }
+    lassign [dict get $frame $leaf] width height
+    if {$orient in {90 270 90h 90v 270h 270v}} {
+        return [list $height $width]
+    }
+    return [list $width $height]
+}
+
+proc prim::place {descVar leaf x y {orient 0}} {
+    upvar 1 $descVar desc
+    on_grid $x $y
+    size $leaf $orient
+    dict lappend desc places [list $leaf $x $y $orient]
+}
+
+proc prim::paint {descVar layer x1 y1 x2 y2} {
+    upvar 1 $descVar desc
+    dict lappend desc paint [list $layer {*}[box_normal $x1 $y1 $x2 $y2]]
+}
+
+proc prim::label {descVar net layer x1 y1 x2 y2} {
+    upvar 1 $descVar desc
+    if {$net ni [dict get $desc ports]} {
+        error "label $net is not a port of [dict get $desc name]"
+    }
+    dict lappend desc labels [list $net $layer {*}[box_normal $x1 $y1 $x2 $y2]]
+}
+
+# one kit device; terminals in the kit's order
+proc prim::device {descVar name type terminals} {
+    upvar 1 $descVar desc
+    variable finger
+    dict lappend desc devices [list $name [dict get $finger $type model] $terminals \
+        [dict get $finger $type w] [dict get $finger $type l]]
+}
+
+proc prim::box_normal {x1 y1 x2 y2} {
+    return [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+                 [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+# bounding box of every placed leaf
+proc prim::extent {desc} {
+    set boxes {}
+    foreach place [dict get $desc places] {
+        lassign $place leaf x y orient
+        lassign [size $leaf $orient] width height
+        lappend boxes [list $x $y [expr {$x + $width}] [expr {$y + $height}]]
+    }
+    if {![llength $boxes]} {
+        error "[dict get $desc name] places no leaf"
+    }
+    lassign [lindex $boxes 0] x1 y1 x2 y2
+    foreach box $boxes {
+        lassign $box a b c d
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
