@@ -36,7 +36,7 @@ proc prim::geometry::read_mag {path} {
         if {$ended} {
             error "$path:$number: text after the end marker"
         }
-        set words [split $line]
+        set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
             tech - timestamp - string - port - rlabel - flabel - label - parameters - properties {
             }
@@ -211,7 +211,12 @@ proc prim::geometry::fill {start columns rows taken want} {
         set cell [lindex $stack end]
         set stack [lrange $stack 0 end-1]
         lassign [split $cell ,] i j
-        foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+        # free space leaks through a diagonal, pieces join only along an edge
+        set steps {1 0 -1 0 0 1 0 -1}
+        if {!$want} {
+            lappend steps 1 1 1 -1 -1 1 -1 -1
+        }
+        foreach {di dj} $steps {
             set ni [expr {$i + $di}]
             set nj [expr {$j + $dj}]
             if {$ni < 0 || $nj < 0 || $ni >= $columns || $nj >= $rows} {

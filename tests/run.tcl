@@ -1,0 +1,46 @@
+# make test: tcltest suites, then each sign-off run, then the pending list.
+# Prints "N passed, N failed" last and exits non-zero on any failure.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set passed 0
+set failed 0
+
+# tcltest counts every test case
+catch {exec tclsh tests/all.tcl 2>@1} suites
+puts $suites
+if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $suites - total ok skipped bad]} {
+    puts "tcltest printed no totals"
+    incr failed
+} elseif {$total == 0 || $skipped != 0} {
+    puts "tcltest ran $total tests and skipped $skipped"
+    incr failed
+} else {
+    incr passed $ok
+    incr failed $bad
+}
+
+# each sign-off run counts once: PASS and OPEN pass, FAIL and ERROR fail
+foreach config $argv {
+    set name [file rootname [file tail $config]]
+    set log [file join build signoff-$name.txt]
+    catch {exec signoff run $config >& $log}
+    set file [open $log]
+    set text [string trimright [read $file]]
+    close $file
+    puts $text
+    set verdict [lindex [split $text \n] end]
+    if {[regexp {^SIGNOFF (PASS|OPEN)\M} $verdict]} {
+        incr passed
+    } else {
+        incr failed
+    }
+}
+
+puts "\nsignoff/pending:"
+set file [open signoff/pending]
+puts -nonewline [read $file]
+close $file
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
