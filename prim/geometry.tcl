@@ -171,6 +171,10 @@ proc prim::geometry::ring_loop {boxes} {
         }
     }
 
+    if {![dict size $taken]} {
+        return {closed 0 reason "the pieces have no area"}
+    }
+
     # the pieces must touch as one shape
     set first [lindex [dict keys $taken] 0]
     if {[dict size [fill $first $columns $rows $taken 1]] != [dict size $taken]} {

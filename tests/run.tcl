@@ -15,6 +15,9 @@ if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)}
 } elseif {$total == 0 || $skipped != 0} {
     puts "tcltest ran $total tests and skipped $skipped"
     incr failed
+} elseif {[string match "*Test files exiting with errors*" $suites]} {
+    incr passed $ok
+    incr failed [expr {$bad + 1}]
 } else {
     incr passed $ok
     incr failed $bad
@@ -24,7 +27,13 @@ if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)}
 foreach config $argv {
     set name [file rootname [file tail $config]]
     set log [file join build signoff-$name.txt]
+    file delete $log
     catch {exec signoff run $config >& $log}
+    if {![file exists $log]} {
+        puts "signoff run $config wrote nothing"
+        incr failed
+        continue
+    }
     set file [open $log]
     set text [string trimright [read $file]]
     close $file
