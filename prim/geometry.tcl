@@ -102,7 +102,6 @@ proc prim::geometry::read_mag {path} {
 }
 
 proc prim::geometry::integers {path number words count} {
-    set words [lsearch -all -inline -not -exact $words ""]
     if {[llength $words] != $count} {
         error "$path:$number: expected $count numbers, got \"$words\""
     }
@@ -211,15 +210,16 @@ proc prim::geometry::ring_loop {boxes} {
 proc prim::geometry::fill {start columns rows taken want} {
     set seen [dict create $start 1]
     set stack [list $start]
+
+    # free space leaks through a diagonal, pieces join only along an edge
+    set steps {1 0 -1 0 0 1 0 -1}
+    if {!$want} {
+        lappend steps 1 1 1 -1 -1 1 -1 -1
+    }
     while {[llength $stack]} {
         set cell [lindex $stack end]
         set stack [lrange $stack 0 end-1]
         lassign [split $cell ,] i j
-        # free space leaks through a diagonal, pieces join only along an edge
-        set steps {1 0 -1 0 0 1 0 -1}
-        if {!$want} {
-            lappend steps 1 1 1 -1 -1 1 -1 -1
-        }
         foreach {di dj} $steps {
             set ni [expr {$i + $di}]
             set nj [expr {$j + $dj}]

@@ -112,6 +112,12 @@ test ring-open-5 {a file with no ring fails} -body {
     lindex [ring_cli $path] 0
 } -result 1
 
+test ring-open-6 {ring pieces of no area fail} -body {
+    set path [spill [file join $scratch flat.mag] \
+        "magic\ntech ihp-sg13g2\nuse ptap_seg  flat_0\ntimestamp 0\ntransform 1 0 0 0 1 0\nbox 0 0 120 0\n<< end >>\n"]
+    ring_cli $path
+} -match glob -result {1 {ring open: * the pieces have no area*}}
+
 test ring-file-1 {a missing file fails} -body {
     ring_cli [file join $scratch nothing_here.mag]
 } -match glob -result {2 {*no such file*}}
