@@ -5,7 +5,9 @@ export PDK := ihp-sg13g2
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-SOURCES = $(wildcard leaf/*.mag prim/*.tcl prims/*.tcl)
+PYTHON_EXE ?= python3
+
+SOURCES = $(wildcard leaf/*.mag prim/*.tcl prims/*.tcl prims/*.py)
 CONFIGS = signoff/prims.toml signoff/vref.toml
 
 all: layout
@@ -16,7 +18,12 @@ layout: build/prims.stamp
 build/prims.stamp: $(SOURCES)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@mkdir -p build
+	@rm -rf build/gds_magic build/gds
 	@$(MAGIC) prims/build.tcl > build/prims.log 2>&1 || { grep '^prims:' build/prims.log; exit 1; }
+	@mkdir -p build/gds
+	@for gds in build/gds_magic/*.gds; do \
+	    $(PYTHON_EXE) prims/npn_layers.py $$gds build/gds/$$(basename $$gds) || exit 1; \
+	done
 	@touch $@
 
 test: layout

@@ -5,8 +5,8 @@ proc prim::netlist_text {desc} {
     set lines [list "* $name, written by prim::netlist from its layout description" \
                     ".subckt $name [join [dict get $desc ports]]"]
     foreach device [dict get $desc devices] {
-        lassign $device instance model terminals width length
-        lappend lines "X$instance [join $terminals] $model w=$width l=$length ng=1"
+        lassign $device instance model terminals params
+        lappend lines "X$instance [join $terminals] $model [join $params]"
     }
     lappend lines ".ends $name"
     return "[join $lines \n]\n"

@@ -11,14 +11,15 @@ namespace eval prim {
         nmos_unit {200 200} pmos_unit {200 200} \
         nmos_cont {40 200}  pmos_cont {40 200} \
         nmos_dummy {280 200} pmos_dummy {280 200} \
-        strap {40 40} \
+        strap {40 40} npn_unit {630 670} \
         ptap_seg {120 60} ptap_corner {60 60} \
         ntap_seg {120 80} ntap_corner {80 80}]
 
-    # unit finger devices, one per leaf type
-    variable finger [dict create \
-        nmos {model sg13_lv_nmos w 1u l 2u} \
-        pmos {model sg13_lv_pmos w 1u l 2u}]
+    # kit device and netlist parameters of each unit leaf
+    variable unit_device [dict create \
+        nmos {model sg13_lv_nmos params {w=1u l=2u ng=1}} \
+        pmos {model sg13_lv_pmos params {w=1u l=2u ng=1}} \
+        npn  {model npn13G2 params {Nx=1}}]
 }
 
 proc prim::new {name ports} {
@@ -70,9 +71,9 @@ proc prim::label {descVar net layer x1 y1 x2 y2} {
 # one kit device; terminals in the kit's order
 proc prim::device {descVar name type terminals} {
     upvar 1 $descVar desc
-    variable finger
-    dict lappend desc devices [list $name [dict get $finger $type model] $terminals \
-        [dict get $finger $type w] [dict get $finger $type l]]
+    variable unit_device
+    dict lappend desc devices [list $name [dict get $unit_device $type model] $terminals \
+        [dict get $unit_device $type params]]
 }
 
 proc prim::box_normal {x1 y1 x2 y2} {

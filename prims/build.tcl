@@ -24,7 +24,7 @@ if {[catch {
     }
 
     # leaves are found as ../../leaf, so the written paths stay relative
-    file mkdir [file join $out mag] [file join $out spice]
+    file mkdir [file join $out mag] [file join $out spice] [file join $out gds_magic]
     cd [file join $out mag]
     set here [file split [pwd]]
     set there [file split [file join $root leaf]]
@@ -36,6 +36,7 @@ if {[catch {
     addpath [file join {*}$up {*}[lrange $there $common end]]
     dict for {name desc} $descriptions {
         prim::draw $desc $name.mag
+        ::magic::gds write [file join $out gds_magic $name.gds]
         prim::netlist $desc [file join $out spice $name.spice]
     }
 } message]} {
