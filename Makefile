@@ -29,7 +29,10 @@ build/prims.stamp: $(SOURCES)
 test: layout
 	tclsh tests/run.tcl $(CONFIGS)
 
+kit_lvs: layout
+	tclsh tests/kit_lvs/run.tcl $(CONFIGS)
+
 clean:
 	rm -rf build
 
-.PHONY: all layout test clean
+.PHONY: all layout test kit_lvs clean

@@ -39,8 +39,16 @@ signoff/vref.toml.
    * - DR-5
      - The npn leaf goes through ``signoff run --only drc,lvs`` when drawn;
        the layers the deck misses are added to the GDS in a project step.
-     - Not built yet: the npn leaf and the 1:8 array (unbuilt:leaf:npn,
-       unbuilt:prims:npn_array).
+     - Shown: signoff run signoff/prims.toml passes drc, lvs and pex for
+       npn_single and npn_1to8 on the GDS that prims/npn_layers.py writes
+       from Magic's. On Magic's own GDS of npn_single, ``signoff run --only
+       drc,lvs`` passed lvs and failed drc with NBL.a, NBL.e, NBL.f, nSDB.e
+       and CntB.g. The step closes TRANS over the base contact bar, removes
+       the nBuLay that Magic writes under the base, adds the texts npn13G2
+       and E with the emitter's metal2 as a pin, and adds HeatTrans. The
+       note on the npn array gives each change with the rules it clears, and
+       tests/npn_layers.test checks them on the built unit. The dvbe row
+       passes at tt, ss and ff (slope_ratio 1.076).
    * - DR-6
      - Generators take ratios, shared or separate gates and sources, and
        lists of mirror outputs; prims/instances.tcl holds each shape the
@@ -93,8 +101,15 @@ signoff/vref.toml.
    * - DR-15
      - The kit's KLayout LVS deck runs on every instance and on the
        reference as the stand-in; the klayout_lvs rows stay.
-     - Not built yet: tests/kit_lvs (unbuilt:check:kit_lvs). The rows
-       klayout_lvs:prims and klayout_lvs:vref stay.
+     - Shown for the primitives: tests/kit_lvs runs the kit deck in
+       ``make test`` on every cell of signoff/prims.toml, with a CDL copy of
+       each netlist. nmos_unit_ring, pmos_unit_ring, nmos_four_ring,
+       npn_single and npn_1to8 match. ring_odd holds no device, which the
+       deck cannot compare, and is listed as miss:kit_lvs:ring_odd (tool:).
+       The simulation netlist's X lines were the cause of the first probe's
+       mismatch, because the deck reads them as no device. The reference has
+       no layout yet (unbuilt:check:kit_lvs). The rows klayout_lvs:prims and
+       klayout_lvs:vref stay.
    * - R2-1
      - The crossing runs use the line bench with its 1 %/V limit at ss and ff
        at -20 and 80 °C down to 1.08 V, so a leg or A1's tail leaving

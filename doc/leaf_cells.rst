@@ -4,7 +4,8 @@ Leaf cells and guard rings
 Every primitive is tiled from a small set of hand-drawn Magic cells in
 ``leaf/``. The generators in ``prim/`` place them on a 0.2 µm grid, paint the
 metal that joins them, and write the SPICE netlist from the same description.
-No kit cell and no Magic device generator is used for the leaves.
+No kit cell and no Magic device generator is used for the leaves. The
+npn13G2 unit is described in the note on the npn array and the ΔVBE bench.
 
 Unit finger
 -----------
@@ -47,6 +48,7 @@ ptap_seg         1.2 × 0.6       p-tap with 3 contacts, metal1 over the whole f
 ptap_corner      0.6 × 0.6       L-shaped p-tap with one contact, drawn for the lower left
 ntap_seg         1.2 × 0.8       n-tap with 3 contacts in n-well over the whole frame
 ntap_corner      0.8 × 0.8       L-shaped n-tap, drawn for the lower left
+npn_unit         6.3 × 6.7       one npn13G2 (emitter 0.07 × 0.9 µm) in its own p-tap, terminals on metal2
 ===============  ==============  ==========================================
 
 A dummy has its own diffusion, because its source and drain are tied to the

@@ -1,5 +1,6 @@
-# make test: tcltest suites, then each sign-off run, then the pending list.
-# Prints "N passed, N failed" last and exits non-zero on any failure.
+# make test: tcltest suites, then each sign-off run, the kit LVS deck and the
+# pending list. Prints "N passed, N failed" last and exits non-zero on any
+# failure.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -46,10 +47,32 @@ foreach config $argv {
     }
 }
 
+# kit LVS deck: each cell counts once; a listed miss is printed, not counted
+source tests/kit_lvs/kit_lvs.tcl
+set misses 0
+puts "\nkit LVS deck, logs in build/kit_lvs:"
+if {[catch {kit_lvs::check $argv signoff/pending build/kit_lvs} results]} {
+    puts "FAIL  kit_lvs: $results"
+    incr failed
+} else {
+    foreach result $results {
+        puts [kit_lvs::line $result]
+        switch -- [lindex $result 1] {
+            pass {incr passed}
+            miss {incr misses}
+            note {}
+            default {incr failed}
+        }
+    }
+}
+
 puts "\nsignoff/pending:"
 set file [open signoff/pending]
 puts -nonewline [read $file]
 close $file
 
+if {$misses} {
+    puts "$misses listed misses of the kit LVS deck (miss: rows above), not counted"
+}
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

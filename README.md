@@ -6,23 +6,26 @@ nMOS threshold voltage extrapolated to 0 K (about 0.48 V at tt), so it moves
 with the die's process corner and stays flat over temperature, and the SiGe
 front ends read it to learn which corner the die landed on. The layout is
 tiled from a Tcl library of Magic primitives (unit fingers, dummies, guard
-rings and, later, matched pairs, mirrors, stacks and an npn array) that
-later blocks reuse.
+rings, an npn13G2 unit and its 1:8 array and, later, matched pairs, mirrors
+and stacks) that later blocks reuse.
 
 ## Commands
 
     make         # builds every layout and netlist into build/ and runs signoff
                  # on signoff/prims.toml and signoff/vref.toml
-    make test    # tcltest suites and the same sign-off runs, then prints
-                 # signoff/pending; the last line is "N passed, N failed"
+    make test    # tcltest suites, the same sign-off runs and the kit's
+                 # KLayout LVS deck on every cell, then prints signoff/pending;
+                 # the last line is "N passed, N failed"
+    make kit_lvs # the kit's KLayout LVS deck alone (doc/kit_lvs.rst)
 
 Both need PDK_ROOT in the environment; the Makefile sets PDK=ihp-sg13g2.
 
 ## Tools
 
-Magic and netgen, KLayout, ngspice, tclsh 8.6 and `signoff`, the sign-off
-command of the team. Only SIGNOFF PASS, the last line of a `signoff run`, is
-signed off. SIGNOFF OPEN means that everything that failed is listed in
+Magic and netgen, KLayout with its Python module ($PYTHON_EXE, else
+python3), ngspice, tclsh 8.6 with tcllib and `signoff`, the sign-off command
+of the team. Only SIGNOFF PASS, the last line of a `signoff run`, is signed
+off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which holds every unmet row and every part not built yet.
 
 ## Folders
@@ -30,8 +33,10 @@ signoff/pending, which holds every unmet row and every part not built yet.
 | folder | content |
 |---|---|
 | leaf/ | hand-drawn Magic leaf cells |
-| prim/ | Tcl package `prim`: placement helper, guard ring, MOS row, netlist writer, geometry checks |
-| prims/ | the list of primitive instances and the Magic script that draws them |
+| prim/ | Tcl package `prim`: placement helper, guard ring, MOS row, npn grid, netlist writer, geometry checks |
+| prims/ | the list of primitive instances, the Magic script that draws them and the npn GDS step |
+| benches/ | ngspice decks that signoff runs (dvbe) |
+| char/ | characterisation and study scripts run by hand |
 | signoff/ | configurations, locked limits, pending list |
-| tests/ | tcltest suites, cases/, faults/ |
+| tests/ | tcltest suites, cases/, fixtures/ (excerpts of tool output), faults/, kit_lvs/ (the kit LVS stand-in) |
 | doc/ | design notes and the design review table |
