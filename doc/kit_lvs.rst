@@ -61,9 +61,10 @@ so neither is used.
 
 A mismatch whose cause is neither our GDS nor our netlist is listed on
 signoff/pending as ``miss:kit_lvs:CELL`` with what the deck said, starting
-with "tool:" where the deck is at fault. Such a cell is printed as MISS and counts
-neither as passed nor as failed. A row for a cell that matches, or that names no listed
-cell, fails, and a row never covers a deck that reached no verdict.
+with "tool:" where the deck is at fault. Such a cell is printed as MISS and
+counts neither as passed nor as failed. A row for a cell that matches, or
+that names no listed cell, fails, and a row never covers a deck that reached
+no verdict.
 
 On signoff/prims.toml the deck gave:
 

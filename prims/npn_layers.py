@@ -28,7 +28,7 @@ def mend(layout, cell):
     shapes = lambda key: cell.shapes(index[key])
     emitters = db.Region(shapes(ACTIV_EMITTER))
     if emitters.is_empty():
-        return 0
+        return
 
     # TRANS closed over the base contact bar
     trans = db.Region(shapes(TRANS)).merged()
@@ -50,13 +50,10 @@ def mend(layout, cell):
     if plates.is_empty():
         raise ValueError(f"{cell.name}: no metal2 over the emitter window")
     shapes(METAL2_PIN).insert(plates)
-    count = 0
     for emitter in emitters.each():
         centre = db.Trans(emitter.bbox().center())
         shapes(TEXT).insert(db.Text("npn13G2", centre))
         shapes(TEXT).insert(db.Text("E", centre))
-        count += 1
-    return count
 
 
 def main(arguments):

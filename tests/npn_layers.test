@@ -19,7 +19,8 @@ proc run_step {source target} {
     return [list $code $output]
 }
 
-# shapes of one cell, a line per layer: layer, polygon count, holes, bbox, texts
+# shapes of one cell, a line per layer: layer, then polygon count, holes and
+# bbox where it has polygons, then its texts
 set summary_script {
 import sys, klayout.db as db
 layout = db.Layout()
@@ -31,9 +32,11 @@ for index in sorted(layout.layer_indexes(), key=lambda i: (layout.get_info(i).la
     texts = sorted(s.text_string for s in cell.shapes(index).each() if s.is_text())
     if region.is_empty() and not texts:
         continue
-    holes = sum(p.holes() for p in region.each())
-    box = region.bbox()
-    print(f"{info.layer}/{info.datatype} {region.count()} {holes} {box.left} {box.bottom} {box.right} {box.top} {' '.join(texts)}".strip())
+    words = [f"{info.layer}/{info.datatype}"]
+    if not region.is_empty():
+        box = region.bbox()
+        words += [region.count(), sum(p.holes() for p in region.each()), box.left, box.bottom, box.right, box.top]
+    print(" ".join(str(word) for word in words + texts))
 }
 
 proc summary {path cell} {
@@ -81,7 +84,7 @@ test npn-layers-3 {the emitter plate becomes a metal2 pin, with the device texts
     run_step [file join $magic_gds npn_single.gds] $out
     set lines [summary $out npn_unit]
     list [layer_line $lines 10/2] [layer_line $lines 63/0]
-} -result {{10/2 1 0 2220 2360 4070 3900} {63/0 0 0 1 1 -1 -1 E npn13G2}}
+} -result {{10/2 1 0 2220 2360 4070 3900} {63/0 E npn13G2}}
 
 test npn-layers-4 {every unit of the array carries the fix through its leaf} -body {
     set out [file join $scratch npn_1to8.gds]
