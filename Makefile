@@ -7,7 +7,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
 PYTHON_EXE ?= python3
 
-SOURCES = $(wildcard leaf/*.mag prim/*.tcl prims/*.tcl prims/*.py)
+SOURCES = $(wildcard leaf/*.mag prim/*.tcl prims/*.tcl prims/npn_layers.py)
 CONFIGS = signoff/prims.toml signoff/vref.toml
 
 all: layout
@@ -29,10 +29,19 @@ build/prims.stamp: $(SOURCES)
 test: layout
 	tclsh tests/run.tcl $(CONFIGS)
 
+# layout pictures for doc/primitives.rst
+PICTURES = pair_abba_nmos pair_abba_pmos pair_2d_nmos pair_1to16_nmos pair_1to4_nmos
+
+pictures: layout
+	@mkdir -p doc/pictures
+	@for cell in $(PICTURES); do \
+	    $(PYTHON_EXE) prims/picture.py build/gds/$$cell.gds doc/pictures/$$cell.png 900 || exit 1; \
+	done
+
 kit_lvs: layout
 	tclsh tests/kit_lvs/run.tcl $(CONFIGS)
 
 clean:
 	rm -rf build
 
-.PHONY: all layout test kit_lvs clean
+.PHONY: all layout test pictures kit_lvs clean

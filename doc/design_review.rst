@@ -53,9 +53,14 @@ signoff/vref.toml.
      - Generators take ratios, shared or separate gates and sources, and
        lists of mirror outputs; prims/instances.tcl holds each shape the
        reference uses.
-     - Partly built: the unit finger and the 4-finger row (nmos_four_ring)
-       pass drc, lvs and pex. The pairs, mirrors and stack are not built yet
-       (unbuilt:prims:pair_abba, pair_2d, mirror, stack).
+     - Partly built. The pairs are shown: signoff run signoff/prims.toml
+       passes drc, lvs and pex for pair_abba_nmos and pair_abba_pmos (2:2,
+       one row), pair_2d_nmos (4:4, two rows), pair_1to16_nmos (2:32, two
+       rows, separate gates, the shape of M3–M6 and M5–M7) and
+       pair_1to4_nmos (2:8, shared gate, separate sources, the shape of M1
+       and M2), and the kit LVS stand-in matches all five. tests/pair.test
+       checks the arrangements and refusals. The mirrors and the stack are
+       not built yet (unbuilt:prims:mirror, stack).
    * - DR-7
      - dc prints the magnitude of the supply current; psrr lists db_1k in
        as_printed.
@@ -85,9 +90,14 @@ signoff/vref.toml.
      - Shown for the ring: tests/geometry.test (closed rings pass; a removed
        segment, a one-step gap, a removed corner, a device outside, a
        missing, truncated or garbled file fail) and the ring_segment fault
-       of signoff/prims.toml, which passes clean and fails patched. The
-       centroid and dummy checks are not built yet (unbuilt:check:centroids,
-       unbuilt:check:dummies, unbuilt:fault:mirror_dummy).
+       of signoff/prims.toml, which passes clean and fails patched. Shown
+       for the centroids: tests/centroid.test (the five pair instances pass,
+       offsets of 1.25 nm fail in x and y in both orders, swapped drains, a
+       device on both drains, missing, truncated and garbled files and a
+       missing leaf fail, and pair_2d_nmos prints the centroid worked by
+       hand) and the centroid_swap fault, which passes clean and fails
+       patched in the same run. The dummy check is not built yet
+       (unbuilt:check:dummies, unbuilt:fault:mirror_dummy).
    * - DR-13
      - M1 and M2 cascoded; sizing refuses a saturated device below
        4 VT + 50 mV at ss, ff, -20 and 80 °C.

@@ -6,4 +6,9 @@ set instances [dict create \
     nmos_four_ring  {prim::mos_row nmos_four_ring nmos 4} \
     ring_odd        {prim::ring_alone ring_odd ptap {0 0 7.3 4.1}} \
     npn_single      {prim::npn_single npn_single} \
-    npn_1to8        {prim::npn_centroid npn_1to8}]
+    npn_1to8        {prim::npn_centroid npn_1to8} \
+    pair_abba_nmos  {prim::pair pair_abba_nmos nmos 2 2} \
+    pair_abba_pmos  {prim::pair pair_abba_pmos pmos 2 2} \
+    pair_2d_nmos    {prim::pair pair_2d_nmos nmos 4 4 -rows 2} \
+    pair_1to16_nmos {prim::pair pair_1to16_nmos nmos 2 32 -rows 2} \
+    pair_1to4_nmos  {prim::pair pair_1to4_nmos nmos 2 8 -gates shared -sources separate}]

@@ -161,9 +161,9 @@ test kit_lvs-config-1 {cells of [library] and [[cell]], kit from an include} -bo
     kit_lvs::read_config tests/cases/kit_lvs_config.toml
 } -result {kit ihp-sg13g2 cells {{name alpha layout build/gds/alpha.gds schematic build/spice/alpha.spice} {name beta layout build/gds/beta.gds schematic tests/cases/beta.spice} {name gamma layout build/other/gamma.gds schematic build/spice/gamma.spice}}}
 
-test kit_lvs-config-2 {the cells of signoff/prims.toml are those of its [library] line} -body {
-    regexp -line {^cells\s*=\s*\[(.*)\]} [kit_lvs::slurp [file join $root signoff prims.toml]] -> listed
-    set names [lmap name [split $listed ,] {string trim $name { "}}]
+test kit_lvs-config-2 {the cells of signoff/prims.toml are those of its [library] list} -body {
+    regexp {\ncells\s*=\s*\[([^\]]*)\]} [kit_lvs::slurp [file join $root signoff prims.toml]] -> listed
+    set names [lmap name [split $listed ,] {string trim $name " \n\""}]
     set read [lmap cell [dict get [kit_lvs::read_config signoff/prims.toml] cells] {dict get $cell name}]
     expr {$read eq $names && [llength $read] > 0}
 } -result 1

@@ -1,0 +1,244 @@
+# Rows of unit fingers for devices of several nets: pairs, mirrors and
+# stacks are built on this. Each slot of a row is one unit finger of a named
+# device. Neighbours share a contact where a terminal allows it, and the
+# diffusion is broken where none does. The breaks are made mirror-symmetric
+# and the same in every row, so the slots of all rows line up and sit
+# symmetrically about the middle of the row.
+#
+# Every row has its source and drain tracks below it and its gate tracks
+# above it, all on metal2 across the whole row. A net that has tracks in
+# more than one row is joined by a metal3 column.
+
+namespace eval prim {
+    variable track_pitch 80
+    variable row_clearance {60 100}
+}
+
+# Orientation of every slot of one row, fewest breaks first. A slot is
+# {left right} of its device's two diffusion nets. Returns the orientation
+# flags (1 = drain on the right) and, per gap, 1 where the diffusion breaks.
+proc prim::row_orient {pairs} {
+    set count [llength $pairs]
+    set costs [list [list 0 0]]
+    set back {}
+    for {set i 1} {$i < $count} {incr i} {
+        set step {}
+        set from {}
+        foreach turn {0 1} {
+            set left [lindex $pairs $i $turn]
+            set best {}
+            foreach before {0 1} {
+                set right [lindex $pairs [expr {$i - 1}] [expr {1 - $before}]]
+                set cost [expr {[lindex $costs end $before] + ($right ne $left)}]
+                if {$best eq "" || $cost < $best} {
+                    set best $cost
+                    set choice $before
+                }
+            }
+            lappend step $best
+            lappend from $choice
+        }
+        lappend costs $step
+        lappend back $from
+    }
+
+    # walk back from the cheaper end
+    set turn [expr {[lindex $costs end 1] < [lindex $costs end 0]}]
+    set turns [list $turn]
+    for {set i [expr {$count - 1}]} {$i > 0} {incr i -1} {
+        set turn [lindex $back [expr {$i - 1}] $turn]
+        set turns [linsert $turns 0 $turn]
+    }
+    set breaks {}
+    for {set i 1} {$i < $count} {incr i} {
+        set right [lindex $pairs [expr {$i - 1}] [expr {1 - [lindex $turns [expr {$i - 1}]]}]]
+        set left [lindex $pairs $i [lindex $turns $i]]
+        lappend breaks [expr {$right ne $left}]
+    }
+    return [list $turns $breaks]
+}
+
+# name type ports: as for any description
+# rows: slot lists, bottom row first, each slot a device name
+# devices: device -> {drain gate source}
+# tracks: {below above}, the net lists of the tracks under and over a row,
+# nearest the row first
+proc prim::mos_array {name type ports rows devices tracks} {
+    variable unit_um
+    variable track_pitch
+    variable row_clearance
+
+    if {$type ni {nmos pmos}} {
+        error "device type must be nmos or pmos, got \"$type\""
+    }
+    set rail [expr {$type eq "nmos" ? "VSS" : "VDD"}]
+    set columns [llength [lindex $rows 0]]
+    foreach row $rows {
+        if {[llength $row] != $columns || !$columns} {
+            error "$name: every row must hold the same number of slots, at least one"
+        }
+        foreach device $row {
+            if {![dict exists $devices $device]} {
+                error "$name: slot device $device has no terminals"
+            }
+        }
+    }
+    lassign $tracks below above
+
+    # orientations and one break pattern for all rows
+    set turns {}
+    set breaks [lrepeat [expr {$columns - 1}] 0]
+    foreach row $rows {
+        set pairs [lmap device $row {
+            lassign [dict get $devices $device] drain - source
+            list $drain $source
+        }]
+        lassign [row_orient $pairs] row_turns row_breaks
+        lappend turns $row_turns
+        set gaps [expr {$columns - 1}]
+        for {set i 0} {$i < $gaps} {incr i} {
+            if {[lindex $row_breaks $i]} {
+                lset breaks $i 1
+                lset breaks [expr {$gaps - 1 - $i}] 1
+            }
+        }
+    }
+
+    # slot and contact positions, the same in every row
+    set x 320
+    set unit_x {}
+    set contacts {}
+    for {set i 0} {$i < $columns} {incr i} {
+        if {$i == 0} {
+            lappend contacts [list $x left 0]
+            incr x 40
+        }
+        lappend unit_x $x
+        incr x 200
+        lappend contacts [list $x right $i]
+        incr x 40
+        if {$i < $columns - 1 && [lindex $breaks $i]} {
+            incr x 40
+            lappend contacts [list $x left [expr {$i + 1}]]
+            incr x 40
+        }
+    }
+    set row_end [expr {$x + 40}]
+    set row_height [expr {200 + $track_pitch * ([llength $below] + [llength $above])}]
+
+    set desc [new $name $ports]
+    set track_y [dict create]
+    set row_y {}
+    set y 0
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        set y [expr {$r * $row_height}]
+        lappend row_y $y
+        set row [lindex $rows $r]
+        set row_turns [lindex $turns $r]
+
+        place desc ${type}_dummy 0 $y
+        place desc ${type}_dummy $row_end $y
+
+        # contacts, each dropped to its net's track below
+        foreach contact $contacts {
+            lassign $contact cx side slot
+            set turn [lindex $row_turns $slot]
+            lassign [dict get $devices [lindex $row $slot]] drain - source
+            set net [expr {($side eq "right") == $turn ? $drain : $source}]
+            set k [lsearch -exact $below $net]
+            if {$k < 0} {
+                error "$name: net $net has no track below the row"
+            }
+            set ty [expr {$y - 40 - $track_pitch * $k}]
+            place desc ${type}_cont $cx $y
+            if {$k > 0} {
+                paint desc metal1 [expr {$cx + 12}] [expr {$ty + 40}] [expr {$cx + 28}] $y
+            }
+            place desc strap $cx $ty
+            dict lappend track_y $net $ty
+        }
+
+        # units, each gate raised to its track above
+        for {set i 0} {$i < $columns} {incr i} {
+            set ux [lindex $unit_x $i]
+            lassign [dict get $devices [lindex $row $i]] - gate -
+            set k [lsearch -exact $above $gate]
+            if {$k < 0} {
+                error "$name: net $gate has no track above the row"
+            }
+            set ty [expr {$y + 200 + $track_pitch * $k}]
+            place desc ${type}_unit $ux $y
+            if {$k > 0} {
+                paint desc metal1 [expr {$ux + 92}] [expr {$y + 200}] [expr {$ux + 108}] $ty
+            }
+            place desc strap [expr {$ux + 80}] $ty
+            dict lappend track_y $gate $ty
+        }
+    }
+
+    # tracks across the whole row, labelled on the lowest one
+    set x1 [lindex $contacts 0 0]
+    set x2 [expr {[lindex $contacts end 0] + 40}]
+    dict for {net ys} $track_y {
+        set ys [lsort -integer -unique $ys]
+        dict set track_y $net $ys
+        foreach ty $ys {
+            paint desc metal2 $x1 $ty $x2 [expr {$ty + 40}]
+        }
+        if {$net in $ports} {
+            label desc $net metal2 $x1 [lindex $ys 0] [expr {$x1 + 40}] [expr {[lindex $ys 0] + 40}]
+        }
+    }
+
+    # metal3 columns over the units, clear of every via1
+    set spots {}
+    foreach ux $unit_x {
+        lappend spots [expr {$ux + 20}] [expr {$ux + 140}]
+    }
+    set spot 0
+    dict for {net ys} $track_y {
+        if {[llength $ys] < 2} {
+            continue
+        }
+        if {$spot >= [llength $spots]} {
+            error "$name: too few units to carry a metal3 column for every net"
+        }
+        set cx [lindex $spots $spot]
+        incr spot
+        foreach ty $ys {
+            paint desc via2 [expr {$cx + 10}] [expr {$ty + 10}] [expr {$cx + 30}] [expr {$ty + 30}]
+        }
+        paint desc metal3 $cx [lindex $ys 0] [expr {$cx + 40}] [expr {[lindex $ys end] + 40}]
+    }
+
+    # ring, dummies tied to its sides
+    lassign [extent $desc] x1 y1 x2 y2
+    lassign $row_clearance side gap
+    set box [list [expr {($x1 - $side) * $unit_um}] [expr {($y1 - $gap) * $unit_um}] \
+                  [expr {($x2 + $side) * $unit_um}] [expr {($y2 + $gap) * $unit_um}]]
+    lassign [guard_ring desc [expr {$type eq "nmos" ? "ptap" : "ntap"}] $box $rail] inner outer
+    lassign $inner left - right -
+    foreach y $row_y {
+        paint desc metal1 $left $y 28 [expr {$y + 40}]
+        paint desc metal1 [expr {$row_end + 252}] $y $right [expr {$y + 40}]
+    }
+    if {$type eq "pmos"} {
+        lassign $outer a b c d
+        guard_ring desc ptap [list [expr {($a - 40) * $unit_um}] [expr {($b - 40) * $unit_um}] \
+                                   [expr {($c + 40) * $unit_um}] [expr {($d + 40) * $unit_um}]] VSS
+    }
+
+    # devices, counted per name, then the dummies
+    set counts [dict create]
+    foreach row $rows {
+        foreach device $row {
+            dict incr counts $device
+            lassign [dict get $devices $device] drain gate source
+            device desc $device[dict get $counts $device] $type [list $drain $gate $source $rail]
+        }
+    }
+    for {set k 1} {$k <= 2 * [llength $rows]} {incr k} {
+        device desc D$k $type [list $rail $rail $rail $rail]
+    }
+    return $desc
+}

@@ -6,17 +6,18 @@ nMOS threshold voltage extrapolated to 0 K (about 0.48 V at tt), so it moves
 with the die's process corner and stays flat over temperature, and the SiGe
 front ends read it to learn which corner the die landed on. The layout is
 tiled from a Tcl library of Magic primitives (unit fingers, dummies, guard
-rings, an npn13G2 unit and its 1:8 array and, later, matched pairs, mirrors
-and stacks) that later blocks reuse.
+rings, an npn13G2 unit and its 1:8 array, common-centroid pairs and, later,
+mirrors and stacks) that later blocks reuse.
 
 ## Commands
 
-    make         # builds every layout and netlist into build/ and runs signoff
-                 # on signoff/prims.toml and signoff/vref.toml
-    make test    # tcltest suites, the same sign-off runs and the kit's
-                 # KLayout LVS deck on every cell, then prints signoff/pending;
-                 # the last line is "N passed, N failed"
-    make kit_lvs # the kit's KLayout LVS deck alone (doc/kit_lvs.rst)
+    make          # builds every layout and netlist into build/ and runs signoff
+                  # on signoff/prims.toml and signoff/vref.toml
+    make test     # tcltest suites, the same sign-off runs and the kit's
+                  # KLayout LVS deck on every cell, then prints signoff/pending;
+                  # the last line is "N passed, N failed"
+    make kit_lvs  # the kit's KLayout LVS deck alone (doc/kit_lvs.rst)
+    make pictures # PNGs of the pair layouts for doc/primitives.rst
 
 Both need PDK_ROOT in the environment; the Makefile sets PDK=ihp-sg13g2.
 
@@ -33,8 +34,8 @@ signoff/pending, which holds every unmet row and every part not built yet.
 | folder | content |
 |---|---|
 | leaf/ | hand-drawn Magic leaf cells |
-| prim/ | Tcl package `prim`: placement helper, guard ring, MOS row, npn grid, netlist writer, geometry checks |
-| prims/ | the list of primitive instances, the Magic script that draws them and the npn GDS step |
+| prim/ | Tcl package `prim`: placement helper, guard ring, MOS row, MOS array and common-centroid pair, npn grid, netlist writer, geometry checks |
+| prims/ | the list of primitive instances, the Magic script that draws them, the npn GDS step and the picture script |
 | benches/ | ngspice decks that signoff runs (dvbe) |
 | char/ | characterisation and study scripts run by hand |
 | signoff/ | configurations, locked limits, pending list |
