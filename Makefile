@@ -30,7 +30,8 @@ test: layout
 	tclsh tests/run.tcl $(CONFIGS)
 
 # layout pictures for doc/primitives.rst
-PICTURES = pair_abba_nmos pair_abba_pmos pair_2d_nmos pair_1to16_nmos pair_1to4_nmos
+PICTURES = pair_abba_nmos pair_abba_pmos pair_2d_nmos pair_1to16_nmos pair_1to4_nmos \
+    mirror_1to4_nmos mirror_legs_pmos stack_16_nmos stack_64_nmos
 
 pictures: layout
 	@mkdir -p doc/pictures

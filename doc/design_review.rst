@@ -53,14 +53,18 @@ signoff/vref.toml.
      - Generators take ratios, shared or separate gates and sources, and
        lists of mirror outputs; prims/instances.tcl holds each shape the
        reference uses.
-     - Partly built. The pairs are shown: signoff run signoff/prims.toml
-       passes drc, lvs and pex for pair_abba_nmos and pair_abba_pmos (2:2,
-       one row), pair_2d_nmos (4:4, two rows), pair_1to16_nmos (2:32, two
-       rows, separate gates, the shape of M3–M6 and M5–M7) and
-       pair_1to4_nmos (2:8, shared gate, separate sources, the shape of M1
-       and M2), and the kit LVS stand-in matches all five. tests/pair.test
-       checks the arrangements and refusals. The mirrors and the stack are
-       not built yet (unbuilt:prims:mirror, stack).
+     - Shown: signoff run signoff/prims.toml passes drc, lvs and pex for
+       the pairs pair_abba_nmos and pair_abba_pmos (2:2, one row),
+       pair_2d_nmos (4:4, two rows), pair_1to16_nmos (2:32, two rows,
+       separate gates, the shape of M3–M6 and M5–M7) and pair_1to4_nmos
+       (2:8, shared gate, separate sources, the shape of M1 and M2), for the
+       mirrors mirror_1to4_nmos and mirror_legs_pmos (outputs at 1, 1, 2 and
+       3 times the reference, two rows, the shape of the pMOS legs) and for
+       the stacks stack_16_nmos and stack_64_nmos. The kit LVS stand-in
+       matches all nine. tests/pair.test and tests/mirror.test check the
+       arrangements and refusals, and tests/stack.test compares the
+       extracted 16-unit stack with 16 units (stack_r bench, ratio 0.99983
+       at tt).
    * - DR-7
      - dc prints the magnitude of the supply current; psrr lists db_1k in
        as_printed.
@@ -96,8 +100,12 @@ signoff/vref.toml.
        device on both drains, missing, truncated and garbled files and a
        missing leaf fail, and pair_2d_nmos prints the centroid worked by
        hand) and the centroid_swap fault, which passes clean and fails
-       patched in the same run. The dummy check is not built yet
-       (unbuilt:check:dummies, unbuilt:fault:mirror_dummy).
+       patched in the same run. Shown for the dummies: tests/dummies.test
+       (the twelve MOS instances pass, a row without its left or right
+       dummy fails, a row that ends in an active leaf fails with a dummy
+       elsewhere, only the failing row of two is named, missing, truncated
+       and garbled files and layouts without a MOS row exit 2) and the
+       mirror_dummy fault, which passes clean and fails patched.
    * - DR-13
      - M1 and M2 cascoded; sizing refuses a saturated device below
        4 VT + 50 mV at ss, ff, -20 and 80 °C.

@@ -3,8 +3,9 @@ Primitives
 
 The reference is tiled from a few generated primitives, each drawn from the
 leaf cells and checked on its own before it is used. This page covers the
-MOS arrays. The unit finger, the leaves and the guard ring are described in
-the note on leaf cells, and the npn array in the note on the ΔVBE bench.
+MOS arrays: pairs, mirrors and stacks. The unit finger, the leaves and the
+guard ring are described in the note on leaf cells, and the npn array in
+the note on the ΔVBE bench.
 
 MOS arrays
 ----------
@@ -24,15 +25,16 @@ Each row starts and ends with a dummy finger on its own diffusion, tied to
 the ring beside it on metal1. The source and drain tracks run under the row
 and the gate tracks over it, all on metal2 across the whole row, one net per
 track at a pitch of 0.8 µm. A contact drops to its net's track on metal1,
-and a gate rises to its track the same way. In an array of two rows, a net
-that has a track in both rows is joined by a metal3 column over the units,
-placed where no via1 lies below. The whole array sits in the device's guard
-ring: p-tap on VSS for nMOS, and for pMOS an n-well ring on VDD with a
-p-tap ring around it.
+and a gate rises to its track the same way. A net with more than one track
+(one in each row, or one below and one above as in a mirror's diode) is
+joined by a metal3 column over the units, placed where no via1 lies
+below. The whole array sits in the device's guard ring: p-tap on VSS for
+nMOS, and for pMOS an n-well ring on VDD with a p-tap ring around it.
 
 The netlist comes from the same description, one X line per finger
-(XA1, XA2, ... for device A) and one per dummy (XD1, ...), with every
-terminal of a dummy on the rail.
+(XA1, XA2, ... for device A, XM1_1, ... where the name ends in a digit, and
+the bare name for a device of one unit) and one per dummy (XD1, ...), with
+every terminal of a dummy on the rail.
 
 Common-centroid pairs
 ---------------------
@@ -80,6 +82,65 @@ a source and come out near 1:16. pair_1to4_nmos is the shape of M1 and M2,
 which share a gate but not a source, so every A unit stands on its own
 diffusion between two breaks.
 
+Mirrors
+-------
+
+``prim::mirror NAME TYPE RATIOS ?-reference UNITS? ?-rows ROWS?`` draws a
+diode-connected reference of UNITS units (one by default) and one output
+per entry of RATIOS, each with its ratio times the reference's units. All
+devices share the source S and the gate G, the reference's drain is G, and
+output k drives Dk. A ratio that is not a positive whole number, an empty
+list, or a unit total that does not fill the rows evenly is refused before
+anything is written.
+
+The units are interdigitated along the whole array: each slot goes to the
+device that is furthest behind its share of the slots so far, so every
+device is spread over the row and the reference of a 1:4 mirror lands in
+the middle (M1 M1 R M1 M1). In more than one row the sequence fills the
+rows in turn. The reference's drain contact reaches the gate track through
+a metal3 column, which is the diode.
+
+=================  ====  ============  ====  ==================================
+cell               type  outputs       rows  slots (bottom row first)
+=================  ====  ============  ====  ==================================
+mirror_1to4_nmos   nmos  4             1     M1 M1 R M1 M1
+mirror_legs_pmos   pmos  1, 1, 2, 3    2     M4 M3 R M1, M4 M2 M3 M4
+=================  ====  ============  ====  ==================================
+
+mirror_legs_pmos is the shape of the reference's pMOS legs. Its lower row
+has D3 beside G, which cannot share a contact, so both rows break in the
+middle.
+
+Long-L stack
+------------
+
+``prim::stack NAME TYPE N`` puts N unit fingers in series on one gate G,
+from port A to port B. Neighbouring units are joined by bare diffusion
+0.4 µm long, so the row has diffusion contacts only at its two ends, and
+the netlist holds N devices with inner nodes N1 to N(N−1). LVS therefore
+compares every finger that is drawn. stack_16_nmos and stack_64_nmos are
+the two lengths that MR1 is expected to need.
+
+The stack stands in for a resistor, so we measure it as one. The stack_r
+bench of signoff/prims.toml drives the extracted stack_16_nmos and the
+extracted nmos_unit_ring with the gate at 0.48 V and both ends at 0 V, and
+takes the resistance from a 1 Hz small signal around VDS = 0, the limit of
+deep triode. Every unit then sits at exactly the same bias. A DC drop of
+1 mV per unit read the stack about 4 % high, because the upper units stand
+on a raised source, and that would leave a stack short of one unit (15/16)
+inside a 5 % band. tests/stack.test requires the stack to lie within 5 % of
+16 times the unit and the unit between 10 kΩ and 60 kΩ, and it shows that a
+15-unit stand-in fails. Results of ``signoff sim signoff/prims.toml stack_r
+--corner C``:
+
+======  ==========  ========  =====================
+corner  stack (kΩ)  unit (kΩ)  stack / (16 × unit)
+======  ==========  ========  =====================
+tt      359.0       22.44      0.99983
+ss      467.3       29.21      0.99995
+ff      289.0       18.07      0.99945
+======  ==========  ========  =====================
+
 Centroid check
 --------------
 
@@ -121,6 +182,25 @@ centres lie at x = 4.6, 7.0, 9.4 and 11.8 µm in both rows and at y = 0.9 µm
 and 6.9 µm, so A (slots 1 and 4 below, 2 and 3 above) and B (the other
 four) both average to (8.2, 3.9) µm.
 
+Dummy check
+-----------
+
+``tclsh prim/geometry.tcl dummies FILE.mag`` reads the placements of the
+generated layout. Every use of a unit, contact or dummy leaf belongs to a
+device row, and leaves whose boxes overlap in y form one row. A row passes
+when its leftmost and its rightmost leaf are dummy leaves, and every leaf
+that shares such an edge must be a dummy as well. A miss prints a line that
+starts with ``dummy missing`` and names the row and the leaf at its end.
+The check exits with 2 on a layout that has no MOS row, on a cell it does
+not know and on a file it cannot read, because a check that judges nothing
+must not pass.
+
+We need it because neither sign-off check sees a lost dummy. signoff's LVS
+drops shorted dummies from both netlists, and the kit's DRC asks for no
+dummy. The mirror_dummy fault of signoff/prims.toml makes the mirror
+generator leave out the right dummy of its last row, and the check must
+fail on mirror_1to4_nmos.
+
 The pictures below are drawn by ``make pictures`` (``prims/picture.py`` in
 KLayout, with the kit's layer colours) from the GDS that ``make layout``
 writes.
@@ -144,3 +224,19 @@ writes.
 .. figure:: pictures/pair_1to4_nmos.png
 
    pair_1to4_nmos
+
+.. figure:: pictures/mirror_1to4_nmos.png
+
+   mirror_1to4_nmos
+
+.. figure:: pictures/mirror_legs_pmos.png
+
+   mirror_legs_pmos
+
+.. figure:: pictures/stack_16_nmos.png
+
+   stack_16_nmos
+
+.. figure:: pictures/stack_64_nmos.png
+
+   stack_64_nmos

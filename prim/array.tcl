@@ -72,6 +72,7 @@ proc prim::mos_array {name type ports rows devices tracks} {
         error "device type must be nmos or pmos, got \"$type\""
     }
     set rail [expr {$type eq "nmos" ? "VSS" : "VDD"}]
+    set diffusion [expr {$type eq "nmos" ? "ndiff" : "pdiff"}]
     set columns [llength [lindex $rows 0]]
     foreach row $rows {
         if {[llength $row] != $columns || !$columns} {
@@ -139,12 +140,20 @@ proc prim::mos_array {name type ports rows devices tracks} {
         place desc ${type}_dummy 0 $y
         place desc ${type}_dummy $row_end $y
 
-        # contacts, each dropped to its net's track below
+        # contacts, each dropped to its net's track below; a net inside a
+        # series chain gets bare diffusion instead
         foreach contact $contacts {
             lassign $contact cx side slot
             set turn [lindex $row_turns $slot]
             lassign [dict get $devices [lindex $row $slot]] drain - source
             set net [expr {($side eq "right") == $turn ? $drain : $source}]
+            if {$net ni $ports} {
+                if {$side eq "left" || $slot == $columns - 1 || [lindex $breaks $slot]} {
+                    error "$name: inner net $net needs a contact at the end of a diffusion"
+                }
+                paint desc $diffusion $cx [expr {$y + 40}] [expr {$cx + 40}] [expr {$y + 140}]
+                continue
+            }
             set k [lsearch -exact $below $net]
             if {$k < 0} {
                 error "$name: net $net has no track below the row"
@@ -228,13 +237,24 @@ proc prim::mos_array {name type ports rows devices tracks} {
                                    [expr {($c + 40) * $unit_um}] [expr {($d + 40) * $unit_um}]] VSS
     }
 
-    # devices, counted per name, then the dummies
+    # devices, numbered when they have more than one unit, then the dummies
+    set units [dict create]
+    foreach device [concat {*}$rows] {
+        dict incr units $device
+    }
     set counts [dict create]
     foreach row $rows {
         foreach device $row {
             dict incr counts $device
+            set instance $device
+            if {[dict get $units $device] > 1} {
+                if {[string is digit [string index $device end]]} {
+                    append instance _
+                }
+                append instance [dict get $counts $device]
+            }
             lassign [dict get $devices $device] drain gate source
-            device desc $device[dict get $counts $device] $type [list $drain $gate $source $rail]
+            device desc $instance $type [list $drain $gate $source $rail]
         }
     }
     for {set k 1} {$k <= 2 * [llength $rows]} {incr k} {

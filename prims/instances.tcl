@@ -11,4 +11,8 @@ set instances [dict create \
     pair_abba_pmos  {prim::pair pair_abba_pmos pmos 2 2} \
     pair_2d_nmos    {prim::pair pair_2d_nmos nmos 4 4 -rows 2} \
     pair_1to16_nmos {prim::pair pair_1to16_nmos nmos 2 32 -rows 2} \
-    pair_1to4_nmos  {prim::pair pair_1to4_nmos nmos 2 8 -gates shared -sources separate}]
+    pair_1to4_nmos  {prim::pair pair_1to4_nmos nmos 2 8 -gates shared -sources separate} \
+    mirror_1to4_nmos {prim::mirror mirror_1to4_nmos nmos 4} \
+    mirror_legs_pmos {prim::mirror mirror_legs_pmos pmos {1 1 2 3} -rows 2} \
+    stack_16_nmos   {prim::stack stack_16_nmos nmos 16} \
+    stack_64_nmos   {prim::stack stack_64_nmos nmos 64}]
