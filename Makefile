@@ -39,10 +39,25 @@ pictures: layout
 	    $(PYTHON_EXE) prims/picture.py build/gds/$$cell.gds doc/pictures/$$cell.png 900 || exit 1; \
 	done
 
+# Device characterisation; char/results/*.tcl are committed. A script that
+# exits 1 on a check listed as miss:char:SCRIPT in signoff/pending has
+# written its results and lets the others run; any other failure stops.
+CHAR = vth0 triode subthreshold mismatch noise1f
+
+char:
+	@start=$$(date +%s); \
+	for script in $(CHAR); do \
+	    echo "== char/$$script.tcl"; tclsh char/$$script.tcl; status=$$?; \
+	    if [ $$status -eq 1 ] && grep -q "^miss:char:$$script " signoff/pending; then \
+	        echo "char/$$script.tcl: listed miss (miss:char:$$script in signoff/pending)"; \
+	    elif [ $$status -ne 0 ]; then exit 1; fi; \
+	done; \
+	echo "make char: $$(( $$(date +%s) - start )) s wall"
+
 kit_lvs: layout
 	tclsh tests/kit_lvs/run.tcl $(CONFIGS)
 
 clean:
 	rm -rf build
 
-.PHONY: all layout test pictures kit_lvs clean
+.PHONY: all layout test pictures char kit_lvs clean

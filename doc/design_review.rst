@@ -87,7 +87,12 @@ signoff/vref.toml.
    * - DR-11
      - The tracking command replaces the header's one corner line and checks
        VTH0(ss) − VTH0(ff).
-     - Not built yet: the tracking command (vref:spec:tracking).
+     - Partly built: ``char::vth0`` in char/vth0.tcl takes a deck header and
+       returns VTH0 and κ, and its span check (60 to 110 mV) is tested at
+       59.9, 60.1, 109.9 and 110.1 mV and on corners that stayed at tt
+       (tests/char.test). ``make char`` gives 91.7 mV for nMOS. The tracking
+       command, which replaces the header's section line, is not built yet
+       (vref:spec:tracking).
    * - DR-12
      - Pass bars, non-zero exits on a miss, a missing or an unparsed file,
        layout read alone, [[fault]] entries with command and says.
@@ -115,7 +120,10 @@ signoff/vref.toml.
      - The gain of about 2 of tails and feeds enters the mismatch and noise
        predictions; those devices are sized about four times larger.
      - Not built yet: sizing and the noise study (unbuilt:study:sizing,
-       unbuilt:study:noise).
+       unbuilt:study:noise). Their device inputs are measured: A_VT of
+       5.31 mV·µm (nMOS) and 3.20 mV·µm (pMOS) on the pair difference and
+       S_Vg · W · L of 1.44e-10 and 5.42e-10 V²·µm²/Hz at 50 nA a unit
+       (``make char``, doc/characterisation.rst).
    * - DR-15
      - The kit's KLayout LVS deck runs on every instance and on the
        reference as the stand-in; the klayout_lvs rows stay.

@@ -1,6 +1,6 @@
-# make test: tcltest suites, then each sign-off run, the kit LVS deck and the
-# pending list. Prints "N passed, N failed" last and exits non-zero on any
-# failure.
+# make test: tcltest suites, make char, then each sign-off run, the kit LVS
+# deck and the pending list. Prints "N passed, N failed" last and exits
+# non-zero on any failure.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -22,6 +22,24 @@ if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)}
 } else {
     incr passed $ok
     incr failed $bad
+}
+
+# make char must run and reproduce the committed char/results exactly
+set status [catch {exec make --no-print-directory char 2>@1} char_log]
+puts $char_log
+set changed ""
+if {!$status} {
+    set status [catch {exec git status --porcelain -- char/results} changed]
+}
+if {$status} {
+    puts "FAIL  make char did not finish"
+    incr failed
+} elseif {[string trim $changed] ne ""} {
+    puts "FAIL  make char changed the committed results:\n$changed"
+    incr failed
+} else {
+    puts "PASS  make char reproduces char/results"
+    incr passed
 }
 
 # each sign-off run counts once: PASS and OPEN pass, FAIL and ERROR fail

@@ -1,0 +1,1 @@
+set triode [exec true]

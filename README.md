@@ -13,11 +13,13 @@ mirrors and stacks) that later blocks reuse.
 
     make          # builds every layout and netlist into build/ and runs signoff
                   # on signoff/prims.toml and signoff/vref.toml
-    make test     # tcltest suites, the same sign-off runs and the kit's
-                  # KLayout LVS deck on every cell, then prints signoff/pending;
-                  # the last line is "N passed, N failed"
+    make test     # tcltest suites, make char against the committed results,
+                  # the same sign-off runs and the kit's KLayout LVS deck on
+                  # every cell, then prints signoff/pending; the last line is
+                  # "N passed, N failed"
     make kit_lvs  # the kit's KLayout LVS deck alone (doc/kit_lvs.rst)
-    make pictures # PNGs of the pair layouts for doc/primitives.rst
+    make pictures # PNGs of the primitive layouts for doc/primitives.rst
+    make char     # device characterisation into char/results (doc/characterisation.rst)
 
 Both need PDK_ROOT in the environment; the Makefile sets PDK=ihp-sg13g2.
 
@@ -37,7 +39,7 @@ signoff/pending, which holds every unmet row and every part not built yet.
 | prim/ | Tcl package `prim`: placement helper, guard ring, MOS row, MOS array and common-centroid pair, npn grid, netlist writer, geometry checks |
 | prims/ | the list of primitive instances, the Magic script that draws them, the npn GDS step and the picture script |
 | benches/ | ngspice decks that signoff runs (dvbe) |
-| char/ | characterisation and study scripts run by hand |
+| char/ | device characterisation (`make char`) with its decks and committed results, and studies run by hand |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | tcltest suites, cases/, fixtures/ (excerpts of tool output), faults/, kit_lvs/ (the kit LVS stand-in) |
 | doc/ | design notes and the design review table |
