@@ -286,15 +286,8 @@ proc char::mismatch {type} {
 }
 
 proc char::mismatch_main {arguments} {
-    set types {nmos pmos}
-    set write 1
-    if {[llength $arguments] == 1} {
-        set types $arguments
-        set write 0
-    } elseif {[llength $arguments] != 0} {
-        puts stderr "usage: mismatch.tcl ?TYPE?"
-        return 2
-    }
+    lassign [choose $arguments {{nmos pmos}} "mismatch.tcl ?TYPE?"] picked write
+    set types [lindex $picked 0]
 
     set results {}
     set misses {}

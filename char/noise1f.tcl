@@ -252,15 +252,8 @@ proc char::noise1f::main {arguments} {
     variable section
     variable temperature
     variable vds
-    set types {nmos pmos}
-    set write 1
-    if {[llength $arguments] == 1} {
-        set types $arguments
-        set write 0
-    } elseif {[llength $arguments] != 0} {
-        puts stderr "usage: noise1f.tcl ?TYPE?"
-        return 2
-    }
+    lassign [choose $arguments {{nmos pmos}} "noise1f.tcl ?TYPE?"] picked write
+    set types [lindex $picked 0]
 
     set results {}
     set misses {}

@@ -152,6 +152,19 @@ proc char::dict_lines {value indent} {
     return $lines
 }
 
+# A script's arguments: none runs every default and writes the results,
+# one value for each default runs just those and only prints. Returns
+# {values write}.
+proc char::choose {arguments defaults usage} {
+    if {![llength $arguments]} {
+        return [list $defaults 1]
+    }
+    if {[llength $arguments] == [llength $defaults]} {
+        return [list $arguments 0]
+    }
+    error "usage: $usage"
+}
+
 # End of a script's main: prints the misses and writes the results only
 # when there are none. Returns the exit code.
 proc char::conclude {name misses write results} {

@@ -233,15 +233,8 @@ proc char::subthreshold_main {arguments} {
     variable root
     variable subthreshold_fit_limit
 
-    set chosen $corners
-    set write 1
-    if {[llength $arguments] == 1} {
-        set chosen $arguments
-        set write 0
-    } elseif {[llength $arguments] != 0} {
-        puts stderr "usage: subthreshold.tcl ?CORNER?"
-        return 2
-    }
+    lassign [choose $arguments [list $corners] "subthreshold.tcl ?CORNER?"] picked write
+    set chosen [lindex $picked 0]
     set triode [subthreshold_results [file join $root char results triode.tcl] triode]
     set vth0 [subthreshold_results [file join $root char results vth0.tcl] vth0]
 

@@ -174,15 +174,8 @@ proc char::triode_main {arguments} {
     variable triode_probe_vgs
     variable triode_probe_temperature
 
-    set chosen $corners
-    set write 1
-    if {[llength $arguments] == 1} {
-        set chosen $arguments
-        set write 0
-    } elseif {[llength $arguments] != 0} {
-        puts stderr "usage: triode.tcl ?CORNER?"
-        return 2
-    }
+    lassign [choose $arguments [list $corners] "triode.tcl ?CORNER?"] picked write
+    set chosen [lindex $picked 0]
 
     set results {}
     set misses {}

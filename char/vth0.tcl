@@ -139,16 +139,8 @@ proc char::vth0_misses {type by_corner} {
 
 proc char::vth0_main {arguments} {
     variable corners
-    set types {nmos pmos}
-    set chosen $corners
-    set write 1
-    if {[llength $arguments] == 2} {
-        lassign $arguments chosen types
-        set write 0
-    } elseif {[llength $arguments] != 0} {
-        puts stderr "usage: vth0.tcl ?CORNER TYPE?"
-        return 2
-    }
+    lassign [choose $arguments [list $corners {nmos pmos}] "vth0.tcl ?CORNER TYPE?"] picked write
+    lassign $picked chosen types
 
     set results {}
     set misses {}

@@ -154,6 +154,17 @@ test char-vth0-1 {an unknown device type is refused} -body {
     char::vth0 [char::header mos_tt] nokit [makeDirectory char_type]
 } -returnCodes error -result {device type must be nmos or pmos, got "nokit"}
 
+# script arguments
+
+test char-choose-1 {no argument runs the defaults and writes, one per default prints} -body {
+    list [char::choose {} {{tt ss ff} {nmos pmos}} "vth0.tcl ?CORNER TYPE?"] \
+        [char::choose {ss pmos} {{tt ss ff} {nmos pmos}} "vth0.tcl ?CORNER TYPE?"]
+} -result {{{{tt ss ff} {nmos pmos}} 1} {{ss pmos} 0}}
+
+test char-choose-2 {a wrong count of arguments is refused with the usage} -body {
+    char::choose {tt} {{tt ss ff} {nmos pmos}} "vth0.tcl ?CORNER TYPE?"
+} -returnCodes error -result {usage: vth0.tcl ?CORNER TYPE?}
+
 # committed results
 
 test char-results-1 {the tt fit of both types reproduces char/results within 1 mV} -body {
