@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 SOURCES = $(wildcard leaf/*.mag prim/*.tcl prims/*.tcl prims/npn_layers.py)
 CONFIGS = signoff/prims.toml signoff/vref.toml
 
-all: layout
+all: layout netlist
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 layout: build/prims.stamp
@@ -26,7 +26,17 @@ build/prims.stamp: $(SOURCES)
 	done
 	@touch $@
 
-test: layout
+# schematic of the reference from the committed sizes; make sizes re-solves them
+netlist: build/spice/vref.spice
+
+build/spice/vref.spice: vref/sizes.tcl vref/netlist.tcl
+	@mkdir -p build/spice
+	@tclsh vref/netlist.tcl vref/sizes.tcl $@
+
+sizes:
+	tclsh vref/sizing.tcl
+
+test: layout netlist
 	tclsh tests/run.tcl $(CONFIGS)
 
 # layout pictures for doc/primitives.rst
@@ -60,4 +70,4 @@ kit_lvs: layout
 clean:
 	rm -rf build
 
-.PHONY: all layout test pictures char kit_lvs clean
+.PHONY: all layout netlist sizes test pictures char kit_lvs clean

@@ -1,8 +1,11 @@
 Design review table
 ===================
 
-Each finding of the design review of the plan, and each case of the second
-review, with the test or run that shows its fix. "Shown" names the run;
+Each finding of the design review of the plan, each case of the second
+review, and each finding of the review of the reference's departures from
+the plan (R3, one reviewer given the specification and the changed parts
+only, who worked the cases on a netlist drawn from that description with
+sizes of its own), with the test or run that shows its fix. "Shown" names the run;
 "not built yet" names the part that will carry it and its row on
 signoff/pending. The runs named here are ``make test`` on 2026-12-25, which
 runs the tcltest suites and ``signoff run`` on signoff/prims.toml and
@@ -34,8 +37,12 @@ signoff/vref.toml.
    * - DR-4
      - Cascodes on the M3 and M5 drains; sizing predicts the line figure and
        refuses above 0.5 %/V.
-     - Not built yet: vref/sizing.tcl and the line bench
-       (unbuilt:study:sizing, vref:spec:line).
+     - Partly shown: M3C and M5C take their gates from vc, one diode above
+       VREF. ``make sizes`` predicts the line figure from the VDS change of
+       M3 and M5 between 1.08 and 1.32 V and the measured VGS shift per volt
+       (worst 0.284 %/V at ss, 80 °C), and tests/sizing.test refuses
+       0.5 %/V and passes 0.499. The line bench is not built yet
+       (vref:spec:line).
    * - DR-5
      - The npn leaf goes through ``signoff run --only drc,lvs`` when drawn;
        the layers the deck misses are added to the GDS in a project step.
@@ -68,8 +75,9 @@ signoff/vref.toml.
    * - DR-7
      - dc prints the magnitude of the supply current; psrr lists db_1k in
        as_printed.
-     - Not built yet: the dc and psrr benches (vref:spec:current,
-       unbuilt:bench:psrr).
+     - Shown for dc: benches/dc.sp prints abs(i(vdd)), and current/schematic
+       of signoff/vref.toml passes at tt, ss and ff at -20, 27 and 80 °C in
+       ``make test``. The psrr bench is not built yet (unbuilt:bench:psrr).
    * - DR-8
      - Supply as ``dc {vdd} pwl(...)``, nodesets, final_error = 1 when the
        reference VREF is below 0.3 V or the current below 0.1 µA.
@@ -82,8 +90,11 @@ signoff/vref.toml.
    * - DR-10
      - M4 has a multiple of 4 fingers; the fault patches the generated
        vref/sizes.tcl.
-     - Not built yet: sizing and the fault (unbuilt:fault:m4_quarter). The
-       row generator already draws any finger count, 4 in nmos_four_ring.
+     - Partly shown: M4 is 8 strings of 4 units, the sizing refuses a count
+       that is not a multiple of 4 (tests/sizing.test, 6 and 2 fail, 4
+       passes), and ``make`` rebuilds build/spice/vref.spice from
+       vref/sizes.tcl and vref/netlist.tcl alone, without the solve. The
+       fault is not planted yet (unbuilt:fault:m4_quarter).
    * - DR-11
      - The tracking command replaces the header's one corner line and checks
        VTH0(ss) − VTH0(ff).
@@ -114,16 +125,25 @@ signoff/vref.toml.
    * - DR-13
      - M1 and M2 cascoded; sizing refuses a saturated device below
        4 VT + 50 mV at ss, ff, -20 and 80 °C.
-     - Not built yet: sizing and the temperature bench (unbuilt:study:sizing,
-       vref:spec:tc).
+     - Changed fix: A1 holds M2's drain at VREF instead of at M1's drain, so
+       M2 keeps 0.36 to 0.47 V over every corner and temperature at 1.2 V
+       (doc/sizing.rst), and the change went through the review of R3. The
+       sizing refuses any saturated device below 4 VT + 50 mV at tt, ss, ff,
+       -20, 27, 80 °C and 1.08, 1.2, 1.32 V. In ``make sizes`` the tightest
+       is M5 at ff, 80 °C, 1.08 V with 18.0 mV to spare. tests/sizing.test
+       refuses 0.1 mV short and passes 0.1 mV over. The temperature bench is
+       not built yet (vref:spec:tc).
    * - DR-14
      - The gain of about 2 of tails and feeds enters the mismatch and noise
        predictions; those devices are sized about four times larger.
-     - Not built yet: sizing and the noise study (unbuilt:study:sizing,
-       unbuilt:study:noise). Their device inputs are measured: A_VT of
-       5.31 mV·µm (nMOS) and 3.20 mV·µm (pMOS) on the pair difference and
-       S_Vg · W · L of 1.44e-10 and 5.42e-10 V²·µm²/Hz at 50 nA a unit
-       (``make char``, doc/characterisation.rst).
+     - Partly shown: the gains enter both predictions (doc/sizing.rst). The
+       tail references are 32 units and the sinks 64 against 12 for M6 and
+       M7, and each pair has its own reference. The predicted σ/μ (0.54 to
+       0.67 %) is compared with mismatch/schematic at tt, ss and ff by
+       vref/second.tcl in ``make test`` within the 95 % interval of a
+       40-sample σ. The noise prediction is 31.9 µVrms at worst with the
+       worst-case factor; its comparison with .noise is not done yet
+       (unbuilt:study:noise).
    * - DR-15
      - The kit's KLayout LVS deck runs on every instance and on the
        reference as the stand-in; the klayout_lvs rows stay.
@@ -134,7 +154,9 @@ signoff/vref.toml.
        deck cannot compare, and is listed as miss:kit_lvs:ring_odd (tool:).
        The simulation netlist's X lines were the cause of the first probe's
        mismatch, because the deck reads them as no device. The reference has
-       no layout yet (unbuilt:check:kit_lvs). The rows klayout_lvs:prims and
+       no layout yet, so the stand-in prints it as a miss under
+       unbuilt:check:kit_lvs and fails it without that row
+       (tests/kit_lvs.test, kit_lvs-deck-6). The rows klayout_lvs:prims and
        klayout_lvs:vref stay.
    * - R2-1
      - The crossing runs use the line bench with its 1 %/V limit at ss and ff
@@ -142,8 +164,9 @@ signoff/vref.toml.
        saturation shows as a VREF change; the sizing script checks headroom
        at 1.08 V. Read from the plan, not simulated: the dc bench carries no
        VREF limit, and neither the line nor the tc row visits that corner.
-     - Not built yet: the rule is in the rows unbuilt:study:crossings and
-       unbuilt:study:sizing.
+     - Partly shown: the sizing checks headroom at 1.08 V at every corner and
+       temperature (doc/sizing.rst). The crossing runs are not built yet
+       (unbuilt:study:crossings).
    * - R2-2
      - The reference's arrays come from vref/sizes.tcl, and the centroid,
        dummy and ring checks run on every array that the floorplan places.
@@ -152,3 +175,52 @@ signoff/vref.toml.
      - Not built yet: the rule is in the row unbuilt:vref:layout. The ring
        check already reads any generated .mag, and tests/geometry.test runs
        it on every file in build/mag.
+   * - R3-1
+     - Review of the parts that depart from the plan: the line-regulation
+       loop with a plain Miller CC has its right-half-plane zero inside the
+       loop bandwidth (phase margin about −13° in the reviewer's model at tt
+       27 °C, ss -20 °C and ff 80 °C). Suggested fix: about 3 MΩ in series
+       with CC.
+     - Not fixed. vref/kick.tcl confirms it on the built netlist: after a
+       2 nA step into d2 at tt, 27 °C, VREF relaxes between 0.39 and 0.63 V
+       (listed as miss:vref:kick). Trials in a copy with an ideal 1 MΩ in
+       series with CC, 1 pF of Miller CC, 2 pF from d2 to ground, 5 pF at
+       a1o and 10 pF at pg all kept relaxing. The loop-gain study chooses
+       the compensation (unbuilt:study:stability).
+   * - R3-2
+     - Review: the start-up pull-up (three pMOS diodes and an 8-unit stack
+       with its gate at VSS) carries 1.35 nA at tt, 27 °C and 38 pA at ss,
+       -20 °C, not 20 to 50 nA, so the inverter lets go at VREF of 0.15 to
+       0.2 V and the reviewer's transient stays at zero current at tt and ss
+       -20 °C and ss 27 °C. Suggested fix: turn the start-up off on a copy
+       of the current instead of on VREF.
+     - Not fixed: the startup bench and the start-up fault are not built yet
+       (vref:spec:startup*, unbuilt:fault:startup_removed). The operating
+       points of ``make sizes`` give the pull-up 33 nA at ff, 80 °C,
+       1.32 V, inside one leg, which the reviewer's figure matches.
+   * - R3-3
+     - Review: with MP7 feeding vc instead of VREF, its drain no longer
+       tracks MP2's, and the reviewer's netlist (A1 holding a cascode top at
+       VREF) read 1.12 %/V at ss, -20 °C.
+     - Not reproduced on the built netlist, where A1 holds d2 itself. The
+       operating points of ``make sizes`` at 1.08 and 1.32 V give 0.20 to
+       0.33 %/V at every corner and temperature (VREF printed to 0.1 mV,
+       so about ±0.1 %/V). The line bench is not built yet (vref:spec:line).
+   * - R3-4
+     - Review: A1's tail keeps only 0.12 V at ss, -20 °C and 1.08 V, since
+       its inputs now sit at VREF.
+     - Shown: MPA is in the sizing's headroom list, and every point passes
+       in ``make sizes``.
+   * - R3-5
+     - Review: a string of 4 units paired with parallel fingers leaves 3 to
+       6 mV of threshold difference in a pair, moving 2.5 mV between
+       corners.
+     - Shown: the sizing measures the string's offset against one unit at
+       every corner and temperature (3.1 mV at tt, 27 °C) and adds it to
+       the pair it belongs to, and the equations land within 4.5 mV of the
+       operating point everywhere (doc/sizing.rst). Pair M5–M7 is strings on
+       both sides.
+   * - R3-6
+     - Review: an nMOS clamp on d2 leaked at 80 °C and moved I_P by up to
+       49 %.
+     - No clamp is drawn.

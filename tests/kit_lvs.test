@@ -354,6 +354,18 @@ test kit_lvs-deck-5 {no cell in any configuration is refused} -body {
     kit_lvs::check [list $path] [pending_file none.pending ""] [makeDirectory kit_lvs_nocells]
 } -returnCodes error -result {no configuration lists a cell}
 
+test kit_lvs-deck-6 {a block with layout = "" is open: a miss under unbuilt:check:kit_lvs, else a fail} -body {
+    set path [makeFile "kit = \"ihp-sg13g2\"\n\[library\]\ncells = \[\"vref\"\]\nlayout = \"\"\nschematic = \"build/spice/{cell}.spice\"\n" unlaid.toml]
+    set out [makeDirectory kit_lvs_unlaid]
+    list [kit_lvs::check [list $path] [pending_file unlaid.pending "unbuilt:check:kit_lvs the reference has no layout\n"] $out] \
+        [kit_lvs::check [list $path] [pending_file none.pending ""] $out]
+} -result {{{vref miss {no layout yet [listed: unbuilt:check:kit_lvs]}}} {{vref fail {no layout yet, and signoff/pending has no unbuilt:check:kit_lvs row}}}}
+
+test kit_lvs-deck-7 {a cell with no layout key at all is refused} -body {
+    set path [makeFile "kit = \"ihp-sg13g2\"\n\[library\]\ncells = \[\"vref\"\]\nschematic = \"build/spice/{cell}.spice\"\n" nolayout.toml]
+    kit_lvs::read_config $path
+} -returnCodes error -match glob -result {*nolayout.toml: cell vref has no layout}
+
 test kit_lvs-line-1 {one printed line for each verdict} -body {
     lmap result {{a pass {netlists match}} {b miss {x [listed: y]}} {c fail z}} {kit_lvs::line $result}
 } -result {{PASS  kit_lvs a: netlists match} {MISS  kit_lvs b: x [listed: y]} {FAIL  kit_lvs c: z}}

@@ -24,22 +24,32 @@ if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)}
     incr failed $bad
 }
 
-# make char must run and reproduce the committed char/results exactly
-set status [catch {exec make --no-print-directory char 2>@1} char_log]
-puts $char_log
-set changed ""
-if {!$status} {
-    set status [catch {exec git status --porcelain -- char/results} changed]
+# TARGET must run and leave the committed PATH as it is
+proc reproduces {target path} {
+    set status [catch {exec make --no-print-directory $target 2>@1} log]
+    puts $log
+    set changed ""
+    if {!$status} {
+        set status [catch {exec git status --porcelain -- $path} changed]
+    }
+    if {$status} {
+        puts "FAIL  make $target did not finish"
+        return 0
+    }
+    if {[string trim $changed] ne ""} {
+        puts "FAIL  make $target changed $path:\n$changed"
+        return 0
+    }
+    puts "PASS  make $target reproduces $path"
+    return 1
 }
-if {$status} {
-    puts "FAIL  make char did not finish"
-    incr failed
-} elseif {[string trim $changed] ne ""} {
-    puts "FAIL  make char changed the committed results:\n$changed"
-    incr failed
-} else {
-    puts "PASS  make char reproduces char/results"
-    incr passed
+
+foreach {target path} {char char/results sizes vref/sizes.tcl} {
+    if {[reproduces $target $path]} {
+        incr passed
+    } else {
+        incr failed
+    }
 }
 
 # each sign-off run counts once: PASS and OPEN pass, FAIL and ERROR fail
@@ -63,6 +73,43 @@ foreach config $argv {
     } else {
         incr failed
     }
+}
+
+# second numbers of the sizing against the vref run; each comparison counts once
+if {"signoff/vref.toml" in $argv} {
+    catch {exec tclsh vref/second.tcl 2>@1} second
+    puts "\nsizing against the sign-off run:\n$second"
+    set lines [regexp -all -inline -line {^(?:PASS|FAIL)  .*$} $second]
+    if {![llength $lines]} {
+        incr failed
+    }
+    foreach line $lines {
+        if {[string match "PASS*" $line]} {
+            incr passed
+        } else {
+            incr failed
+        }
+    }
+}
+
+# kick of the schematic's line-regulation loop: a listed miss is printed, not counted
+set status [catch {exec tclsh vref/kick.tcl 2>@1} kick_log]
+set code [expr {$status ? [lindex $::errorCode 2] : 0}]
+set file [open signoff/pending]
+set kick_listed [regexp -line {^miss:vref:kick\s+\S} [read $file]]
+close $file
+puts "\n$kick_log"
+if {$code == 0 && !$kick_listed} {
+    puts "PASS  kick"
+    incr passed
+} elseif {$code == 1 && $kick_listed} {
+    puts "MISS  kick (listed as miss:vref:kick)"
+} elseif {$code == 0} {
+    puts "FAIL  kick settles, but miss:vref:kick is still on signoff/pending"
+    incr failed
+} else {
+    puts "FAIL  kick"
+    incr failed
 }
 
 # kit LVS deck: each cell counts once; a listed miss is printed, not counted

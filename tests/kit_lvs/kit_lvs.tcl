@@ -111,7 +111,7 @@ proc kit_lvs::read_config {path} {
     }
     set cells {}
     foreach name $names {
-        set values [dict create layout "" schematic ""]
+        set values [dict create]
         foreach key {layout schematic} {
             if {[dict exists $library $key]} {
                 dict set values $key [dict get $library $key]
@@ -124,7 +124,15 @@ proc kit_lvs::read_config {path} {
         }
         set cell [dict create name $name]
         foreach key {layout schematic} {
+            if {![dict exists $values $key]} {
+                error "$path: cell $name has no $key"
+            }
             set pattern [dict get $values $key]
+            # layout = "" is signoff's mark of a block not laid out yet
+            if {$pattern eq "" && $key eq "layout"} {
+                dict set cell layout ""
+                continue
+            }
             if {$pattern eq ""} {
                 error "$path: cell $name has no $key"
             }
@@ -657,6 +665,10 @@ proc kit_lvs::check {configs pending out} {
             }
             lappend cells $name
             set rundir [file join [project_path $out] $name]
+            if {[dict get $cell layout] eq ""} {
+                dict set outcomes $name [list unbuilt "no layout yet"]
+                continue
+            }
             set gds [project_path [dict get $cell layout]]
             file delete -force $rundir
             file mkdir $rundir
@@ -689,8 +701,16 @@ proc kit_lvs::check {configs pending out} {
         set base [lindex [split [file tail $gds] .] 0]
         dict set outcomes $cell [decide $rundir $base $cell $status]
     }
+    set unbuilt [regexp -line {^unbuilt:check:kit_lvs\s+\S} [slurp [project_path $pending]]]
     foreach cell $cells {
-        lappend results [judge $cell {*}[dict get $outcomes $cell] $rows]
+        lassign [dict get $outcomes $cell] outcome said
+        if {$outcome eq "unbuilt"} {
+            lappend results [expr {$unbuilt
+                ? [list $cell miss "$said \[listed: unbuilt:check:kit_lvs\]"]
+                : [list $cell fail "$said, and signoff/pending has no unbuilt:check:kit_lvs row"]}]
+            continue
+        }
+        lappend results [judge $cell $outcome $said $rows]
     }
     return [concat $results [stale_rows $rows $cells] $notes]
 }

@@ -1,0 +1,80 @@
+package require tcltest
+namespace import tcltest::*
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] vref second.tcl]
+
+# predictions at tt 27 C: VREF 0.46 V, supply 600 nA, sigma/mean 0.6 % at every corner
+set second_predicted {
+    tt {27 {vref 0.46 supply 6e-7 sigma_mean 0.006}}
+    ss {27 {vref 0.51 supply 6e-7 sigma_mean 0.006}}
+    ff {27 {vref 0.42 supply 6e-7 sigma_mean 0.006}}
+}
+set second_sigmas {tt 0.006 ss 0.006 ff 0.006}
+
+proc second_statuses {dc {sigmas ""}} {
+    global second_predicted second_sigmas
+    if {$sigmas eq ""} {
+        set sigmas $second_sigmas
+    }
+    lmap result [second::compare $second_predicted $dc $sigmas] {lindex $result 0}
+}
+
+test second-vref-1 {VREF 9.9 mV off passes and 10.1 mV off fails, above and below} -body {
+    list [second_statuses {vref 0.4699 current 6e-7}] [second_statuses {vref 0.4701 current 6e-7}] \
+        [second_statuses {vref 0.4501 current 6e-7}] [second_statuses {vref 0.4499 current 6e-7}]
+} -result {{PASS PASS PASS PASS PASS} {FAIL PASS PASS PASS PASS} {PASS PASS PASS PASS PASS} {FAIL PASS PASS PASS PASS}}
+
+test second-current-1 {a prediction 9.9 % off passes and 10.1 % off fails, high and low} -body {
+    list [lindex [second_statuses [list vref 0.46 current [expr {6e-7 / 1.099}]]] 1] \
+        [lindex [second_statuses [list vref 0.46 current [expr {6e-7 / 1.101}]]] 1] \
+        [lindex [second_statuses [list vref 0.46 current [expr {6e-7 / 0.901}]]] 1] \
+        [lindex [second_statuses [list vref 0.46 current [expr {6e-7 / 0.899}]]] 1]
+} -result {PASS FAIL PASS FAIL}
+
+test second-mismatch-1 {sigma ratios just inside and just outside 0.779 to 1.221} -body {
+    list [second_statuses {vref 0.46 current 6e-7} {tt 0.00468 ss 0.00732 ff 0.006}] \
+        [second_statuses {vref 0.46 current 6e-7} {tt 0.00467 ss 0.00733 ff 0.006}]
+} -result {{PASS PASS PASS PASS PASS} {PASS PASS FAIL FAIL PASS}}
+
+test second-mismatch-2 {a corner without its 40-sample sigma fails} -body {
+    lindex [second::compare $second_predicted {vref 0.46 current 6e-7} {tt 0.006 ss 0.006}] end
+} -result {FAIL {second:mismatch no sigma/mean of 40 samples at ff}}
+
+test second-printed-1 {a run log prints each figure once} -body {
+    set path [makeFile "vref = 4.65e-01\ncurrent = 5.68e-07\n" second_run.log]
+    second::printed $path {vref current}
+} -result {vref 4.65e-01 current 5.68e-07}
+
+test second-printed-2 {a missing log, a figure printed twice, none or garbled all fail} -body {
+    set results {}
+    foreach text [list "vref = 0.46\nvref = 0.47\ncurrent = 1e-7\n" "current = 1e-7\n" "vref = 0.4x6\ncurrent = 1e-7\n"] {
+        set path [makeFile $text second_bad.log]
+        catch {second::printed $path {vref current}} message
+        lappend results [string map [list $path PATH] $message]
+    }
+    catch {second::printed [file join [temporaryDirectory] none.log] {vref}} message
+    lappend results [string match "no run log: *" $message]
+} -result {{PATH prints vref 2 times, not once} {PATH prints vref 0 times, not once} {PATH prints vref = 0.4x6, not a number} 1}
+
+test second-values-1 {the mismatch rows of values.csv, one per corner} -body {
+    set path [makeFile "row,where,value,unit,netlist\ncurrent,tt temp=27,5.6e-07,A,schematic\nmismatch,\"tt, sigma/mean of 40 samples\",0.0068,,schematic\nmismatch,\"ff, sigma/mean of 40 samples\",0.0075,,schematic\n" second_values.csv]
+    second::mismatch $path
+} -result {tt 0.0068 ff 0.0075}
+
+test second-values-2 {a missing table, another header or a garbled mismatch line fails} -body {
+    set results {}
+    foreach text [list "row,value\n" "row,where,value,unit,netlist\nmismatch,\"tt, sigma/mean of 40 samples\",x,,schematic\n" \
+                      "row,where,value,unit,netlist\nmismatch,tt\n"] {
+        set path [makeFile $text second_bad.csv]
+        lappend results [catch {second::mismatch $path}]
+    }
+    lappend results [catch {second::mismatch [file join [temporaryDirectory] none.csv]}]
+} -result {1 1 1 1}
+
+test second-predictions-1 {a sizes file without predictions, or a missing one, fails} -body {
+    set path [makeFile "set sizes {m1 1}" second_sizes.tcl]
+    list [catch {second::predictions $path} one] [string map [list $path PATH] $one] \
+        [catch {second::predicted {tt {27 {vref x}}} tt 27 vref} two] $two
+} -result {1 {PATH sets no predictions} 1 {predicted vref at tt, 27 C is 'x'}}
+
+cleanupTests

@@ -1,0 +1,157 @@
+# Second numbers of the sizing: vref/sizes.tcl against the sign-off run
+#   tclsh vref/second.tcl [SIZES] [SPEC]   default vref/sizes.tcl, build/signoff/vref/spec
+# Prints a PASS or FAIL line for each comparison; exit 1 on any FAIL.
+
+package require csv
+
+namespace eval second {
+    variable vref_limit 0.010
+    variable supply_limit 0.10
+
+    # 95 % interval of the ratio of a 40-sample sigma to the true sigma,
+    # sqrt(chi2(0.025, 39) / 39) and sqrt(chi2(0.975, 39) / 39)
+    variable sigma_band {0.779 1.221}
+    variable corners {tt ss ff}
+}
+
+proc second::predictions {path} {
+    if {![file exists $path]} {
+        error "no sizes file: $path"
+    }
+    set reader [interp create -safe]
+    try {
+        if {[catch {$reader invokehidden source $path} message]} {
+            error "$path does not read: $message"
+        }
+        if {![$reader eval {info exists predicted}]} {
+            error "$path sets no predictions"
+        }
+        return [$reader eval {set predicted}]
+    } finally {
+        interp delete $reader
+    }
+}
+
+proc second::predicted {predicted corner celsius key} {
+    if {![dict exists $predicted $corner $celsius $key]} {
+        error "sizes hold no predicted $key at $corner, $celsius C"
+    }
+    set value [dict get $predicted $corner $celsius $key]
+    if {![string is double -strict $value]} {
+        error "predicted $key at $corner, $celsius C is '$value'"
+    }
+    return $value
+}
+
+# "name = number" of one ngspice log; each name exactly once
+proc second::printed {path names} {
+    if {![file exists $path]} {
+        error "no run log: $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set found {}
+    foreach name $names {
+        set hits [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*$" $text]
+        if {[llength $hits] != 2} {
+            error "$path prints $name [expr {[llength $hits] / 2}] times, not once"
+        }
+        set value [lindex $hits 1]
+        if {![string is double -strict $value]} {
+            error "$path prints $name = $value, not a number"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# mismatch sigma/mean per corner from signoff's values.csv
+proc second::mismatch {path} {
+    if {![file exists $path]} {
+        error "no values table: $path"
+    }
+    set file [open $path]
+    set lines [split [string trim [read $file]] \n]
+    close $file
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: unexpected header '[lindex $lines 0]'"
+    }
+    set found {}
+    foreach line [lrange $lines 1 end] {
+        set fields [csv::split $line]
+        if {[llength $fields] != 5} {
+            error "$path: cannot read '$line'"
+        }
+        lassign $fields row where value
+        if {$row ne "mismatch"} {
+            continue
+        }
+        if {![regexp {^(\w+), sigma/mean of 40 samples$} $where -> corner]
+            || ![string is double -strict $value]} {
+            error "$path: cannot read '$line'"
+        }
+        dict set found $corner $value
+    }
+    return $found
+}
+
+# {status text} of each comparison
+proc second::compare {predicted dc sigmas} {
+    variable vref_limit
+    variable supply_limit
+    variable sigma_band
+    variable corners
+    set results {}
+
+    set expected [predicted $predicted tt 27 vref]
+    set error [expr {$expected - [dict get $dc vref]}]
+    lappend results [list [expr {abs($error) <= $vref_limit ? "PASS" : "FAIL"}] \
+        [format "second:vref sizing %.4f V, dc bench %.4f V at tt, 27 C, %+.1f mV (within %.0f mV)" \
+             $expected [dict get $dc vref] [expr {1e3 * $error}] [expr {1e3 * $vref_limit}]]]
+
+    set expected [predicted $predicted tt 27 supply]
+    set ratio [expr {$expected / [dict get $dc current] - 1}]
+    lappend results [list [expr {abs($ratio) <= $supply_limit ? "PASS" : "FAIL"}] \
+        [format "second:current sizing %.1f nA (12 I_P and the start-up pull-up), dc bench %.1f nA at tt, 27 C, %+.1f %% (within %.0f %%)" \
+             [expr {1e9 * $expected}] [expr {1e9 * [dict get $dc current]}] [expr {100 * $ratio}] [expr {100 * $supply_limit}]]]
+
+    lassign $sigma_band low high
+    foreach corner $corners {
+        if {![dict exists $sigmas $corner]} {
+            lappend results [list FAIL "second:mismatch no sigma/mean of 40 samples at $corner"]
+            continue
+        }
+        set expected [predicted $predicted $corner 27 sigma_mean]
+        set ratio [expr {[dict get $sigmas $corner] / $expected}]
+        lappend results [list [expr {$ratio >= $low && $ratio <= $high ? "PASS" : "FAIL"}] \
+            [format "second:mismatch %s sizing %.3f %%, 40 samples %.3f %%, ratio %.3f (within %.3f to %.3f)" \
+                 $corner [expr {100 * $expected}] [expr {100 * [dict get $sigmas $corner]}] $ratio $low $high]]
+    }
+    return $results
+}
+
+proc second::main {argv} {
+    set sizes [expr {[llength $argv] > 0 ? [lindex $argv 0] : "vref/sizes.tcl"}]
+    set spec [expr {[llength $argv] > 1 ? [lindex $argv 1] : "build/signoff/vref/spec"}]
+    set predicted [predictions $sizes]
+    set dc [printed [file join $spec dc tt_temp_27 run.log] {vref current}]
+    set sigmas [mismatch [file join $spec values.csv]]
+    set failed 0
+    foreach result [compare $predicted $dc $sigmas] {
+        lassign $result status text
+        puts "$status  $text"
+        if {$status ne "PASS"} {
+            incr failed
+        }
+    }
+    return [expr {$failed > 0}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {second::main $argv} status]} {
+        puts "FAIL  second: $status"
+        exit 1
+    }
+    exit $status
+}
