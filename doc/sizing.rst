@@ -103,16 +103,15 @@ How the sizes are solved
 ------------------------
 
 The script models every device with equation 1 of the paper and the
-threshold, I0 and band η that ``char/subthreshold.tcl`` measured at the
-unit (the threshold of equation 1, not the maximum-gm one), and MR1 with
-β_R and the triode threshold of ``char/triode.tcl``. Three measurements of
-its own go beside them. A device run at each corner and temperature gives
-the VGS shift of a unit at 50 nA between VDS = 0.2 and 0.6 V (26.5 mV/V at
-tt, 27 °C; char/results were taken at 0.6 V, while M4, M6 and M7 are diodes
-at about 0.2 V) and the VGS of a string of 4 against one unit at equal
-current per aspect (3.1 mV at tt, 27 °C). MR1 is written with the full
-triode law, I = β_R (VREF − VTH − V_R/2) V_R, because at 1.4 mV per unit the
-V_R/2 term is 5 % of the drive.
+threshold, I0 and band η that ``char/subthreshold.tcl`` measured at the unit
+(the threshold of equation 1, not the maximum-gm one), and MR1 with β_R and
+the triode threshold of ``char/triode.tcl``. A device run of its own at each
+corner and temperature adds two figures, the VGS shift of a unit at 50 nA
+between VDS = 0.2 and 0.6 V (26.5 mV/V at tt, 27 °C; char/results were taken
+at 0.6 V, while M4, M6 and M7 are diodes at about 0.2 V) and the VGS of a
+string of 4 against one unit at equal current per aspect (3.1 mV at tt, 27
+°C). MR1 is written with the full triode law, I = β_R (VREF − VTH − V_R/2)
+V_R, because at 1.4 mV per unit the V_R/2 term is 5 % of the drive.
 
 The steps are those of the paper.
 
