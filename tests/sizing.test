@@ -234,8 +234,10 @@ test sizing-op-2 {an operating point without a supply current fails} -body {
 test sizing-main-1 {a refused solution exits 1 and writes nothing; an accepted one writes the file} -setup {
     rename sizing::solve sizing_solve_saved
     rename sizing::judge sizing_judge_saved
+    set sizing_stub_sizes [vref::read_sizes [file join $sizing_root vref sizes.tcl]]
     proc sizing::solve {data folder} {
-        list {m4 8 series {m4 4}} {} 9.5 {{eq8 3 33 {}}}
+        global sizing_stub_sizes
+        list $sizing_stub_sizes {} 9.5 {{eq8 3 33 {}}}
     }
     proc sizing::judge {data sizes folder} {
         global sizing_stub
