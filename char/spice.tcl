@@ -28,10 +28,8 @@ proc char::header {section} {
     return ".lib cornerMOSlv.lib $section"
 }
 
-# Runs DECK (text) as NAME.sp in FOLDER with the kit's .spiceinit beside it
-# and returns the log. ngspice exits 0 after many errors, so any line that
-# starts with "Error" fails the run as well.
-proc char::run {folder name deck} {
+# Writes DECK (text) as NAME.sp in FOLDER with the kit's .spiceinit beside it
+proc char::prepare {folder name deck} {
     set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     if {![file exists $spiceinit]} {
         error "no .spiceinit in the kit: $spiceinit"
@@ -39,6 +37,21 @@ proc char::run {folder name deck} {
     file mkdir $folder
     file copy -force $spiceinit $folder
     spill [file join $folder $name.sp] $deck
+}
+
+# ngspice exits 0 after many errors, so any line of its LOG that starts
+# with "Error" fails the run
+proc char::check_log {log where} {
+    foreach line [split $log \n] {
+        if {[regexp {^\s*Error} $line]} {
+            error "ngspice reported on $where: [string trim $line]"
+        }
+    }
+}
+
+# Runs DECK as NAME.sp in FOLDER and returns the log
+proc char::run {folder name deck} {
+    prepare $folder $name $deck
     set here [pwd]
     cd $folder
     try {
@@ -50,11 +63,7 @@ proc char::run {folder name deck} {
     if {$status} {
         error "ngspice failed on $folder/$name.sp: [lindex [split $log \n] end]"
     }
-    foreach line [split $log \n] {
-        if {[regexp {^\s*Error} $line]} {
-            error "ngspice reported on $folder/$name.sp: [string trim $line]"
-        }
-    }
+    check_log $log $folder/$name.sp
     return $log
 }
 

@@ -35,20 +35,17 @@ proc kick::read_run {log trace} {
     if {![file exists $trace]} {
         error "no transient output: $trace"
     }
-    set file [open $trace]
     set points {}
     set number 0
-    foreach line [split [string trim [read $file]] \n] {
+    foreach line [split [string trim [char::slurp $trace]] \n] {
         incr number
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]]
             || ![string is double -strict [lindex $words 1]]} {
-            close $file
             error "$trace:$number: cannot read '$line'"
         }
         lappend points {*}$words
     }
-    close $file
     return [list $operating $points]
 }
 
@@ -81,9 +78,7 @@ proc kick::main {argv} {
     if {![file exists $netlist]} {
         error "no netlist: $netlist"
     }
-    set file [open [file join $root benches dc.sp]]
-    set nodesets [regexp -all -inline -line {^\.nodeset .*$} [read $file]]
-    close $file
+    set nodesets [regexp -all -inline -line {^\.nodeset .*$} [char::slurp [file join $root benches dc.sp]]]
     set nodesets [lmap line $nodesets {string map {\{vdd-0.2\} 1.0} $line}]
     set folder [file join $root build kick]
     file delete -force $folder

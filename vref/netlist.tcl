@@ -178,15 +178,18 @@ proc vref::netlist_text {sizes} {
     return "[join $lines \n]\n"
 }
 
+proc vref::write_netlist {sizes path} {
+    file mkdir [file dirname $path]
+    set file [open $path w]
+    puts -nonewline $file [netlist_text $sizes]
+    close $file
+}
+
 proc vref::main {argv} {
     variable root
     set sizes_path [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root vref sizes.tcl]}]
     set out [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root build spice vref.spice]}]
-    set text [netlist_text [read_sizes $sizes_path]]
-    file mkdir [file dirname $out]
-    set file [open $out w]
-    puts -nonewline $file $text
-    close $file
+    write_netlist [read_sizes $sizes_path] $out
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -3,6 +3,7 @@
 # Prints a PASS or FAIL line for each comparison; exit 1 on any FAIL.
 
 package require csv
+source [file join [file dirname [file dirname [file normalize [info script]]]] char spice.tcl]
 
 namespace eval second {
     variable vref_limit 0.010
@@ -48,9 +49,7 @@ proc second::printed {path names} {
     if {![file exists $path]} {
         error "no run log: $path"
     }
-    set file [open $path]
-    set text [read $file]
-    close $file
+    set text [char::slurp $path]
     set found {}
     foreach name $names {
         set hits [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*$" $text]
@@ -71,9 +70,7 @@ proc second::mismatch {path} {
     if {![file exists $path]} {
         error "no values table: $path"
     }
-    set file [open $path]
-    set lines [split [string trim [read $file]] \n]
-    close $file
+    set lines [split [string trim [char::slurp $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path: unexpected header '[lindex $lines 0]'"
     }

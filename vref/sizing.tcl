@@ -365,22 +365,13 @@ proc sizing::guess {device vdd} {
 # Runs every POINT {corner celsius vdd} on NETLIST in parallel folders
 # under FOLDER; returns a dict point -> {supply voltages devices}.
 proc sizing::operate {data netlist folder points} {
-    set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file exists $spiceinit]} {
-        error "no .spiceinit in the kit: $spiceinit"
-    }
     set jobs {}
     set index 0
     foreach point $points {
         lassign $point corner celsius vdd
         set run [file join $folder op[incr index]]
-        file mkdir $run
-        file copy -force $spiceinit $run
-        set deck [op_deck $corner $celsius $vdd [file normalize $netlist] \
-                      [guess [device $data $corner $celsius] $vdd]]
-        set file [open [file join $run op.sp] w]
-        puts -nonewline $file $deck
-        close $file
+        char::prepare $run op [op_deck $corner $celsius $vdd [file normalize $netlist] \
+                                   [guess [device $data $corner $celsius] $vdd]]
         lappend jobs $point $run
     }
     set running {}
@@ -406,14 +397,8 @@ proc sizing::collect {job resultsName} {
     if {[catch {close $channel} message]} {
         error "ngspice failed at $point: $message"
     }
-    set file [open [file join $run op.txt] w]
-    puts -nonewline $file $log
-    close $file
-    foreach line [split $log \n] {
-        if {[regexp {^\s*Error} $line]} {
-            error "ngspice at $point: [string trim $line]"
-        }
-    }
+    char::spill [file join $run op.txt] $log
+    char::check_log $log "the operating point at $point"
     set op [read_op $log]
     lassign $op supply voltages
     if {[dict get $voltages vref] < 0.3 || $supply < 0.1e-6} {
@@ -504,13 +489,6 @@ proc sizing::device_runs {folder points} {
     return $found
 }
 
-proc sizing::write_netlist {sizes path} {
-    file mkdir [file dirname $path]
-    set file [open $path w]
-    puts -nonewline $file [vref::netlist_text $sizes]
-    close $file
-}
-
 # ---- the solve -----------------------------------------------------------
 
 # First sizes: eq. 2 and eq. 8 with the band eta of char/results, M3 from
@@ -568,7 +546,7 @@ proc sizing::solve {data folder} {
     set seen [list $sizes]
     for {set round 1} {$round <= 6} {incr round} {
         set netlist [file join $folder round$round vref.spice]
-        write_netlist $sizes $netlist
+        vref::write_netlist $sizes $netlist
         set op [dict get [operate $data $netlist [file join $folder round$round] {{tt 27 1.2}}] {tt 27 1.2}]
         set loop [loop_of $op 27 $device $sizes [dict get $offsets {tt 27}]]
         set k5 [solve_k5 $data $loop $sizes]
@@ -792,7 +770,7 @@ proc sizing::judge {data sizes folder} {
     variable supplies
     variable multiples
     set netlist [file join $folder final vref.spice]
-    write_netlist $sizes $netlist
+    vref::write_netlist $sizes $netlist
     set points {}
     foreach corner $corners {
         foreach celsius $temperatures {
@@ -948,9 +926,7 @@ proc sizing::main {argv} {
         }
         return 1
     }
-    set file [open $out w]
-    puts -nonewline $file [format_sizes $sizes $predicted $summary $product $history]
-    close $file
+    char::spill $out [format_sizes $sizes $predicted $summary $product $history]
     puts "wrote $out"
     return 0
 }
