@@ -2,10 +2,11 @@ Design review table
 ===================
 
 Each finding of the design review of the plan, each case of the second
-review, and each finding of the review of the reference's departures from
+review, each finding of the review of the reference's departures from
 the plan (R3, one reviewer given the specification and the changed parts
 only, who worked the cases on a netlist drawn from that description with
-sizes of its own), with the test or run that shows its fix. "Shown" names the run;
+sizes of its own), and each finding of the review of the changed current
+source and line regulation (R4), with the test or run that shows its fix. "Shown" names the run;
 "not built yet" names the part that will carry it and its row on
 signoff/pending. The runs named here are ``make test`` on 2026-12-25, which
 runs the tcltest suites and ``signoff run`` on signoff/prims.toml and
@@ -32,8 +33,15 @@ signoff/vref.toml.
    * - DR-3
      - Miller capacitor CC, loop-gain study at tt, ss, ff and -20, 80 °C,
        VDD step bench.
-     - Not built yet: char/stability and benches/step
-       (unbuilt:study:stability).
+     - Changed fix: CC did not hold (R3-1). A1 now drives the nMOS cascode
+       MN2 between M2's drain x and the pMOS diode MP2, so its loop has one
+       high-impedance node, a1o, and the β-multiplier closes through
+       low-impedance nodes only (doc/sizing.rst). The pulse of
+       ``vref/kick.tcl`` at tt, 27 °C settles without a compensation
+       capacitor (x back within 0.1 % 10.0 µs after the pulse starts, a1o
+       11.6 µs, VREF 8.6 µs), in ``make test``. The loop-gain study at
+       every corner, temperature and supply and the step bench are not
+       built yet (unbuilt:study:stability).
    * - DR-4
      - Cascodes on the M3 and M5 drains; sizing predicts the line figure and
        refuses above 0.5 %/V.
@@ -125,12 +133,12 @@ signoff/vref.toml.
    * - DR-13
      - M1 and M2 cascoded; sizing refuses a saturated device below
        4 VT + 50 mV at ss, ff, -20 and 80 °C.
-     - Changed fix: A1 holds M2's drain at VREF instead of at M1's drain, so
-       M2 keeps 0.36 to 0.47 V over every corner and temperature at 1.2 V
+     - Changed fix: A1 holds M2's drain x at VREF instead of at M1's drain,
+       so M2 keeps 0.36 to 0.47 V over every corner and temperature at 1.2 V
        (doc/sizing.rst), and the change went through the review of R3. The
        sizing refuses any saturated device below 4 VT + 50 mV at tt, ss, ff,
        -20, 27, 80 °C and 1.08, 1.2, 1.32 V. In ``make sizes`` the tightest
-       is M5 at ff, 80 °C, 1.08 V with 18.0 mV to spare. tests/sizing.test
+       is M5 at ff, 80 °C, 1.08 V with 19.7 mV to spare. tests/sizing.test
        refuses 0.1 mV short and passes 0.1 mV over. The temperature bench is
        not built yet (vref:spec:tc).
    * - DR-14
@@ -181,12 +189,12 @@ signoff/vref.toml.
        loop bandwidth (phase margin about −13° in the reviewer's model at tt
        27 °C, ss -20 °C and ff 80 °C). Suggested fix: about 3 MΩ in series
        with CC.
-     - Not fixed. vref/kick.tcl confirms it on the built netlist: after a
-       2 nA step into d2 at tt, 27 °C, VREF relaxes between 0.39 and 0.63 V
-       (listed as miss:vref:kick). Trials in a copy with an ideal 1 MΩ in
-       series with CC, 1 pF of Miller CC, 2 pF from d2 to ground, 5 pF at
-       a1o and 10 pF at pg all kept relaxing. The loop-gain study chooses
-       the compensation (unbuilt:study:stability).
+     - Superseded by the change of the current source. The first schematic
+       relaxed between 0.39 and 0.63 V after a 2 nA kick at tt, 27 °C, and
+       no capacitor could mend it, because A1 closed the main current loop
+       through M9, the master diode and every leg. CC, M8, M9 and the master
+       are gone; A1 drives MN2 (DR-3, R4-1 to R4-5), and the pulse of
+       ``vref/kick.tcl`` settles at tt, 27 °C in ``make test``.
    * - R3-2
      - Review: the start-up pull-up (three pMOS diodes and an 8-unit stack
        with its gate at VSS) carries 1.35 nA at tt, 27 °C and 38 pA at ss,
@@ -210,7 +218,10 @@ signoff/vref.toml.
      - Review: A1's tail keeps only 0.12 V at ss, -20 °C and 1.08 V, since
        its inputs now sit at VREF.
      - Shown: MPA is in the sizing's headroom list, and every point passes
-       in ``make sizes``.
+       in ``make sizes``. A1's output device MA2, whose VSD is
+       VSG(MA2) − VGS(MN2) in the changed circuit, is in the list too, and
+       MN2 is widened for it (128 fingers, MA2 28.9 mV over the bound at ss,
+       -20 °C, 1.08 V).
    * - R3-5
      - Review: a string of 4 units paired with parallel fingers leaves 3 to
        6 mV of threshold difference in a pair, moving 2.5 mV between
@@ -221,6 +232,58 @@ signoff/vref.toml.
        operating point everywhere (doc/sizing.rst). Pair M5–M7 is strings on
        both sides.
    * - R3-6
-     - Review: an nMOS clamp on d2 leaked at 80 °C and moved I_P by up to
-       49 %.
+     - Review: an nMOS clamp on M2's drain leaked at 80 °C and moved I_P by
+       up to 49 %.
      - No clamp is drawn.
+   * - R4-1
+     - The start-up path cannot tell a stopped core (pg at VDD, legs at
+       0.1 % of their current, VREF near half its value) from a running
+       one. The start-up study also starts from that state at ff, -20 °C
+       and tt, 27 °C; where it misses 500 µs, the start-up senses the core
+       current.
+     - Not built yet: the start-up bench and its stopped-state cases
+       (vref:spec:startup*). The legs and MP2 now run 16 times denser at
+       the same area (strings of 4), which the review expects to weaken the
+       stopped state.
+   * - R4-2
+     - The start-up pull-down's off-current at ff, 80 °C, 1.32 V is at most
+       0.5 % of I_P; the inverter's low level stays within a few mV of VSS.
+     - Shown: the sizing chooses MSP from a device run of 1 to 64 units in
+       series (one unit leaks 7.16 nA at ff, 80 °C, 32 units 0.126 nA) and
+       refuses a netlist whose pull-down leaks more than 0.5 % of I_P at ff,
+       80 °C, 1.32 V. In ``make sizes`` MSP is a string of 32 and leaks
+       0.119 nA, 0.23 % of I_P, with su at 0.9 mV. tests/sizing.test
+       (sizing-refuse-12) refuses 0.2651 nA against a bar of 0.2650 nA and
+       passes 0.2649, and sizing-pull-1 and -2 test the choice. The
+       temperature bench at ff is not built yet (vref:spec:tc).
+   * - R4-3
+     - MP2 and M1 fall below the headroom bound as diodes at ff, 80 °C. The
+       legs and MP2 run denser; every diode is checked against the bound or
+       carries its VDS factor in the equations.
+     - Shown: the legs and MP2 are 16 strings of 4 units per I_P, chosen by
+       the sizing as the shortest strings that keep MP2 15 mV over the
+       bound (22.9 mV at ff, 80 °C, 1.08 V in ``make sizes``). The tail
+       references are strings of 16 and pass the bound. M1's factor f1
+       enters equation 2 (tests/sizing.test, sizing-eq2-3, worked by hand),
+       as the factors of M4, M6 and M7 already entered equation 3; M1 sits
+       55.6 mV under the bound at ff, 80 °C. The sizing refuses a diode
+       without its factor 0.1 mV under the bound and passes it 0.1 mV over
+       (sizing-refuse-11, -13). The temperature bench at ff is not built
+       yet (vref:spec:tc).
+   * - R4-4
+     - The time-domain checks cannot see A1's loop through VREF alone. The
+       pulse is judged on x and on A1's output, VREF for the core's loops.
+     - Shown at tt, 27 °C: ``vref/kick.tcl`` judges x, a1o and VREF, each
+       within 0.1 % of its operating point from 100 µs after the pulse on,
+       and checks x's rise against 2 nA / g_m(MN2) (ratio 0.92). Its
+       judgement is tested in tests/kick.test (a sample just inside and just
+       outside the band and the deadline, a trace cut short, missing or
+       garbled). The 18 points of the loop-gain study are
+       unbuilt:study:stability.
+   * - R4-5
+     - The simulation-time budget was measured on the wrong netlist: after
+       layout every finger is extracted as its own device.
+     - Not built yet: the first layout step times the benches on an
+       extracted tile (unbuilt:vref:layout). The schematic fold is timed
+       in doc/sizing.rst (whole vref run 141 s unit by unit, 13.8 s
+       folded).

@@ -7,15 +7,23 @@ Analog Circuits" (Section II), built from lv unit fingers (W = 1 µm,
 L = 2 µm). ``vref/sizing.tcl`` solves the finger counts from the measured
 device data in char/results and writes ``vref/sizes.tcl``, which
 ``vref/netlist.tcl`` turns into ``build/spice/vref.spice``. ``make sizes``
-runs the solve (about 1 minute on 8 cores); ``make`` and ``make test`` only
-read the committed sizes.tcl, and ``make test`` checks that a new solve
-writes the same file byte for byte.
+runs the solve (30 s on 8 cores); ``make`` and ``make test`` only read the
+committed sizes.tcl, and ``make test`` checks that a new solve writes the
+same file byte for byte.
 
 The circuit
 -----------
 
 Every branch carries a multiple of I_P, which is 50 nA at tt and 27 °C by
-choice. The supply draws 12 I_P plus the start-up pull-up.
+choice. The supply draws 11.5 I_P plus the start-up pull-up.
+
+The β-multiplier closes its current loop through low-impedance nodes only.
+M1 is a diode fed by the leg MP1, M2 has four times its aspect ratio and
+MR1 in its source, and M2's current flows through the nMOS cascode MN2 into
+the pMOS diode MP2, which sets pg for every leg. A1 compares M2's drain (x)
+with VREF and drives MN2's gate, so x stays at VREF whatever VDD does. The
+only high-impedance node of A1's loop is A1's output (a1o), and x, the
+source of MN2, is a low-impedance node.
 
 .. list-table::
    :header-rows: 1
@@ -26,11 +34,24 @@ choice. The supply draws 12 I_P plus the start-up pull-up.
      - drawn as (vref/sizes.tcl)
    * - M1, M2
      - β-multiplier pair, K2/K1 = 4. M1 is a diode at d1, M2 has MR1 in its
-       source (r) and its drain on d2.
+       source (r) and its drain on x.
      - 3 and 12 strings of 4 units
    * - MR1
      - deep-triode stack from r to VSS, gate at VREF
      - 31 units in series
+   * - MN2
+     - cascode from x to pg, gate at a1o
+     - 128 fingers
+   * - MP2
+     - pMOS diode at pg, carries M2's current
+     - 16 strings of 4 units
+   * - MP1 … MPT2
+     - pMOS legs on pg into d1, v4 (3 I_P), v6, vc, vt1 and vt2
+     - 16 strings of 4 units per I_P
+   * - A1
+     - pMOS pair MA1 (gate VREF) and MA2 (gate x) on tail a1t, nMOS mirror
+       load MA3/MA4, output a1o; own tail leg MPA of I_P/2
+     - pair 4 fingers each, load 1 string of 8, tail 8 strings of 4
    * - M4
      - diode at v4, 3 I_P
      - 8 strings of 4 units
@@ -39,65 +60,77 @@ choice. The supply draws 12 I_P plus the start-up pull-up.
      - M3 594 fingers, M6 3 strings of 4
    * - M5, M7
      - second pair, common source s2. M7 is the diode at VREF.
-     - M5 9 strings of 4, M7 3 strings of 4
+     - M5 8 strings of 4, M7 3 strings of 4
    * - MT1, MT2, MTR1, MTR2
      - tail sinks of 2 I_P at s1 and s2, each mirrored from its own
        reference diode (vt1, vt2) on a leg
-     - sinks 8 strings of 8 units, references 4 strings of 8
+     - sinks 4 strings of 16 units, references 2 strings of 16
    * - M3C, M5C
      - cascodes on the M3 and M5 drains, gates at vc
      - 16 fingers each
    * - MC
      - diode in M7's feed, vc = VREF + VGS(MC), no extra current
      - 8 fingers
-   * - MP1 … MPT2
-     - pMOS legs on pg into d1, d2, v4 (3 I_P), v6, vc, vt1 and vt2
-     - 64 fingers per I_P
-   * - MP0
-     - diode-connected master of pg, carries I_P/2
-     - 32 fingers
-   * - A1
-     - pMOS pair MA1 (gate VREF) and MA2 (gate d2) on tail a1t, nMOS
-       mirror load MA3/MA4, output a1o; own tail leg MPA of I_P/2
-     - pair 4 fingers each, load 1 string of 8, tail 32 fingers
-   * - M9, M8
-     - M9 (gate a1o) sinks the master's current, M8 cascodes it (gate VREF)
-     - M9 1 string of 24, M8 4 fingers
-   * - CC
-     - cap_cmim from d2 to a1o
-     - 10 µm × 10 µm
    * - start-up
      - three pMOS diodes and an 8-unit pMOS stack (gate at VSS) pull su
        up; MSN (gate VREF) pulls it down; MSP (gate su) pulls pg down
-     - 1 finger each for MSN and MSP
+     - MSN 1 finger, MSP 1 string of 32
 
 Devices that run as diodes, and their mirror partners, are strings of units
 in series with one gate. A string of 4 is one device of 4 times the length,
 so at the same current it sits 4 times denser. We need that because the lv
 nMOS threshold of equation 1 is only 88 mV at ff and 80 °C (char/results),
 and a weak-inversion diode at a few nA per unit finger would sit at VGS of
-one or two VT, where its current already depends on VDS.
+one or two VT, where its current already depends on VDS. The pMOS legs run
+as strings of 4 at the same gate area as 64 single fingers per I_P, 16
+times denser, so that MP2 keeps its VSD above the headroom bound (see
+below).
 
-A1 keeps d2 at VREF. In the plan A1 held the drains of M1 and M2 equal,
-which leaves M2 with VGS1 less the drop on MR1, two or three VT at ff and 80
-°C (DR-13). With d2 at VREF, M2 keeps 0.36 to 0.47 V at 1.2 V over every
-corner and temperature (the sizing's operating points), and both M1's and
-M2's drain voltages are independent of VDD, which is what the line
-regulation needs. The cascodes M3C and M5C take their gate from vc, one
-diode above VREF, which MC makes in M7's own feed, so no leg is added.
+M2's drain is held at VREF rather than at M1's drain. Held at VGS1, M2 would
+keep only VGS1 less the drop on MR1, two or three VT at ff and 80 °C
+(DR-13). With x at VREF, M2 keeps 0.36 to 0.47 V at 1.2 V over every corner
+and temperature (the sizing's operating points), and the drain voltages of
+both M1 and M2 are independent of VDD. The cascodes M3C and M5C take their
+gate from vc, one diode above VREF, which MC makes in M7's own feed, so no
+leg is added.
+
+Netlist form
+------------
+
+The netlist writes the parallel unit fingers of one device as one kit
+instance (w = N µm, l = 2 µm, ng = N). A device of K strings of L units is
+written as L instances of K fingers each, one per stage, with the middle
+nodes of the K strings joined. The layout will join them too. Each stage is
+then a row of K fingers on one pair of nets, which the MOS array of the
+primitive library draws as it draws a mirror output, and which both netgen
+and the kit's KLayout deck merge into one device. With the middle nodes
+apart, every string would be a separate chain of L devices in LVS and in the
+extracted netlist. The long-L stack primitive (bare diffusion between the
+units, contacts only at the ends) stays for the single strings: MR1, the
+start-up stack MSU and the pull-down MSP. The mismatch of K strings of L
+units and of L stages of K fingers is the mean of the same K L units, since
+the kit draws each instance's threshold and mobility offsets with σ scaled
+by 1/sqrt(w l).
+
+``tclsh vref/netlist.tcl SIZES OUT units`` writes the same circuit unit by
+unit, with the strings apart, for comparison. At tt, 27 °C the two agree to
+26.6 µV in VREF and 0.06 % in the supply current (the dc bench's run at tt,
+27 °C of both, below), and tests/vref_netlist.test (vref-netlist-12)
+requires 0.1 mV and 0.1 %. The folded netlist holds 218 kit instances, the
+unit-by-unit one 1,809.
 
 A1's polarity
 -------------
 
-The loop must be negative. A rise at d2 turns MA2 down, MA4 (mirroring MA1)
-pulls a1o down, M9 sinks less of the master's current, pg rises, and every
-leg, MP2 among them, gives less current, so d2 falls. MA2, the input whose
-drain is the output, therefore takes d2, and MA1, on the mirror's diode
-side, takes VREF. tests/vref_netlist.test (vref-netlist-9) runs the
-operating point of the netlist with the dc bench's nodesets twice: as drawn,
-d2 sits within 10 mV of VREF and a1o at 0.30 V; with the two inputs
-swapped, the same nodesets end with a1o at the rail (1.20 V), d2 at 1.19 V
-and VREF at 0.86 V.
+The loop must be negative. A rise at x turns MA2 down, MA4 (mirroring MA1)
+pulls a1o down, and x, MN2's source, follows a1o down. MA2, the input whose
+drain is the output, therefore takes x, and MA1, on the mirror's diode side,
+takes VREF. An operating point cannot show the sign, because .op finds the
+equilibrium with x at VREF whichever way round the inputs are.
+tests/vref_netlist.test (vref-netlist-9) runs the pulse of
+``vref/kick.tcl`` on the netlist as drawn, where x settles, and with the two
+inputs swapped, where x runs 0.44 V away from its operating point by the end
+of the run.
 
 How the sizes are solved
 ------------------------
@@ -113,7 +146,7 @@ string of 4 against one unit at equal current per aspect (3.1 mV at tt, 27
 °C). MR1 is written with the full triode law, I = β_R (VREF − VTH − V_R/2)
 V_R, because at 1.4 mV per unit the V_R/2 term is 5 % of the drive.
 
-The steps are those of the paper.
+The steps of the paper come first.
 
 1. Equation 2 gives MR1's length for I_P = 50 nA at VREF = VTH0 (33 units).
 2. M3 comes from the headroom of the first tail sink. With the pair's body
@@ -128,8 +161,33 @@ The steps are those of the paper.
    M5 comes to 6 strings.
 5. The script then writes the netlist, runs its operating point at tt,
    27 °C, takes η of each pair and of M1 and M2 from the run, solves
-   equations 6 and 2 again, and repeats until the sizes repeat
-   (four rounds, M5 9 strings, MR1 31 units).
+   equations 6 and 2 again, and repeats until the sizes repeat (three
+   rounds, M5 8 strings, MR1 31 units; M5 alternates between 8 and 9).
+
+Three choices follow on the solved core. Each takes the first size that
+clears its bar, and the operating point at tt, 27 °C hardly moves with any
+of them.
+
+6. The start-up pull-down MSP is a stack of units with its gate at su. A
+   device run at ff, 80 °C with the gate at VSS and 1.32 V across the stack
+   measures the leak of 1 to 64 units, and the shortest stack that leaks at
+   most two thirds of 0.5 % of the designed I_P (0.167 nA) is taken. One
+   unit leaks 7.16 nA, 16 units 0.246 nA and 32 units 0.126 nA, so MSP is a
+   string of 32.
+7. The legs and MP2 keep 64 units per I_P, as strings of 1, 2, 4 or 8. The
+   shortest string whose MP2 keeps 15 mV over the headroom bound at every
+   corner and temperature at 1.08 V is taken. Single fingers leave MP2
+   78.2 mV under the bound at ff, 80 °C, strings of 2 leave it 29.8 mV under
+   and strings of 4 22.8 mV over.
+8. MN2 doubles from 16 fingers until A1's output device MA2 keeps 15 mV over
+   the bound at every corner and temperature at 1.08 V. MA2's VSD is
+   VSG(MA2) − VGS(MN2), so a wider MN2, deeper in weak inversion, gives it
+   room. The worst point is ss at -20 °C: 16 fingers leave −24.8 mV,
+   32 −6.9 mV, 64 +11.0 mV and 128 +28.9 mV.
+
+The 15 mV keeps the choices away from their bars, so that a shift of a few
+mV elsewhere in the solve does not flip them. The refusals below use the
+bars themselves.
 
 Body effect
 -----------
@@ -143,19 +201,56 @@ pair, and the β-multiplier, whose M2 source sits on MR1's drop.
 For the pairs the script takes η from the operating-point run, as the mean
 of I_D / (g_m VT) of the two devices, each at its own VSB and current. The
 η(VSB) table of char/results (band η, 10 to 200 nA) is the first guess. It
-gives 1.35 at s1 and s2, while the run gives 1.229 and 1.230, because M3
-runs at 0.08 nA per finger and M5, M6 and M7 at 4 to 20 nA per unit, well
-below the band where the table was fitted. The lower η asks for a larger
-PTAT ratio, so M5 grows from 6 strings (table) to 9 (operating point).
+gives 1.35 at s1 and s2, while the run gives 1.229 and 1.231, because M3
+runs at 0.08 nA per finger and M5, M6 and M7 at 6 to 16 nA per string of 4,
+well below the band where the table was fitted. The lower η asks for a larger
+PTAT ratio, so M5 grows from 6 strings (table) to 8 (operating point).
 
 In the β-multiplier the body of M2 is on VSS while its source is at r, so
 V_R = VT ln(K2/K1) in the EKV limit rather than η VT ln(K2/K1). The script
-writes equation 2 with η12 = V_R / (VT ln(K2/K1)) from the run, 1.189 at
-tt, 27 °C (1.0 in the first guess), which shortened MR1 from 33 to 31 units.
+writes equation 2 with η12 = V_R / (VT ln(K2 / (K1 f1))) from the run,
+1.184 at tt, 27 °C (1.0 in the first guess), which shortened MR1 from 33 to
+31 units. f1 is M1's diode factor, below.
 
 The residual of this handling, VREF and the TC with the pair bodies tied to
 their sources, is measured with the temperature bench
 (unbuilt:study:body_effect).
+
+Diodes
+------
+
+A weak-inversion diode runs at VDS = VGS, and where that is only a few VT
+its current carries the factor 1 − exp(−VDS/VT), which its saturated
+partner does not. At ff and 80 °C, where the thresholds are lowest, this
+moves the mirror ratio by several per cent at the hot end only, which shows
+as TC at ff (R4-3). Every diode with a saturated partner is therefore
+either kept above the headroom bound or has its factor in the equations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - diode
+     - handled by
+     - worst VDS over 4 VT + 50 mV (make sizes)
+   * - M1
+     - f1 in equation 2, V_R = η12 VT ln(K2 / (K1 f1))
+     - −55.6 mV at ff, 80 °C (f1 = 0.9996 at tt, 27 °C)
+   * - M4
+     - its factor in the fixed point of VGS4
+     - 
+   * - M6, M7
+     - fa and fb in the pair terms of equation 3
+     - 
+   * - MP2
+     - legs as strings of 4, above the bound
+     - +22.9 mV at ff, 80 °C, 1.08 V
+   * - MTR1, MTR2
+     - strings of 16, above the bound
+     - passes everywhere
+
+MA3 only sets A1's offset, which reaches VREF through M2's output
+conductance, and MC only sets the cascode gates, so neither is listed.
 
 What the script refuses
 -----------------------
@@ -163,44 +258,56 @@ What the script refuses
 The script exits 1 and writes nothing when any condition below fails at
 any corner (tt, ss, ff), temperature (-20, 27, 80 °C) or supply (1.08, 1.2,
 1.32 V). The operating points of the candidate netlist give the node
-voltages and device currents.
+voltages and device currents. Worst points and values are those of
+``make sizes`` (vref/sizes.tcl, checks).
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
    * - condition
-     - worst point (make sizes)
+     - worst point
      - value
-   * - VDS of every saturated device ≥ 4 VT + 50 mV (M2, M3, M5, both
-       cascodes, tail sinks, M8, M9, A1's pair and output device, every leg)
+   * - VDS of every saturated device ≥ 4 VT + 50 mV (M2, MN2, M3, M5, both
+       cascodes, tail sinks, A1's pair and its output devices MA2 and MA4,
+       every leg, A1's tail)
      - M5 at ff, 80 °C, 1.08 V
-     - 18.0 mV to spare
+     - 19.7 mV to spare
+   * - VDS of every diode without its factor in the equations (MP2, MTR1,
+       MTR2) ≥ 4 VT + 50 mV
+     - MP2 at ff, 80 °C, 1.08 V
+     - 22.9 mV to spare
+   * - start-up pull-down leak ≤ 0.5 % of I_P at ff, 80 °C, 1.32 V
+     - ff, 80 °C, 1.32 V
+     - 0.119 nA, 0.23 % of I_P
    * - M1 to M7 in weak inversion, ≤ 100 nA per unit finger (strings
        counted per unit)
      - M4 at ff, 80 °C, 1.32 V
-     - 78.9 nA
+     - 79.4 nA
    * - line from the VGS shift of M3 and M5 < 0.5 %/V
-     - ss, 80 °C
-     - 0.284 %/V
+     - ff, 80 °C
+     - 0.289 %/V
    * - σ/μ of VREF ≤ 1.2 %
      - ff, -20 °C
-     - 0.667 %
+     - 0.670 %
    * - 0.1 to 10 Hz noise with the worst-case factor ≤ 40 µVrms
-     - tt, -20 °C
-     - 31.9 µVrms
+     - ff, -20 °C
+     - 31.7 µVrms
    * - supply current at ff, 80 °C, 1.32 V ≤ 0.9 µA
      - ff, 80 °C, 1.32 V
-     - 0.681 µA
+     - 0.654 µA
    * - M4 a multiple of 4
      - 
      - 8 strings
 
+A1's output device MA2 keeps 28.9 mV over the bound at its worst point, ss
+at -20 °C and 1.08 V, where an MN2 of 16 fingers (the probe of the plan)
+left it 24.8 mV short. The inverter's low level su stays at 0.9 mV at ff,
+80 °C, 1.32 V, so the pull-down's gate is at VSS to within that.
+
 The weak-inversion bound is 100 nA per unit finger because the band η that
 equation 1 uses (1.36 at tt) matches the local η of one unit within 8 % up
-to 100 nA (1.47), while at 200 nA the unit is at 1.68. Diode-connected
-devices (M1, M4, M6, M7, the tail references, MC, MA3, MP0) are not in the
-headroom list, as their VDS is their own VGS.
+to 100 nA (1.47), while at 200 nA the unit is at 1.68.
 
 The line figure is the VDS change of M3 and M5 between 1.08 and 1.32 V,
 from the operating points, times the measured VGS shift per volt, over
@@ -210,8 +317,8 @@ The mismatch and noise predictions carry each device's gain into VREF,
 multiplied by the loop gain of MR1, 1 / (1 − η VT / (VREF − VTH_R)), about
 1.2. M3 to M7 and M4 reach VREF one to one. The tails, their references and
 the feeds of M6 and M7 reach it with (1 + I6/I3) η_pair / η_device, about 2,
-because the current of M3 (or M5) is the tail less the feed. M1, M2 and
-their legs reach it through I_P with η4 / (η2 η12 ln 4), about 0.9. σ of
+because the current of M3 (or M5) is the tail less the feed. M1, M2, MP1
+and MP2 reach it through I_P with η4 / (η2 η12 ln(4 / f1)), about 0.9. σ of
 each device is A_VT / sqrt(2 W L) with the A_VT of char/results, defined on
 the pair difference. The noise of each device is S_Vg W L of char/results
 over its area, integrated as K ln 100, times Brederlow's worst-case factor
@@ -220,13 +327,13 @@ Considerations for CMOS Analog Circuit Design", statistical effects) with
 σ = 1 and N_t,f = S_Vg W L Cox² / q², 1.33 µm⁻² for nMOS and 6.5 µm⁻² for
 pMOS from the kit's oxide thickness. At tt, 27 °C the largest shares are
 the four gain-2 feeds and tail legs (11.4 µVrms each) and the tail
-references (8.8 µVrms each).
+references (8.7 µVrms each).
 
 Predictions
 -----------
 
 From ``make sizes`` (vref/sizes.tcl): VREF of equations 2 and 3 against the
-operating point of the same netlist, I_P and σ/μ of the model.
+operating point of the same netlist, I_P, σ/μ and noise of the model.
 
 .. list-table::
    :header-rows: 1
@@ -240,30 +347,49 @@ operating point of the same netlist, I_P and σ/μ of the model.
      - noise
    * - tt
      - -20 / 27 / 80
-     - 0.4631 / 0.4608 / 0.4598 V
-     - 0.4636 / 0.4652 / 0.4616 V
-     - 49.5 / 50.1 / 52.1 nA
+     - 0.4588 / 0.4567 / 0.4567 V
+     - 0.4591 / 0.4607 / 0.4582 V
+     - 48.0 / 48.8 / 51.3 nA
      - 0.60 %
-     - 31.9 / 31.4 / 30.7 µV
+     - 31.7 / 31.4 / 30.9 µV
    * - ss
      - -20 / 27 / 80
-     - 0.5096 / 0.5076 / 0.5066 V
-     - 0.5095 / 0.5115 / 0.5084 V
-     - 48.4 / 48.8 / 50.8 nA
+     - 0.5051 / 0.5031 / 0.5026 V
+     - 0.5046 / 0.5066 / 0.5040 V
+     - 46.9 / 47.5 / 49.7 nA
      - 0.54 %
-     - 31.7 / 31.4 / 30.8 µV
+     - 31.4 / 31.2 / 30.9 µV
    * - ff
      - -20 / 27 / 80
-     - 0.4173 / 0.4151 / 0.4142 V
-     - 0.4185 / 0.4196 / 0.4154 V
-     - 50.3 / 51.2 / 54.0 nA
-     - 0.67 %
-     - 31.8 / 31.2 / 30.2 µV
+     - 0.4133 / 0.4115 / 0.4141 V
+     - 0.4143 / 0.4156 / 0.4150 V
+     - 48.7 / 49.9 / 54.0 nA
+     - 0.65 to 0.67 %
+     - 31.7 / 31.3 / 30.6 µV
 
-The equations stay within 4.5 mV of the operating point everywhere. The
-operating points span 3.6 mV (tt), 3.1 mV (ss) and 4.3 mV (ff) over
--20 to 80 °C at these three temperatures. The box TC over the full range is
-the temperature bench's figure, not this table's.
+The equations stay within 4.1 mV of the operating point everywhere. The
+operating points span 2.5 mV (tt), 2.6 mV (ss) and 1.3 mV (ff) over -20 to
+80 °C at these three temperatures. The box TC over the full range is the
+temperature bench's figure, not this table's.
+
+The dc bench of signoff/vref.toml (``make test`` on 2026-12-25) reads the
+following at 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VREF at -20 / 27 / 80 °C
+     - supply current at -20 / 27 / 80 °C
+   * - tt
+     - 0.4588 / 0.4602 / 0.4570 V
+     - 0.530 / 0.562 / 0.576 µA
+   * - ss
+     - 0.5045 / 0.5064 / 0.5036 V
+     - 0.510 / 0.542 / 0.553 µA
+   * - ff
+     - 0.4133 / 0.4140 / 0.4125 V
+     - 0.544 / 0.577 / 0.618 µA
 
 Second numbers
 --------------
@@ -273,8 +399,8 @@ signoff/vref.toml, and ``make test`` counts each line. The limits are 10 mV
 for VREF and 10 % for the supply current at tt, 27 °C, and for σ/μ the 95 %
 interval of a 40-sample σ, 0.779 to 1.221 times the prediction. The dc
 bench prints the supply current, not I_P, so the script's I_P is compared
-as its supply prediction, 12 I_P plus the start-up pull-up of the operating
-point. From ``make test`` on 2026-12-25:
+as its supply prediction, 11.5 I_P plus the start-up pull-up of the
+operating point. From ``make test`` on 2026-12-25:
 
 .. list-table::
    :header-rows: 1
@@ -284,46 +410,117 @@ point. From ``make test`` on 2026-12-25:
      - sign-off run
      - result
    * - VREF, tt, 27 °C
-     - 0.4608 V
-     - 0.4647 V (dc bench)
-     - −3.9 mV, within 10 mV
+     - 0.4567 V
+     - 0.4602 V (dc bench)
+     - −3.5 mV, within 10 mV
    * - supply current, tt, 27 °C
-     - 602.3 nA
-     - 603.9 nA (dc bench)
-     - −0.3 %, within 10 %
+     - 562.1 nA
+     - 561.6 nA (dc bench)
+     - +0.1 %, within 10 %
    * - σ/μ, tt
-     - 0.600 %
-     - 0.699 % (40 samples)
-     - ratio 1.165, within 0.779 to 1.221
+     - 0.603 %
+     - 0.559 % (40 samples)
+     - ratio 0.927, within 0.779 to 1.221
    * - σ/μ, ss
-     - 0.543 %
-     - 0.633 %
-     - ratio 1.165
+     - 0.545 %
+     - 0.500 %
+     - ratio 0.917
    * - σ/μ, ff
-     - 0.663 %
-     - 0.775 %
-     - ratio 1.169
+     - 0.668 %
+     - 0.622 %
+     - ratio 0.932
 
-The σ/μ prediction reads 14 to 17 % low at all three corners alike, which
-points at a gain or a device that the model leaves out rather than at the
-spread of 40 samples. It is inside the interval, and the 1.2 % design bar
-keeps the measured worst (0.775 %) well under the 1.5 % row.
+The σ/μ ratios of the folded netlist sit 7 to 8 % below the prediction. The
+unit-by-unit netlist of the same sizes read 0.646, 0.586 and 0.708 % in the
+timing run below (ratios 1.07, 1.07 and 1.06), on a different random draw,
+because the two netlists hold different numbers of instances. Both sets lie
+inside the interval, which at ±22 % is wider than the gap between them.
 
-The same run measures current/schematic at 0.551 to 0.646 µA over tt, ss and
-ff at -20, 27 and 80 °C (1 µA row) and mismatch/schematic at 0.633 to
-0.775 % (1.5 % row). The sign-off run of signoff/vref.toml took 930 s of
-wall time on 8 cores, shared with other runs.
+The same run measures current/schematic at 0.510 to 0.618 µA over tt, ss and
+ff at -20, 27 and 80 °C (1 µA row) and mismatch/schematic at 0.500 to
+0.622 % (1.5 % row).
 
-Not met
--------
+The pulse
+---------
 
-The line-regulation loop is not stable as drawn. ``vref/kick.tcl`` steps
-2 nA into d2 at tt, 27 °C, and VREF then relaxes between 0.39 and 0.63 V
-with a period of about 64 µs. A plain Miller capacitor from d2 to a1o does
-not split the poles here, because the path from a1o to d2 (M9, the master
-and the legs) does not invert, and pg carries the gates of 640 leg fingers
-with a master of I_P/2. Hand trials in a copy of the netlist with CC to
-ground at d2 (2 pF), a larger Miller CC (1 pF), 5 pF at a1o, 10 pF at pg
-and an ideal 1 MΩ in series with CC all kept relaxing. The loop-gain study
-chooses the compensation (unbuilt:study:stability), and the kick stays on
-signoff/pending as miss:vref:kick until it settles.
+``vref/kick.tcl`` injects 2 nA for 2 µs into x at tt, 27 °C, after the
+operating point of the same deck, and follows x, a1o and VREF for 300 µs.
+Each must be back within 0.1 % of its operating point 100 µs after the
+pulse starts and stay there to the end of the run. VREF alone cannot show
+A1's loop, because x reaches VREF only through M2's output conductance, so
+x and a1o are judged too (R4-4). A sustained step is not used, because it
+moves the operating point itself. From ``make test`` on 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - operating point
+     - peak deviation
+     - last outside 0.1 %
+   * - x
+     - 0.4591 V
+     - −1.238 mV
+     - 10.0 µs after the pulse starts
+   * - a1o
+     - 0.5463 V
+     - −1.747 mV
+     - 11.6 µs
+   * - VREF
+     - 0.4602 V
+     - −0.929 mV
+     - 8.6 µs
+
+x first rises by 1.16 mV while the pulse is on, then falls below its
+operating point when the pulse ends and A1 has already moved a1o. The rise
+is the kick's second number: x sits on MN2's source, so before A1 acts it
+rises by at most 2 nA / g_m(MN2) = 1.257 mV (g_m = 1.59 µS from the same
+operating point). The ratio is 0.92, and the script accepts 0.6 to 1.1,
+which a pulse of the wrong sense or a factor of 2 leaves. The loop-gain
+study at every corner, temperature and supply, and the pulse at those
+points, are unbuilt:study:stability.
+
+Simulation cost
+---------------
+
+The unit-by-unit netlist and the folded one of the same sizes, timed on this
+8-core machine in one sitting on 2026-12-25. The dc operating point is the
+run.sp that signoff writes for tt, 27 °C, run again by hand five times; a
+single run's time is the gap between signoff's command file and its log in
+build/signoff/vref/spec/dc; the whole run is ``time signoff run
+signoff/vref.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - instances
+     - dc operating point, tt, 27 °C
+     - longest single run
+     - mean of the 129 runs
+     - whole vref run
+   * - unit by unit
+     - 1,809
+     - 1.55 to 2.21 s
+     - 88.7 s (ss, sample with seed 27)
+     - 6.4 s
+     - 141 s
+   * - folded
+     - 218
+     - 0.31 to 0.48 s
+     - 1.85 s (ss, -20 °C)
+     - 0.75 s
+     - 13.8 s
+
+Unit by unit, the ss sample with seed 27 went through dynamic gmin stepping
+for 88.7 s, and 8 of the 129 runs stepped gmin. Folded, with the dc bench's
+nodesets near the new operating point, 3 runs step gmin (ss and tt at
+-20 °C, the ss sample with seed 37), and the slowest sample is that ss
+sample at 1.19 s. The budget is 20 minutes for the whole vref run. For
+comparison, the netlist of the first schematic (1,715 instances, master
+diode and M9) took 9.3 s for one operating point at tt, 27 °C in the same
+sitting.
+
+After layout every row runs on the extracted netlist, where Magic extracts
+each drawn finger as its own device, so these times hold for the schematic
+only (R4-5, the first layout step).

@@ -75,17 +75,28 @@ foreach config $argv {
     }
 }
 
-# second numbers of the sizing against the vref run; each comparison counts once
+# second numbers of the sizing against the vref run; each comparison
+# counts once, and a failing one listed as miss:second:NAME is printed only
 if {"signoff/vref.toml" in $argv} {
     catch {exec tclsh vref/second.tcl 2>@1} second
     puts "\nsizing against the sign-off run:\n$second"
+    set file [open signoff/pending]
+    set pending [read $file]
+    close $file
     set lines [regexp -all -inline -line {^(?:PASS|FAIL)  .*$} $second]
     if {![llength $lines]} {
         incr failed
     }
     foreach line $lines {
-        if {[string match "PASS*" $line]} {
+        set listed [expr {[regexp {^\S+  second:(\w+)} $line -> name]
+                          && [regexp -line "^miss:second:$name\\s+\\S" $pending]}]
+        if {[string match "PASS*" $line] && !$listed} {
             incr passed
+        } elseif {[string match "PASS*" $line]} {
+            puts "FAIL  second:$name passes, but miss:second:$name is still on signoff/pending"
+            incr failed
+        } elseif {$listed} {
+            puts "MISS  second:$name (listed as miss:second:$name)"
         } else {
             incr failed
         }

@@ -77,4 +77,37 @@ test second-predictions-1 {a sizes file without predictions, or a missing one, f
         [catch {second::predicted {tt {27 {vref x}}} tt 27 vref} two] $two
 } -result {1 {PATH sets no predictions} 1 {predicted vref at tt, 27 C is 'x'}}
 
+# predicted lines: every point 0.2 %/V by the model and 0.25 by the
+# operating points, but where CHANGES {corner celsius {line L line_op O}} says
+proc second_lines {changes} {
+    set predicted {}
+    foreach corner {tt ss ff} {
+        foreach celsius {-20 27 80} {
+            dict set predicted $corner $celsius {line 0.2 line_op 0.25}
+        }
+    }
+    foreach {corner celsius values} $changes {
+        dict set predicted $corner $celsius $values
+    }
+    lindex [second::line $predicted] 0
+}
+
+test second-line-1 {the model at 0.601 and 1.399 of the operating points passes, 0.599 and 1.401 fail} -body {
+    lmap ratio {0.601 1.399 0.599 1.401} {
+        second_lines [list ff 80 [list line [expr {$ratio * 0.5}] line_op 0.5]]
+    }
+} -result {PASS PASS FAIL FAIL}
+
+test second-line-2 {the point with the greatest line of the operating points is judged, whichever comes first} -body {
+    list [second_lines {tt -20 {line 0.1 line_op 0.5} ff 80 {line 0.4 line_op 0.45}}] \
+        [second_lines {tt -20 {line 0.4 line_op 0.45} ff 80 {line 0.1 line_op 0.5}}] \
+        [lindex [second::line [dict create tt {-20 {line 0.2 line_op 0.25} 27 {line 0.2 line_op 0.25} 80 {line 0.2 line_op 0.25}} \
+                                      ss {-20 {line 0.2 line_op 0.25} 27 {line 0.2 line_op 0.25} 80 {line 0.2 line_op 0.25}} \
+                                      ff {-20 {line 0.2 line_op 0.25} 27 {line 0.2 line_op 0.25} 80 {line 0.1 line_op 0.5}}]] 1]
+} -result {FAIL FAIL {second:line sizing 0.100 %/V (M3 and M5), operating points 0.500 %/V at ff, 80 C, ratio 0.20 (within 0.6 to 1.4)}}
+
+test second-line-3 {a point without its line or with a garbled one fails} -body {
+    list [catch {second_lines {ss 27 {line 0.2}}} one] $one [catch {second_lines {ss 27 {line 0.2 line_op 0.2x5}}} two] $two
+} -result {1 {sizes hold no predicted line_op at ss, 27 C} 1 {predicted line_op at ss, 27 C is '0.2x5'}}
+
 cleanupTests

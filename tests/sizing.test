@@ -3,6 +3,7 @@ namespace import tcltest::*
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] vref sizing.tcl]
 set sizing_root [file dirname [file dirname [file normalize [info script]]]]
+set sizing_committed [vref::read_sizes [file join $sizing_root vref sizes.tcl]]
 
 proc sizing_near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -11,12 +12,14 @@ proc sizing_near {value expected tolerance} {
 # figures that pass every refusal, to be spoilt one at a time
 set sizing_good {
     margins {{ff 80 1.08 m5} 0.018 {ss -20 1.08 mt1} 0.05}
+    diodes {{ff 80 1.08 mp2} 0.023 {ff 80 1.08 mtr1} 0.04}
     densities {{ff 80 1.32 m4} 79e-9 {tt 27 1.2 m6} 40e-9}
     lines {{ss 80} 0.28 {tt 27} 0.2}
     sigmas {{ff -20} 0.0067 {tt 27} 0.006}
     noises {{tt -20} 32e-6 {ff 80} 30e-6}
     supply 0.68e-6
     m4 8
+    pulldown {0.12e-9 53e-9}
 }
 
 proc sizing_misses {args} {
@@ -67,7 +70,7 @@ test sizing-eq3-1 {VREF of eq. 2 and 3 at a hand-worked point} -body {
     set vt [sizing::thermal 27]
     set device [dict create vth0 0.4 kappa 0.0 i0 1e-7 vth_r 0.0 beta_r 1e-5 eta 1.0]
     set loop [dict create eta4 1.0 eta_a 1.0 eta_b 1.0 eta12 1.0 c4 3.0 ca 1.0 cb 1.0 \
-                  fa 1.0 fb 1.0 off4 0.0 offa 0.0 offb 0.0 dibl 0.0]
+                  f1 1.0 fa 1.0 fb 1.0 off4 0.0 offa 0.0 offb 0.0 dibl 0.0]
     set sizes [dict create m1 1 m2 4 m3 [expr {2 * exp(2)}] m4 2 m5 2 m6 2 m7 2 mr1 1 series {}]
     lassign [sizing::vref_at $device 27 $loop $sizes] vref current
     set drop [expr {$vt * log(4)}]
@@ -75,6 +78,20 @@ test sizing-eq3-1 {VREF of eq. 2 and 3 at a hand-worked point} -body {
     set hand_vref [expr {0.4 + $vt * log(3 * $current / 1e-7) + 2 * $vt}]
     list [sizing_near $current $hand_current 1e-15] [sizing_near $vref $hand_vref 1e-8] [format %.4f $vref]
 } -result {1 1 0.4940}
+
+test sizing-eq2-3 {M1 as a diode below the bound: its factor raises V_R to VT ln(K2 / (K1 f1))} -body {
+    # Same point as sizing-eq3-1 with M1 at VGS = 0.1 V: f1 = 1 - exp(-0.1 / VT)
+    # = 0.97907, V_R = VT ln(4 / 0.97907) = 36.40 mV against 35.86 mV.
+    set vt [sizing::thermal 27]
+    set f1 [sizing::diode_factor 0.1 $vt]
+    set device [dict create vth0 0.4 kappa 0.0 i0 1e-7 vth_r 0.0 beta_r 1e-5 eta 1.0]
+    set loop [dict create eta4 1.0 eta_a 1.0 eta_b 1.0 eta12 1.0 c4 3.0 ca 1.0 cb 1.0 \
+                  f1 $f1 fa 1.0 fb 1.0 off4 0.0 offa 0.0 offb 0.0 dibl 0.0]
+    set sizes [dict create m1 1 m2 4 m3 [expr {2 * exp(2)}] m4 2 m5 2 m6 2 m7 2 mr1 1 series {}]
+    lassign [sizing::vref_at $device 27 $loop $sizes] vref current
+    set drop [expr {$vt * log(4 / 0.97907)}]
+    list [format %.2f [expr {1e3 * $drop}]] [sizing_near $current [expr {1e-5 * ($vref - $drop / 2) * $drop}] 1e-12]
+} -result {36.40 1}
 
 test sizing-diode-1 {diode factor of a weak-inversion device at VDS = VGS} -body {
     list [format %.4f [sizing::diode_factor 0.1 0.025]] [sizing::diode_factor -0.01 0.025]
@@ -98,6 +115,19 @@ test sizing-refuse-1 {passing figures are not refused} -body {
 test sizing-refuse-2 {headroom 0.1 mV short fails, 0.1 mV over passes} -body {
     list [sizing_misses {margins {ff 80 1.08 m5}} -0.0001] [sizing_misses {margins {ff 80 1.08 m5}} 0.0001]
 } -result {{{headroom: ff 80 1.08 m5 has 0.1 mV less than 4 VT + 50 mV}} {}}
+
+test sizing-refuse-11 {a diode without its factor 0.1 mV under the bound fails, 0.1 mV over passes} -body {
+    list [sizing_misses {diodes {ff 80 1.08 mp2}} -0.0001] [sizing_misses {diodes {ff 80 1.08 mp2}} 0.0001]
+} -result {{{diode: ff 80 1.08 mp2 has 0.1 mV less than 4 VT + 50 mV, and its VDS factor is not in the equations}} {}}
+
+test sizing-refuse-12 {pull-down leak just over 0.5 % of I_P fails, just under passes} -body {
+    list [sizing_misses pulldown {0.2651e-9 53e-9}] [sizing_misses pulldown {0.2649e-9 53e-9}]
+} -result {{{start-up pull-down: 0.2651 nA at ff, 80 C, 1.32 V, over 0.5 % of I_P (0.2650 nA)}} {}}
+
+test sizing-refuse-13 {the diode picked is the lowest, whichever comes first} -body {
+    list [lindex [sizing::refuse [dict replace $sizing_good diodes {a -0.01 b -0.02}]] 0] \
+        [lindex [sizing::refuse [dict replace $sizing_good diodes {a -0.02 b -0.01}]] 0]
+} -result {{{diode: b has 20.0 mV less than 4 VT + 50 mV, and its VDS factor is not in the equations}} {{diode: a has 20.0 mV less than 4 VT + 50 mV, and its VDS factor is not in the equations}}}
 
 test sizing-refuse-3 {weak inversion: 100.1 nA per unit finger fails, 99.9 passes} -body {
     list [sizing_misses {densities {tt 27 1.2 m6}} 100.1e-9] [sizing_misses {densities {tt 27 1.2 m6}} 99.9e-9]
@@ -124,16 +154,20 @@ test sizing-refuse-8 {M4 of 6 or 2 fingers fails, 4 passes} -body {
 } -result {{{M4 has 6 fingers, not a multiple of 4}} {{M4 has 2 fingers, not a multiple of 4}} {}}
 
 test sizing-refuse-9 {every refusal at once is reported} -body {
-    llength [sizing_misses {margins {ff 80 1.08 m5}} -1 {densities {tt 27 1.2 m6}} 1 {lines {tt 27}} 9 \
-                 {sigmas {tt 27}} 1 {noises {ff 80}} 1 supply 1 m4 3]
-} -result 7
+    llength [sizing_misses {margins {ff 80 1.08 m5}} -1 {diodes {ff 80 1.08 mp2}} -1 \
+                 {densities {tt 27 1.2 m6}} 1 {lines {tt 27}} 9 {sigmas {tt 27}} 1 {noises {ff 80}} 1 \
+                 supply 1 m4 3 pulldown {1e-9 50e-9}]
+} -result 9
 
 test sizing-refuse-10 {missing or garbled figures are errors} -body {
     global sizing_good
     list [catch {sizing::refuse [dict remove $sizing_good noises]} one] $one \
         [catch {sizing_misses supply high} two] $two \
-        [catch {sizing_misses {lines {tt 27}} nan} three] $three
-} -result {1 {no noises to judge} 1 {supply current is 'high', not a number} 1 {value of tt 27 is 'nan', not a number}}
+        [catch {sizing_misses {lines {tt 27}} nan} three] $three \
+        [catch {sizing::refuse [dict remove $sizing_good pulldown]} four] $four \
+        [catch {sizing_misses pulldown {0.1e-9}} five] $five \
+        [catch {sizing_misses pulldown {0.1x-9 50e-9}} six] $six
+} -result {1 {no noises to judge} 1 {supply current is 'high', not a number} 1 {value of tt 27 is 'nan', not a number} 1 {no pulldown to judge} 1 {pull-down figures are '0.1e-9', not a leak and I_P} 1 {pull-down figure '0.1x-9' is not a number}}
 
 # worst of several
 
@@ -222,12 +256,92 @@ test sizing-char-6 {a results file that sets nothing of its name fails} -body {
 # operating point output
 
 test sizing-op-1 {an operating point with a value missing fails} -body {
-    sizing::read_op "i(vdd) = -5e-07\nv(vref) = 0.46\n"
+    sizing::read_op "i(vdd) = -5e-07\nv(vref) = 0.46\n" $sizing_committed
 } -returnCodes error -result {operating point printed no v(xdut.d1)}
 
 test sizing-op-2 {an operating point without a supply current fails} -body {
-    sizing::read_op "v(vref) = 0.46\n"
+    sizing::read_op "v(vref) = 0.46\n" $sizing_committed
 } -returnCodes error -result {operating point printed no supply current}
+
+test sizing-op-3 {devices are probed at the drain-side stage of a string, or whole} -body {
+    set probes {}
+    foreach {key instance type} [sizing::probes $sizing_committed] {
+        dict set probes $key $instance
+    }
+    list [dict get $probes m4] [dict get $probes m3] [dict get $probes mp2] [dict get $probes mn2] [dict get $probes msp]
+} -result {xm4_1 xm3 xmp2_1 xmn2 xmsp_1}
+
+test sizing-op-4 {density per unit finger: a string counts as one finger of its length} -body {
+    list [format %.4g [sizing::density $sizing_committed m4 150e-9]] [format %.4g [sizing::density $sizing_committed m3 50e-9]]
+} -result {7.5e-08 8.418e-11}
+
+# the choices, with the device run and the operating points stubbed
+
+proc sizing_leak_log {leaks} {
+    set lines {}
+    foreach length {1 2 4 8 16 32 64} leak $leaks {
+        lappend lines "i(vd$length) = -$leak"
+    }
+    join $lines \n
+}
+
+test sizing-pull-1 {the shortest stack at or under two thirds of 0.5 % of 50 nA is chosen} -body {
+    # bar 0.667 x 0.005 x 50 nA = 0.16675 nA
+    list [lindex [sizing::pick_pulldown [sizing_leak_log {7e-9 2e-9 1e-9 5e-10 1.6675e-10 1.2e-10 6e-11}]] 0] \
+        [lindex [sizing::pick_pulldown [sizing_leak_log {7e-9 2e-9 1e-9 5e-10 1.6685e-10 1.2e-10 6e-11}]] 0]
+} -result {16 32}
+
+test sizing-pull-2 {no length under the bar, a missing or garbled leak fail} -body {
+    list [catch {sizing::pick_pulldown [sizing_leak_log {7e-9 2e-9 1e-9 5e-10 4e-10 3e-10 2e-10}]} one] $one \
+        [catch {sizing::pick_pulldown [join [lrange [split [sizing_leak_log {7e-9 2e-9 1e-9 5e-10 4e-10 3e-10 2e-10}] \n] 0 5] \n]} two] $two \
+        [catch {sizing::pick_pulldown [string map {-5e-10 -5x-10} [sizing_leak_log {7e-9 2e-9 1e-9 5e-10 4e-10 3e-10 2e-10}]]} three] $three
+} -result {1 {no pull-down of up to 64 units leaks less than 1.67e-10 A} 1 {device run printed no leak of a 64-unit pull-down} 1 {device run printed no leak of a 8-unit pull-down}}
+
+test sizing-choose-1 {legs: the longest string that keeps MP2 and MN2 at or over 15 mV is chosen} -setup {
+    rename sizing::worst_margins sizing_worst_margins_saved
+    proc sizing::worst_margins {data sizes folder devices} {
+        global sizing_margins
+        set found {}
+        foreach device $devices {
+            set key [expr {$device eq "ma2" ? [dict get $sizes mn2] : [dict get $sizes series leg]}]
+            dict set found $device [dict create margin [dict get $sizing_margins $device $key] point {ss -20 1.08}]
+        }
+        list $found
+    }
+} -body {
+    global sizing_margins sizing_committed
+    set found {}
+    set sizing_margins {mp2 {1 -0.07 2 0.0149 4 0.0151 8 0.05} mn2 {1 0.1 2 0.08 4 0.0151 8 0.0149}}
+    set sizes [lindex [sizing::choose_legs {} $sizing_committed build] 0]
+    lappend found [dict get $sizes series leg] [dict get $sizes leg] [dict get $sizes a1_tail]
+    set sizing_margins {mp2 {1 -0.07 2 0.0149 4 0.0151 8 0.05} mn2 {1 0.1 2 0.08 4 0.03 8 0.0151}}
+    lappend found [dict get [lindex [sizing::choose_legs {} $sizing_committed build] 0] series leg]
+    set sizing_margins {mp2 {1 -0.07 2 0.0149 4 0.0151 8 0.05} mn2 {1 0.1 2 0.08 4 0.0149 8 0.0}}
+    lappend found [catch {sizing::choose_legs {} $sizing_committed build} message] [lindex [split $message :] 0]
+} -cleanup {
+    rename sizing::worst_margins {}
+    rename sizing_worst_margins_saved sizing::worst_margins
+} -result {4 16 8 8 1 {no leg string of up to 8 units keeps MP2 and MN2 over the headroom bound}}
+
+test sizing-choose-2 {MN2: the fewest fingers that keep MA2 at or over 15 mV, and none is an error} -setup {
+    rename sizing::worst_margins sizing_worst_margins_saved
+    proc sizing::worst_margins {data sizes folder devices} {
+        global sizing_margins
+        list [dict create ma2 [dict create margin [dict get $sizing_margins [dict get $sizes mn2]] point {ss -20 1.08}]]
+    }
+} -body {
+    global sizing_margins sizing_committed
+    set found {}
+    set sizing_margins {16 -0.02 32 0.015 64 0.03 128 0.04 256 0.05 512 0.06}
+    lappend found [dict get [lindex [sizing::choose_mn2 {} $sizing_committed build] 0] mn2]
+    set sizing_margins {16 -0.02 32 0.0149 64 0.0151 128 0.04 256 0.05 512 0.06}
+    lappend found [dict get [lindex [sizing::choose_mn2 {} $sizing_committed build] 0] mn2]
+    set sizing_margins {16 -0.02 32 -0.01 64 0 128 0.001 256 0.01 512 0.0149}
+    lappend found [catch {sizing::choose_mn2 {} $sizing_committed build} message] [lindex [split $message :] 0]
+} -cleanup {
+    rename sizing::worst_margins {}
+    rename sizing_worst_margins_saved sizing::worst_margins
+} -result {32 64 1 {MA2 stays below the headroom bound with MN2 of up to 512 fingers}}
 
 # the refusal path of main, with the solve and the judgement stubbed
 
@@ -237,7 +351,7 @@ test sizing-main-1 {a refused solution exits 1 and writes nothing; an accepted o
     set sizing_stub_sizes [vref::read_sizes [file join $sizing_root vref sizes.tcl]]
     proc sizing::solve {data folder} {
         global sizing_stub_sizes
-        list $sizing_stub_sizes {} 9.5 {{eq8 3 33 {}}}
+        list $sizing_stub_sizes {} 9.5 {{eq8 3 33 {}}} {pulldown {1 7e-9 32 1.2e-10} legs {4 {mp2 {margin 0.02 point {ff 80 1.08}} mn2 {margin 0.05 point {ss -20 1.08}}}} mn2 {128 {ma2 {margin 0.03 point {ss -20 1.08}}}}}
     }
     proc sizing::judge {data sizes folder} {
         global sizing_stub
@@ -246,7 +360,7 @@ test sizing-main-1 {a refused solution exits 1 and writes nothing; an accepted o
     set predicted {}
     foreach corner {tt ss ff} {
         foreach celsius {-20 27 80} {
-            dict set predicted $corner $celsius {vref 0.46 current 5e-8 supply 6e-7 vref_op 0.46 supply_op 6e-7 sigma_mean 0.006 noise 3e-5 nodes {vref 0.46}}
+            dict set predicted $corner $celsius {vref 0.46 current 5e-8 supply 6e-7 vref_op 0.46 supply_op 6e-7 sigma_mean 0.006 noise 3e-5 line 0.2 line_op 0.3 nodes {vref 0.46}}
         }
     }
 } -body {
@@ -279,8 +393,10 @@ test sizing-sizes-1 {vref/sizes.tcl names its generator first and meets its own 
     close $file
     source $path
     list $first [expr {[lindex [dict get $checks headroom] 1] >= 0}] \
+        [expr {[lindex [dict get $checks diode] 1] >= 0}] \
         [expr {[dict get $sizes m4] % 4}] \
-        [expr {[lindex [dict get $checks noise] 1] <= 40e-6}]
-} -result {{# Generated by vref/sizing.tcl (make sizes); do not edit.} 1 0 1}
+        [expr {[lindex [dict get $checks noise] 1] <= 40e-6}] \
+        [expr {[lindex [dict get $checks pulldown] 2] <= 0.005}]
+} -result {{# Generated by vref/sizing.tcl (make sizes); do not edit.} 1 1 0 1 1}
 
 cleanupTests

@@ -13,6 +13,12 @@ namespace eval second {
     # sqrt(chi2(0.025, 39) / 39) and sqrt(chi2(0.975, 39) / 39)
     variable sigma_band {0.779 1.221}
     variable corners {tt ss ff}
+
+    # The sizing's line figure takes only the VGS shift of M3 and M5; it
+    # must hold this share of the line of its own operating points at the
+    # point where that line is greatest
+    variable line_band {0.6 1.4}
+    variable temperatures {-20 27 80}
 }
 
 proc second::predictions {path} {
@@ -110,7 +116,7 @@ proc second::compare {predicted dc sigmas} {
     set expected [predicted $predicted tt 27 supply]
     set ratio [expr {$expected / [dict get $dc current] - 1}]
     lappend results [list [expr {abs($ratio) <= $supply_limit ? "PASS" : "FAIL"}] \
-        [format "second:current sizing %.1f nA (12 I_P and the start-up pull-up), dc bench %.1f nA at tt, 27 C, %+.1f %% (within %.0f %%)" \
+        [format "second:current sizing %.1f nA (I_P times the branch multiples and the start-up pull-up), dc bench %.1f nA at tt, 27 C, %+.1f %% (within %.0f %%)" \
              [expr {1e9 * $expected}] [expr {1e9 * [dict get $dc current]}] [expr {100 * $ratio}] [expr {100 * $supply_limit}]]]
 
     lassign $sigma_band low high
@@ -128,6 +134,33 @@ proc second::compare {predicted dc sigmas} {
     return $results
 }
 
+# The sizing's line figure against the line of its operating points at
+# 1.08 and 1.32 V, where the latter is greatest
+proc second::line {predicted} {
+    variable line_band
+    variable corners
+    variable temperatures
+    set found {}
+    foreach corner $corners {
+        foreach celsius $temperatures {
+            set measured [predicted $predicted $corner $celsius line_op]
+            if {![llength $found] || $measured > [lindex $found 2]} {
+                set found [list $corner $celsius $measured]
+            }
+        }
+    }
+    lassign $found corner celsius measured
+    set model [predicted $predicted $corner $celsius line]
+    if {$measured <= 0} {
+        return [list FAIL "second:line no line in the operating points at $corner, $celsius C"]
+    }
+    set ratio [expr {$model / $measured}]
+    lassign $line_band low high
+    return [list [expr {$ratio >= $low && $ratio <= $high ? "PASS" : "FAIL"}] \
+        [format "second:line sizing %.3f %%/V (M3 and M5), operating points %.3f %%/V at %s, %s C, ratio %.2f (within %.1f to %.1f)" \
+             $model $measured $corner $celsius $ratio $low $high]]
+}
+
 proc second::main {argv} {
     set sizes [expr {[llength $argv] > 0 ? [lindex $argv 0] : "vref/sizes.tcl"}]
     set spec [expr {[llength $argv] > 1 ? [lindex $argv 1] : "build/signoff/vref/spec"}]
@@ -135,7 +168,7 @@ proc second::main {argv} {
     set dc [printed [file join $spec dc tt_temp_27 run.log] {vref current}]
     set sigmas [mismatch [file join $spec values.csv]]
     set failed 0
-    foreach result [compare $predicted $dc $sigmas] {
+    foreach result [list {*}[compare $predicted $dc $sigmas] [line $predicted]] {
         lassign $result status text
         puts "$status  $text"
         if {$status ne "PASS"} {

@@ -7,48 +7,44 @@ set sizes {
     m5c 16
     m6 3
     m7 3
-    tail 4
+    tail 2
     mc 8
-    leg 64
-    master 32
-    a1_tail 32
-    a1_input 4
+    mn2 32
+    leg 8
+    a1_tail 4
+    a1_input 2
     a1_load 1
-    m8 4
-    m9 1
     startup_diodes 3
     startup_stack 8
     startup_sense 1
     startup_pull 1
-    cc_w 10
-    cc_l 10
     mr1 31
     m3 594
-    m5 9
-    series {m1 4 m2 4 m4 4 m5 4 m6 4 m7 4 tail 8 m9 24 a1_load 8}
+    m5 8
+    series {m1 4 m2 4 m4 4 m5 4 m6 4 m7 4 tail 16 leg 8 a1_input 2 a1_load 8 startup_pull 32}
 }
 
 # eq. 8 product K_R1 K3 K5 ln(K2/K1) / (K4 K6 K7) at tt (paper's factor 6)
 set eq8_product 9.356
 
 # branch currents as multiples of the predicted I_P, and the supply's
-set branches {m1 1 m2 1 m3 1 m4 3 m5 1 m6 1 m7 1 mt1 2 mt2 2 a1_tail 0.5 master 0.5 supply 12.0}
+set branches {m1 1 m2 1 m3 1 m4 3 m5 1 m6 1 m7 1 mt1 2 mt2 2 a1_tail 0.5 supply 11.5}
 
 set predicted {
     tt {
-        -20 {vref 0.46307 current 4.954e-08 supply 5.948e-07 vref_op 0.46363 supply_op 5.738e-07 sigma_mean 0.00602 noise 3.191e-05 nodes {vref 0.4636 d1 0.2410 d2 0.4634 r 0.0362 v4 0.2446 s1 0.1690 v6 0.4317 s2 0.1976 n3 0.4910 n5 0.4907 vc 0.6910 vt1 0.2543 vt2 0.2543 pg 0.9469 a1o 0.3245 a1t 0.8161 a1d 0.2540 su 0.0000 n9 0.2693}}
-        27 {vref 0.46079 current 5.008e-08 supply 6.023e-07 vref_op 0.46525 supply_op 6.056e-07 sigma_mean 0.00600 noise 3.143e-05 nodes {vref 0.4652 d1 0.2046 d2 0.4649 r 0.0426 v4 0.2088 s1 0.1972 v6 0.4283 s2 0.2302 n3 0.4980 n5 0.4976 vc 0.6483 vt1 0.2200 vt2 0.2200 pg 0.9957 a1o 0.3014 a1t 0.7843 a1d 0.2197 su 0.0000 n9 0.3146}}
-        80 {vref 0.45976 current 5.212e-08 supply 6.312e-07 vref_op 0.46162 supply_op 6.17e-07 sigma_mean 0.00593 noise 3.074e-05 nodes {vref 0.4616 d1 0.1585 d2 0.4611 r 0.0501 v4 0.1635 s1 0.2285 v6 0.4193 s2 0.2662 n3 0.5007 n5 0.5002 vc 0.5900 vt1 0.1764 vt2 0.1764 pg 1.0596 a1o 0.2650 a1t 0.7376 a1d 0.1758 su 0.0002 n9 0.3677}}
+        -20 {vref 0.45864 current 4.781e-08 supply 5.501e-07 vref_op 0.45886 supply_op 5.277e-07 sigma_mean 0.00602 noise 3.131e-05 line 0.1653 line_op 0.2099 nodes {vref 0.4589 d1 0.2397 x 0.4578 r 0.0360 v4 0.2433 s1 0.1687 v6 0.4302 s2 0.1944 n3 0.4864 n5 0.4862 vc 0.6847 vt1 0.3042 vt2 0.3042 pg 0.8289 a1o 0.6429 a1t 0.8435 a1d 0.2524 su 0.0000}}
+        27 {vref 0.45634 current 4.854e-08 supply 5.595e-07 vref_op 0.46038 supply_op 5.585e-07 sigma_mean 0.00602 noise 3.105e-05 line 0.2150 line_op 0.2683 nodes {vref 0.4604 d1 0.2032 x 0.4591 r 0.0423 v4 0.2074 s1 0.1971 v6 0.4269 s2 0.2270 n3 0.4935 n5 0.4933 vc 0.6418 vt1 0.2787 vt2 0.2787 pg 0.8561 a1o 0.5903 a1t 0.8172 a1d 0.2179 su 0.0000}}
+        80 {vref 0.45617 current 5.095e-08 supply 5.917e-07 vref_op 0.45763 supply_op 5.729e-07 sigma_mean 0.00597 noise 3.068e-05 line 0.2734 line_op 0.3718 nodes {vref 0.4576 d1 0.1572 x 0.4561 r 0.0498 v4 0.1622 s1 0.2290 v6 0.4187 s2 0.2636 n3 0.4977 n5 0.4973 vc 0.5846 vt1 0.2453 vt2 0.2453 pg 0.8949 a1o 0.5205 a1t 0.7777 a1d 0.1742 su 0.0002}}
     }
     ss {
-        -20 {vref 0.50959 current 4.844e-08 supply 5.813e-07 vref_op 0.50946 supply_op 5.513e-07 sigma_mean 0.00544 noise 3.173e-05 nodes {vref 0.5095 d1 0.2863 d2 0.5092 r 0.0360 v4 0.2899 s1 0.1692 v6 0.4774 s2 0.1979 n3 0.5352 n5 0.5350 vc 0.7863 vt1 0.2997 vt2 0.2997 pg 0.8992 a1o 0.3701 a1t 0.8973 a1d 0.2994 su 0.0000 n9 0.2686}}
-        27 {vref 0.50764 current 4.884e-08 supply 5.863e-07 vref_op 0.51147 supply_op 5.836e-07 sigma_mean 0.00543 noise 3.136e-05 nodes {vref 0.5115 d1 0.2499 d2 0.5111 r 0.0424 v4 0.2542 s1 0.1976 v6 0.4742 s2 0.2308 n3 0.5424 n5 0.5421 vc 0.7441 vt1 0.2655 vt2 0.2655 pg 0.9477 a1o 0.3478 a1t 0.8657 a1d 0.2652 su 0.0000 n9 0.3139}}
-        80 {vref 0.50662 current 5.076e-08 supply 6.107e-07 vref_op 0.50838 supply_op 5.925e-07 sigma_mean 0.00539 noise 3.08e-05 nodes {vref 0.5084 d1 0.2038 d2 0.5079 r 0.0497 v4 0.2088 s1 0.2292 v6 0.4655 s2 0.2672 n3 0.5456 n5 0.5452 vc 0.6863 vt1 0.2219 vt2 0.2219 pg 1.0112 a1o 0.3158 a1t 0.8193 a1d 0.2214 su 0.0000 n9 0.3653}}
+        -20 {vref 0.50499 current 4.684e-08 supply 5.386e-07 vref_op 0.50450 supply_op 5.087e-07 sigma_mean 0.00542 noise 3.104e-05 line 0.1709 line_op 0.2037 nodes {vref 0.5045 d1 0.2851 x 0.5034 r 0.0358 v4 0.2887 s1 0.1688 v6 0.4757 s2 0.1944 n3 0.5303 n5 0.5301 vc 0.7799 vt1 0.3496 vt2 0.3496 pg 0.7814 a1o 0.7426 a1t 0.9245 a1d 0.2979 su 0.0000}}
+        27 {vref 0.50296 current 4.74e-08 supply 5.454e-07 vref_op 0.50641 supply_op 5.404e-07 sigma_mean 0.00544 noise 3.088e-05 line 0.2228 line_op 0.2519 nodes {vref 0.5064 d1 0.2487 x 0.5051 r 0.0422 v4 0.2529 s1 0.1974 v6 0.4727 s2 0.2273 n3 0.5376 n5 0.5374 vc 0.7375 vt1 0.3243 vt2 0.3243 pg 0.8081 a1o 0.6909 a1t 0.8985 a1d 0.2636 su 0.0000}}
+        80 {vref 0.50237 current 4.956e-08 supply 5.715e-07 vref_op 0.50372 supply_op 5.51e-07 sigma_mean 0.00542 noise 3.062e-05 line 0.2835 line_op 0.3285 nodes {vref 0.5037 d1 0.2026 x 0.5022 r 0.0495 v4 0.2075 s1 0.2293 v6 0.4645 s2 0.2640 n3 0.5416 n5 0.5413 vc 0.6802 vt1 0.2909 vt2 0.2909 pg 0.8466 a1o 0.6214 a1t 0.8588 a1d 0.2198 su 0.0000}}
     }
     ff {
-        -20 {vref 0.41727 current 5.034e-08 supply 6.06e-07 vref_op 0.41851 supply_op 5.92e-07 sigma_mean 0.00667 noise 3.183e-05 nodes {vref 0.4185 d1 0.1976 d2 0.4182 r 0.0363 v4 0.2012 s1 0.1681 v6 0.3871 s2 0.1964 n3 0.4471 n5 0.4467 vc 0.5983 vt1 0.2107 vt2 0.2107 pg 0.9981 a1o 0.2798 a1t 0.7321 a1d 0.2104 su 0.0000 n9 0.2689}}
-        27 {vref 0.41514 current 5.122e-08 supply 6.214e-07 vref_op 0.41963 supply_op 6.258e-07 sigma_mean 0.00663 noise 3.124e-05 nodes {vref 0.4196 d1 0.1611 d2 0.4192 r 0.0427 v4 0.1654 s1 0.1961 v6 0.3834 s2 0.2287 n3 0.4537 n5 0.4532 vc 0.5550 vt1 0.1764 vt2 0.1764 pg 1.0473 a1o 0.2544 a1t 0.6999 a1d 0.1760 su 0.0002 n9 0.3149}}
-        80 {vref 0.41419 current 5.403e-08 supply 6.683e-07 vref_op 0.41536 supply_op 6.532e-07 sigma_mean 0.00649 noise 3.021e-05 nodes {vref 0.4154 d1 0.1164 d2 0.4144 r 0.0510 v4 0.1212 s1 0.2272 v6 0.3749 s2 0.2636 n3 0.4564 n5 0.4557 vc 0.4979 vt1 0.1337 vt2 0.1337 pg 1.1114 a1o 0.2004 a1t 0.6530 a1d 0.1329 su 0.0005 n9 0.3766}}
+        -20 {vref 0.41284 current 4.832e-08 supply 5.577e-07 vref_op 0.41368 supply_op 5.385e-07 sigma_mean 0.00670 noise 3.136e-05 line 0.1617 line_op 0.2688 nodes {vref 0.4137 d1 0.1959 x 0.4127 r 0.0359 v4 0.1995 s1 0.1679 v6 0.3853 s2 0.1934 n3 0.4426 n5 0.4423 vc 0.5916 vt1 0.2599 vt2 0.2599 pg 0.8803 a1o 0.5465 a1t 0.7592 a1d 0.2084 su 0.0000}}
+        27 {vref 0.41066 current 4.935e-08 supply 5.743e-07 vref_op 0.41469 supply_op 5.703e-07 sigma_mean 0.00669 noise 3.1e-05 line 0.1899 line_op 0.3603 nodes {vref 0.4147 d1 0.1593 x 0.4135 r 0.0422 v4 0.1635 s1 0.1962 v6 0.3817 s2 0.2258 n3 0.4493 n5 0.4489 vc 0.5480 vt1 0.2341 vt2 0.2341 pg 0.9081 a1o 0.4929 a1t 0.7325 a1d 0.1738 su 0.0002}}
+        80 {vref 0.41283 current 5.32e-08 supply 6.317e-07 vref_op 0.41359 supply_op 6.073e-07 sigma_mean 0.00655 noise 3.044e-05 line 0.2714 line_op 0.5851 nodes {vref 0.4136 d1 0.1151 x 0.4117 r 0.0505 v4 0.1200 s1 0.2286 v6 0.3754 s2 0.2630 n3 0.4565 n5 0.4560 vc 0.4951 vt1 0.2020 vt2 0.2020 pg 0.9463 a1o 0.4250 a1t 0.6952 a1d 0.1314 su 0.0006}}
     }
 }
 
@@ -56,20 +52,30 @@ set predicted {
 set rounds {
     eq8 {m5 3 mr1 33 }
     table {m5 6 mr1 33 eta_a 1.3507 eta_b 1.3476 eta12 1.0000}
-    1 {m5 6 mr1 33 eta_a 1.2245 eta_b 1.2279 eta12 1.1712}
-    2 {m5 9 mr1 30 eta_a 1.2298 eta_b 1.2313 eta12 1.1930}
-    3 {m5 8 mr1 31 eta_a 1.2280 eta_b 1.2299 eta12 1.1857}
-    4 {m5 9 mr1 31 eta_a 1.2286 eta_b 1.2297 eta12 1.1889}
+    1 {m5 6 mr1 33 eta_a 1.2252 eta_b 1.2290 eta12 1.1850}
+    2 {m5 9 mr1 31 eta_a 1.2294 eta_b 1.2307 eta12 1.2015}
+    3 {m5 8 mr1 31 eta_a 1.2287 eta_b 1.2309 eta12 1.1985}
+}
+
+# leak of each pull-down stack length (A), and the worst headroom of MP2 and
+# MN2 by leg string length and of MA2 by MN2 fingers (V over 4 VT + 50 mV, 1.08 V)
+set choices {
+    pulldown {1 7.159e-09 2 2.436e-09 4 1.053e-09 8 4.971e-10 16 2.459e-10 32 1.264e-10 64 6.838e-11}
+    legs {1 {mp2 {-0.0782 {ff 80 1.08}} mn2 {0.1392 {ss -20 1.08}}} 2 {mp2 {-0.0298 {ff 80 1.08}} mn2 {0.1029 {ss -20 1.08}}} 4 {mp2 {0.0228 {ff 80 1.08}} mn2 {0.0648 {ss -20 1.08}}} 8 {mp2 {0.0818 {ff 80 1.08}} mn2 {0.0210 {ss -20 1.08}}}}
+    mn2 {16 {ma2 {0.0060 {ss -20 1.08}}} 32 {ma2 {0.0240 {ss -20 1.08}}}}
 }
 
 set checks {
-    headroom {{ff 80 1.08 m5} 0.01795175404200003}
-    density {{ff 80 1.32 m4} 7.887404e-8}
-    line {{ss 80} 0.2843482677888591}
-    sigma_mean {{ff -20} 0.006670390328118599}
-    noise {{tt -20} 3.190989423840142e-5}
-    supply {{ff 80 1.32} 6.813041033517023e-7}
-    pullup {3.297310e-08}
-    loop_tt_27 {eta4 1.363 eta_a 1.229 eta_b 1.23 eta12 1.189 c4 3.005 ca 1.003 cb 0.9823 fa 0.9999 fb 0.9999 dibl 0.02647 off4 0.003083 offa 0.004929 offb 0.0008571}
-    noise_shares_tt_27 {m4 4.5e-06 m3 9.42e-07 m6 7.9e-06 m5 4.22e-06 m7 7.9e-06 m1 5.36e-06 m2 2.44e-06 mt1 6.03e-06 mtr1 8.85e-06 mt2 5.97e-06 mtr2 8.77e-06 mp4 3.58e-06 mp6 1.14e-05 mp7 1.13e-05 mpt1 1.14e-05 mpt2 1.13e-05 mp1 3.98e-06 mp2 3.98e-06}
+    headroom {{ff 80 1.08 m5} 0.01872515404200001}
+    diode {{ff 80 1.08 mtr1} 0.03010545404200002}
+    density {{ff 80 1.32 m4} 7.66654e-8}
+    line {{ss 80} 0.2834984477433884}
+    sigma_mean {{ff -20} 0.006699908371925547}
+    noise {{ff -20} 3.135866225238548e-5}
+    supply {{ff 80 1.32} 6.447338479030515e-7}
+    pulldown {{ff 80 1.32} 1.192514e-10 0.002316736177649713}
+    factored_diode {{ff 80 1.08 m1} -0.05673044595799999}
+    pullup {3.297020e-08}
+    loop_tt_27 {eta4 1.363 eta_a 1.228 eta_b 1.23 eta12 1.18 c4 2.988 ca 1.012 cb 0.9982 f1 0.9996 fa 0.9999 fb 0.9999 dibl 0.02647 off4 0.003083 offa 0.004847 offb 0.0008703}
+    noise_shares_tt_27 {m4 4.53e-06 m3 9.47e-07 m6 7.94e-06 m5 4.53e-06 m7 7.94e-06 m1 5.42e-06 m2 2.47e-06 mt1 5.92e-06 mtr1 8.69e-06 mt2 5.89e-06 mtr2 8.64e-06 mp4 3.49e-06 mp6 1.12e-05 mp7 1.11e-05 mpt1 1.12e-05 mpt2 1.11e-05 mp1 3.91e-06 mp2 3.91e-06}
 }

@@ -16,15 +16,23 @@ namespace eval sizing {
     variable current 50e-9
 
     # Fixed sizes, from the noise and mismatch budgets and the density of
-    # the diodes. m3, m5, mr1 and mc are solved below. Counts are fingers,
-    # or strings where series gives a length.
+    # the diodes. m3, m5 and mr1 are solved below, and so are the legs'
+    # string length (64 units per I_P), MN2 and the start-up pull-down's
+    # stack. Counts are fingers, or strings where series gives a length.
     variable fixed {
-        m1 3 m2 12 m3c 16 m4 8 m5c 16 m6 3 m7 3 tail 4 mc 8
-        leg 64 master 32 a1_tail 32 a1_input 4 a1_load 1 m8 4 m9 1
+        m1 3 m2 12 m3c 16 m4 8 m5c 16 m6 3 m7 3 tail 2 mc 8 mn2 16
+        leg 64 a1_tail 32 a1_input 2 a1_load 1
         startup_diodes 3 startup_stack 8 startup_sense 1 startup_pull 1
-        cc_w 10 cc_l 10
-        series {m1 4 m2 4 m4 4 m5 4 m6 4 m7 4 tail 8 m9 24 a1_load 8}
+        series {m1 4 m2 4 m4 4 m5 4 m6 4 m7 4 tail 16 leg 1 a1_input 2 a1_load 8 startup_pull 1}
     }
+    variable leg_units 64
+    variable leg_lengths {1 2 4 8}
+    variable mn2_counts {16 32 64 128 256 512}
+    variable pull_lengths {1 2 4 8 16 32 64}
+
+    # A choice of legs or MN2 keeps this much over the headroom bound at
+    # its worst point, so that the later rounds of the solve do not undo it
+    variable choice_margin 0.015
 
     # branch currents as multiples of I_P
     variable multiples {m1 1 m2 1 m3 1 m4 3 m5 1 m6 1 m7 1}
@@ -40,6 +48,11 @@ namespace eval sizing {
     variable sigma_limit 0.012
     variable noise_limit 40e-6
     variable current_limit 0.9e-6
+    variable pulldown_limit 0.005
+
+    # the pull-down's stack is chosen in a device run to leak at most two
+    # thirds of its limit, taken at the designed I_P
+    variable pulldown_design 0.667
 
     # Brederlow's worst-case factor: sigma of the trap number in the order
     # of one, trap density from S_Vg W L = q^2 N / Cox^2 with the kit's
@@ -186,6 +199,13 @@ proc sizing::aspect {sizes key} {
     return [expr {0.5 * $count / $length}]
 }
 
+# current per unit finger of a device carrying CURRENT; a string counts
+# as one finger of its length
+proc sizing::density {sizes key current} {
+    set length [expr {[dict exists $sizes series $key] ? [dict get $sizes series $key] : 1}]
+    return [expr {$current / [dict get $sizes $key] * $length}]
+}
+
 proc sizing::units {sizes key} {
     set count [dict get $sizes $key]
     set length [expr {[dict exists $sizes series $key] ? [dict get $sizes series $key] : 1}]
@@ -215,8 +235,9 @@ proc sizing::diode_factor {vgs vt} {
 
 # VREF and I_P of equations 2 and 3 at one temperature, by fixed point.
 # LOOP holds eta4 (band eta), eta_a, eta_b, eta12 and the current ratios
-# c4 = I4/I_P, ca = I6/I3, cb = I7/I5 and the diode factors fa, fb of M6
-# and M7; K values are aspects.
+# c4 = I4/I_P, ca = I6/I3, cb = I7/I5 and the diode factors f1, fa, fb of
+# M1, M6 and M7; K values are aspects. M1's factor enters equation 2 as
+# V_R = eta12 VT ln(K2 / (K1 f1)).
 proc sizing::vref_at {device celsius loop sizes} {
     set vt [thermal $celsius]
     set ratio [expr {[aspect $sizes m2] / [aspect $sizes m1]}]
@@ -236,7 +257,7 @@ proc sizing::vref_at {device celsius loop sizes} {
         # floor for the far ends of the bisection only
         set drive [expr {max(5e-3, $vref - [dict get $device vth_r])}]
         # MR1 in triode: I = beta_R (VGS - VTH - V_R / 2) V_R
-        set drop [expr {$eta12 * $vt * log($ratio)}]
+        set drop [expr {$eta12 * $vt * log($ratio / $f1)}]
         set drive [expr {max(5e-3, $drive - $drop / 2)}]
         set current [expr {[dict get $device beta_r] * $k_r1 * $drive * $drop}]
         set vgs4 [expr {$vth + $off4 + $eta4 * $vt * log($c4 * $current / ($k4 * $i0))}]
@@ -286,19 +307,33 @@ proc sizing::slope_at {data loop sizes k5} {
 # ---- netlist runs -------------------------------------------------------
 
 proc sizing::nodes {} {
-    return {vref d1 d2 r v4 s1 v6 s2 n3 n5 vc vt1 vt2 pg a1o a1t a1d su n9}
+    return {vref d1 x r v4 s1 v6 s2 n3 n5 vc vt1 vt2 pg a1o a1t a1d su}
 }
 
-# first finger of each group, probed for current and gm
-proc sizing::probes {} {
+# devices probed for current and gm: key, netlist name, size key, type
+proc sizing::probed {} {
     return {
-        m1 xm1_1_1 nmos m2 xm2_1_1 nmos m3 xm3_1 nmos m4 xm4_1_1 nmos m5 xm5_1_1 nmos
-        m6 xm6_1_1 nmos m7 xm7_1_1 nmos m3c xm3c_1 nmos m5c xm5c_1 nmos
-        mt1 xmt1_1_1 nmos mt2 xmt2_1_1 nmos mp1 xmp1_1 pmos mp6 xmp6_1 pmos msn xmsn_1 nmos
+        m1 M1 m1 nmos  m2 M2 m2 nmos  m3 M3 m3 nmos  m4 M4 m4 nmos  m5 M5 m5 nmos
+        m6 M6 m6 nmos  m7 M7 m7 nmos  m3c M3C m3c nmos  m5c M5C m5c nmos
+        mt1 MT1 tail nmos  mt2 MT2 tail nmos  mn2 MN2 mn2 nmos
+        mp1 MP1 leg pmos  mp2 MP2 leg pmos  mp6 MP6 leg pmos
+        msn MSN startup_sense nmos  msp MSP startup_pull nmos
     }
 }
 
-proc sizing::op_deck {corner celsius vdd netlist guess} {
+# Instance of each probed device: the device itself, or the drain-side
+# stage of a string, which carries the whole current
+proc sizing::probes {sizes} {
+    set found {}
+    foreach {key name size type} [probed] {
+        set length [expr {[dict exists $sizes series $size] ? [dict get $sizes series $size] : 1}]
+        set instance [string tolower [expr {$length > 1 ? "x${name}_1" : "x$name"}]]
+        lappend found $key $instance $type
+    }
+    return $found
+}
+
+proc sizing::op_deck {corner celsius vdd netlist guess sizes} {
     set lines [list "sizing operating point $corner $celsius C $vdd V" \
                     ".lib cornerMOSlv.lib mos_$corner" ".lib cornerCAP.lib cap_typ" \
                     ".include $netlist" "vdd vdd 0 $vdd" "xdut vdd 0 vref vref"]
@@ -313,15 +348,16 @@ proc sizing::op_deck {corner celsius vdd netlist guess} {
         lappend prints [expr {$node eq "vref" ? "v(vref)" : "v(xdut.$node)"}]
     }
     lappend lines "print i(vdd) [join $prints]"
-    foreach {key instance type} [probes] {
+    foreach {key instance type} [probes $sizes] {
         lappend lines "print @n.xdut.$instance.nsg13_lv_$type\[ids\] @n.xdut.$instance.nsg13_lv_$type\[gm\]"
     }
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
-# Parses the printed op values: {supply nodes probes}; a missing value fails
-proc sizing::read_op {log} {
+# Parses the printed op values: {supply nodes probes}, each probe with the
+# current and gm of the whole device; a missing value fails
+proc sizing::read_op {log sizes} {
     set values [dict create]
     foreach line [split $log \n] {
         if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
@@ -340,7 +376,7 @@ proc sizing::read_op {log} {
         dict set voltages $node [dict get $values $name]
     }
     set devices [dict create]
-    foreach {key instance type} [probes] {
+    foreach {key instance type} [probes $sizes] {
         foreach field {ids gm} {
             set name "@n.xdut.$instance.nsg13_lv_$type\[$field\]"
             if {![dict exists $values $name]} {
@@ -357,21 +393,21 @@ proc sizing::guess {device vdd} {
     set v [dict get $device vth0]
     return [list vref $v pg [expr {$vdd - 0.3}] v4 [expr {0.45 * $v}] s1 [expr {0.4 * $v}] \
                 v6 [expr {0.85 * $v}] s2 [expr {0.6 * $v}] d1 [expr {0.45 * $v}] r 0.04 \
-                d2 $v vt1 [expr {0.4 * $v}] vt2 [expr {0.4 * $v}] \
-                a1t [expr {$v + 0.3}] a1o 0.2 n9 0.3 su 0 n3 [expr {$v + 0.1}] \
+                x $v vt1 [expr {0.6 * $v}] vt2 [expr {0.6 * $v}] \
+                a1t [expr {$v + 0.32}] a1o [expr {$v + 0.12}] su 0 n3 [expr {$v + 0.1}] \
                 n5 [expr {$v + 0.1}] vc [expr {$v + 0.25}]]
 }
 
 # Runs every POINT {corner celsius vdd} on NETLIST in parallel folders
 # under FOLDER; returns a dict point -> {supply voltages devices}.
-proc sizing::operate {data netlist folder points} {
+proc sizing::operate {data sizes netlist folder points} {
     set jobs {}
     set index 0
     foreach point $points {
         lassign $point corner celsius vdd
         set run [file join $folder op[incr index]]
         char::prepare $run op [op_deck $corner $celsius $vdd [file normalize $netlist] \
-                                   [guess [device $data $corner $celsius] $vdd]]
+                                   [guess [device $data $corner $celsius] $vdd] $sizes]
         lappend jobs $point $run
     }
     set running {}
@@ -380,17 +416,17 @@ proc sizing::operate {data netlist folder points} {
     foreach {point run} $jobs {
         while {[llength $running] >= $slots} {
             set running [lassign $running done]
-            collect $done results
+            collect $done $sizes results
         }
         lappend running [list $point $run [open "|sh -c {cd $run && PDK=ihp-sg13g2 exec ngspice -b op.sp 2>&1}" r]]
     }
     foreach done $running {
-        collect $done results
+        collect $done $sizes results
     }
     return $results
 }
 
-proc sizing::collect {job resultsName} {
+proc sizing::collect {job sizes resultsName} {
     upvar $resultsName results
     lassign $job point run channel
     set log [read $channel]
@@ -399,7 +435,7 @@ proc sizing::collect {job resultsName} {
     }
     char::spill [file join $run op.txt] $log
     char::check_log $log "the operating point at $point"
-    set op [read_op $log]
+    set op [read_op $log $sizes]
     lassign $op supply voltages
     if {[dict get $voltages vref] < 0.3 || $supply < 0.1e-6} {
         error "operating point at $point is not the working state (VREF [format %.3f [dict get $voltages vref]] V)"
@@ -418,14 +454,11 @@ proc sizing::loop_of {op celsius device sizes offset} {
             error "device $key carries no current at $celsius C"
         }
         set eta($key) [expr {$ids / ($gm * $vt)}]
+        set i($key) $ids
     }
-    set current [expr {[dict get $devices m2 ids] * [dict get $sizes m2]}]
-    set i3 [expr {[dict get $devices m3 ids] * [dict get $sizes m3]}]
-    set i5 [expr {[dict get $devices m5 ids] * [dict get $sizes m5]}]
-    set i4 [expr {[dict get $devices m4 ids] * [dict get $sizes m4]}]
-    set i6 [expr {[dict get $devices m6 ids] * [dict get $sizes m6]}]
-    set i7 [expr {[dict get $devices m7 ids] * [dict get $sizes m7]}]
+    set current $i(m2)
     set drop [dict get $voltages r]
+    set f1 [diode_factor [dict get $voltages d1] $vt]
     set ratio [expr {[aspect $sizes m2] / [aspect $sizes m1]}]
     set vgs6 [expr {[dict get $voltages v6] - [dict get $voltages s1]}]
     set vgs7 [expr {[dict get $voltages vref] - [dict get $voltages s2]}]
@@ -433,9 +466,9 @@ proc sizing::loop_of {op celsius device sizes offset} {
         eta4 [dict get $device eta] \
         eta_a [expr {0.5 * ($eta(m3) + $eta(m6))}] \
         eta_b [expr {0.5 * ($eta(m5) + $eta(m7))}] \
-        eta12 [expr {$drop / ($vt * log($ratio))}] \
-        c4 [expr {$i4 / $current}] ca [expr {$i6 / $i3}] cb [expr {$i7 / $i5}] \
-        fa [diode_factor $vgs6 $vt] fb [diode_factor $vgs7 $vt] \
+        eta12 [expr {$drop / ($vt * log($ratio / $f1))}] \
+        c4 [expr {$i(m4) / $current}] ca [expr {$i(m6) / $i(m3)}] cb [expr {$i(m7) / $i(m5)}] \
+        f1 $f1 fa [diode_factor $vgs6 $vt] fb [diode_factor $vgs7 $vt] \
         dibl [dict get $offset dibl] \
         off4 [offset_of $sizes m4 $offset] \
         offa [expr {[offset_of $sizes m6 $offset] - [offset_of $sizes m3 $offset] \
@@ -527,11 +560,137 @@ proc sizing::first_loop {device sizes} {
     set s2 [expr {$s1 + 0.05}]
     return [dict create eta4 [dict get $device eta] \
         eta_a [eta_at $device $s1] eta_b [eta_at $device $s2] eta12 1.0 \
-        c4 $c4 ca 1.0 cb 1.0 fa 1.0 fb 1.0 off4 0.0 offa 0.0 offb 0.0 dibl 0.0]
+        c4 $c4 ca 1.0 cb 1.0 f1 1.0 fa 1.0 fb 1.0 off4 0.0 offa 0.0 offb 0.0 dibl 0.0]
 }
 
-# Iterates eq. 6 and eq. 2 against operating points at tt, 27 C
+# Shortest stack for the start-up pull-down whose leak, gate at VSS and
+# 1.32 V across it at ff and 80 C, is at most the design share of its limit
+# at the designed I_P. One device run holds every length; returns
+# {length leaks}.
+proc sizing::choose_pulldown {folder} {
+    variable pull_lengths
+    set lines [list "start-up pull-down leak" ".lib cornerMOSlv.lib mos_ff"]
+    foreach length $pull_lengths {
+        lappend lines "vd$length top$length 0 1.32"
+        lappend lines {*}[vref::stages P$length sg13_lv_nmos 1 $length top$length 0 0 0]
+    }
+    lappend lines ".control" "set num_threads=1" "option temp=80" "op" \
+        "print [join [lmap length $pull_lengths {format i(vd%s) $length}]]" ".endc" ".end"
+    return [pick_pulldown [char::run $folder leak "[join $lines \n]\n"]]
+}
+
+# the leak of each length from the device run's LOG, and the length chosen
+proc sizing::pick_pulldown {log} {
+    variable pull_lengths
+    variable pulldown_limit
+    variable pulldown_design
+    variable current
+    set leaks {}
+    foreach length $pull_lengths {
+        if {![regexp -line "^i\\(vd$length\\)\\s*=\\s*(\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
+            error "device run printed no leak of a $length-unit pull-down"
+        }
+        dict set leaks $length [expr {abs($value)}]
+    }
+    set bar [expr {$pulldown_design * $pulldown_limit * $current}]
+    dict for {length leak} $leaks {
+        if {$leak <= $bar} {
+            return [list $length $leaks]
+        }
+    }
+    error "no pull-down of up to [lindex $pull_lengths end] units leaks less than [format %.3g $bar] A"
+}
+
+# Headroom of each of DEVICES over 4 VT + 50 mV at every corner and
+# temperature at 1.08 V, for the netlist of SIZES; returns a dict device ->
+# {margin M point P} of its worst point.
+proc sizing::worst_margins {data sizes folder devices} {
+    variable corners
+    variable temperatures
+    set netlist [file join $folder vref.spice]
+    vref::write_netlist $sizes $netlist
+    set points {}
+    foreach corner $corners {
+        foreach celsius $temperatures {
+            lappend points [list $corner $celsius 1.08]
+        }
+    }
+    set margins {}
+    dict for {point op} [operate $data $sizes $netlist $folder $points] {
+        lassign $point corner celsius vdd
+        set voltages [lindex $op 1]
+        set all [dict merge [headroom $voltages $vdd $celsius] [diode_margins $voltages $vdd $celsius]]
+        foreach device $devices {
+            dict set margins $device $point [dict get $all $device]
+        }
+    }
+    set found {}
+    foreach device $devices {
+        set point [worst [dict get $margins $device] least]
+        dict set found $device [dict create margin [dict get $margins $device $point] point $point]
+    }
+    return [list $found]
+}
+
+# Legs and MP2: 64 units per I_P, as the longest strings that keep both
+# MP2 (a diode whose factor is not in the equations) and MN2, whose drain
+# pg falls as the legs' VSG grows, over the bound. Longer strings also
+# halve the drain-side width of every leg, whose gate-drain leakage on pg
+# follows VDD.
+proc sizing::choose_legs {data sizes folder} {
+    variable leg_units
+    variable leg_lengths
+    variable choice_margin
+    set tried {}
+    set chosen {}
+    foreach length $leg_lengths {
+        set strings [expr {$leg_units / $length}]
+        set candidate $sizes
+        dict set candidate leg $strings
+        dict set candidate a1_tail [expr {$strings / 2}]
+        dict set candidate series leg $length
+        lassign [worst_margins $data $candidate [file join $folder legs$length] {mp2 mn2}] margins
+        lappend tried $length $margins
+        if {[dict get $margins mp2 margin] >= $choice_margin && [dict get $margins mn2 margin] >= $choice_margin} {
+            set chosen $candidate
+        }
+    }
+    if {$chosen eq ""} {
+        error "no leg string of up to [lindex $leg_lengths end] units keeps MP2 and MN2 over the headroom bound: $tried"
+    }
+    return [list $chosen $tried]
+}
+
+# MN2: the fewest fingers that leave A1's output device MA2 above the
+# bound, which its VGS eats into at ss and -20 C
+proc sizing::choose_mn2 {data sizes folder} {
+    variable mn2_counts
+    variable choice_margin
+    set tried {}
+    foreach count $mn2_counts {
+        dict set sizes mn2 $count
+        lassign [worst_margins $data $sizes [file join $folder mn2_$count] ma2] margins
+        lappend tried $count $margins
+        if {[dict get $margins ma2 margin] >= $choice_margin} {
+            return [list $sizes $tried]
+        }
+    }
+    error "MA2 stays below the headroom bound with MN2 of up to [lindex $mn2_counts end] fingers: $tried"
+}
+
+# Iterates eq. 6 and eq. 2 against operating points at tt, 27 C, then
+# chooses the pull-down, the legs and MN2 on the solved core. The
+# operating point at tt, 27 C hardly moves with those three.
 proc sizing::solve {data folder} {
+    lassign [rounds $data $folder] sizes loop product history
+    lassign [choose_pulldown [file join $folder pulldown]] pull leaks
+    dict set sizes series startup_pull $pull
+    lassign [choose_legs $data $sizes $folder] sizes legs
+    lassign [choose_mn2 $data $sizes $folder] sizes mn2
+    return [list $sizes $loop $product $history [dict create pulldown $leaks legs $legs mn2 $mn2]]
+}
+
+proc sizing::rounds {data folder} {
     variable current
     lassign [start $data] sizes product
     set device [device $data tt 27]
@@ -547,11 +706,12 @@ proc sizing::solve {data folder} {
     for {set round 1} {$round <= 6} {incr round} {
         set netlist [file join $folder round$round vref.spice]
         vref::write_netlist $sizes $netlist
-        set op [dict get [operate $data $netlist [file join $folder round$round] {{tt 27 1.2}}] {tt 27 1.2}]
+        set op [dict get [operate $data $sizes $netlist [file join $folder round$round] {{tt 27 1.2}}] {tt 27 1.2}]
         set loop [loop_of $op 27 $device $sizes [dict get $offsets {tt 27}]]
         set k5 [solve_k5 $data $loop $sizes]
         lassign [vref_at $device 27 $loop [dict replace $sizes m5 [expr {$k5 / [aspect [dict replace $sizes m5 1] m5]}]]] vref
-        set stack [expr {max(1, round([stack_length $device $vref $current [dict get $loop eta12] $vt $ratio]))}]
+        set stack [expr {max(1, round([stack_length $device $vref $current [dict get $loop eta12] $vt \
+                                           [expr {$ratio / [dict get $loop f1]}]]))}]
         set per [aspect [dict replace $sizes m5 1] m5]
         set next [dict replace $sizes m5 [expr {max(1, round($k5 / $per))}] mr1 $stack]
         lappend history [list $round [dict get $sizes m5] [dict get $sizes mr1] $loop]
@@ -585,21 +745,36 @@ proc sizing::worst {values {sense greatest}} {
     return $pick
 }
 
-# saturated devices and the nets across them
+# saturated devices and the nets across them, drain side first
 proc sizing::saturated {} {
     return {
-        m2 d2 r  m3 n3 s1  m3c VDD n3  m5 n5 s2  m5c VDD n5
-        mt1 s1 VSS  mt2 s2 VSS  m9 n9 VSS  m8 pg n9  ma4 a1o VSS
-        ma1 a1t a1d  ma2 a1t a1o  mp1 VDD d1  mp2 VDD d2  mp4 VDD v4
-        mp6 VDD v6  mp7 VDD vc  mpt1 VDD vt1  mpt2 VDD vt2  mpa VDD a1t
+        m2 x r  mn2 pg x  m3 n3 s1  m3c VDD n3  m5 n5 s2  m5c VDD n5
+        mt1 s1 VSS  mt2 s2 VSS  ma4 a1o VSS  ma1 a1t a1d  ma2 a1t a1o
+        mp1 VDD d1  mp4 VDD v4  mp6 VDD v6  mp7 VDD vc  mpt1 VDD vt1
+        mpt2 VDD vt2  mpa VDD a1t
     }
 }
 
-proc sizing::headroom {voltages vdd celsius} {
+# Diodes whose partners are saturated, and the nets across them. MA3 only
+# sets A1's offset and MC only the cascode gates, so neither is listed.
+proc sizing::diodes {} {
+    return {
+        m1 d1 VSS  mp2 VDD pg  m4 v4 VSS  m6 v6 s1  m7 vref s2
+        mtr1 vt1 VSS  mtr2 vt2 VSS
+    }
+}
+
+# diodes whose VDS factor is in equations 2 and 3 (f1, the M4 loop, fa, fb)
+proc sizing::factored {} {
+    return {m1 m4 m6 m7}
+}
+
+# VDS of each listed device over 4 VT + 50 mV
+proc sizing::margins {list voltages vdd celsius} {
     variable headroom_margin
     set need [expr {4 * [thermal $celsius] + $headroom_margin}]
     set found {}
-    foreach {device top bottom} [saturated] {
+    foreach {device top bottom} $list {
         set high [expr {$top eq "VDD" ? $vdd : [dict get $voltages $top]}]
         set low [expr {$bottom eq "VSS" ? 0.0 : [dict get $voltages $bottom]}]
         dict set found $device [expr {$high - $low - $need}]
@@ -607,11 +782,19 @@ proc sizing::headroom {voltages vdd celsius} {
     return $found
 }
 
+proc sizing::headroom {voltages vdd celsius} {
+    return [margins [saturated] $voltages $vdd $celsius]
+}
+
+proc sizing::diode_margins {voltages vdd celsius} {
+    return [margins [diodes] $voltages $vdd $celsius]
+}
+
 # VREF per unit of each device's gate voltage, before the loop gain G
 proc sizing::gains {loop etas sizes} {
     set ratio [expr {[aspect $sizes m2] / [aspect $sizes m1]}]
     dict with loop {}
-    set core [expr {$eta4 / ([dict get $etas m2] * $eta12 * log($ratio))}]
+    set core [expr {$eta4 / ([dict get $etas m2] * $eta12 * log($ratio / $f1))}]
     set eta_t [dict get $etas mt1]
     set eta_p [dict get $etas mp1]
     return [dict create \
@@ -632,7 +815,7 @@ proc sizing::gains {loop etas sizes} {
 
 # unit count of every device that the gains name
 proc sizing::group_units {sizes} {
-    set leg [dict get $sizes leg]
+    set leg [units $sizes leg]
     return [dict create \
         m1 [units $sizes m1] m2 [units $sizes m2] m3 [units $sizes m3] m4 [units $sizes m4] \
         m5 [units $sizes m5] m6 [units $sizes m6] m7 [units $sizes m7] \
@@ -689,31 +872,32 @@ proc sizing::branch_multiples {sizes} {
     dict set found mt1 2
     dict set found mt2 2
     dict set found a1_tail [expr {[dict get $sizes a1_tail] / double($leg)}]
-    dict set found master [expr {[dict get $sizes master] / double($leg)}]
     dict set found supply [expr {[supply_multiple $sizes] + [dict get $multiples m3] + [dict get $multiples m5]}]
     return $found
 }
 
-# supply current of the legs, A1's tail and the master in units of I_P
+# supply current of MP2, the legs and A1's tail in units of I_P
 proc sizing::supply_multiple {sizes} {
     set total 0.0
     foreach {name drain multiple} $::vref::legs {
         set total [expr {$total + $multiple}]
     }
-    return [expr {$total + ([dict get $sizes a1_tail] + [dict get $sizes master]) / double([dict get $sizes leg])}]
+    return [expr {$total + [dict get $sizes a1_tail] / double([dict get $sizes leg])}]
 }
 
 # The refusals, from FIGURES: margins (headroom over 4 VT + 50 mV, V),
+# diodes (the same for diodes without their VDS factor in the equations),
 # densities (A per unit finger), lines (%/V), sigmas (sigma/mean), noises
-# (Vrms), each a dict keyed by where it was taken, and supply (A) and m4.
-# Returns {misses summary}.
+# (Vrms), each a dict keyed by where it was taken, and supply (A), m4 and
+# pulldown {leak I_P} (A) at ff, 80 C, 1.32 V. Returns {misses summary}.
 proc sizing::refuse {figures} {
     variable finger_bound
     variable line_limit
     variable sigma_limit
     variable noise_limit
     variable current_limit
-    foreach key {margins densities lines sigmas noises supply m4} {
+    variable pulldown_limit
+    foreach key {margins diodes densities lines sigmas noises supply m4 pulldown} {
         if {![dict exists $figures $key]} {
             error "no $key to judge"
         }
@@ -724,6 +908,11 @@ proc sizing::refuse {figures} {
     if {[dict get $margins $tightest] < 0} {
         lappend misses [format "headroom: %s has %.1f mV less than 4 VT + 50 mV" $tightest \
                             [expr {-1e3 * [dict get $margins $tightest]}]]
+    }
+    set lowest [worst $diodes least]
+    if {[dict get $diodes $lowest] < 0} {
+        lappend misses [format "diode: %s has %.1f mV less than 4 VT + 50 mV, and its VDS factor is not in the equations" \
+                            $lowest [expr {-1e3 * [dict get $diodes $lowest]}]]
     }
     set densest [worst $densities]
     if {[dict get $densities $densest] > $finger_bound} {
@@ -753,13 +942,28 @@ proc sizing::refuse {figures} {
     if {![string is integer -strict $m4] || $m4 % 4} {
         lappend misses "M4 has $m4 fingers, not a multiple of 4"
     }
+    if {[llength $pulldown] != 2} {
+        error "pull-down figures are '$pulldown', not a leak and I_P"
+    }
+    lassign $pulldown leak current
+    foreach value [list $leak $current] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "pull-down figure '$value' is not a number"
+        }
+    }
+    if {$leak > $pulldown_limit * $current} {
+        lappend misses [format "start-up pull-down: %.4f nA at ff, 80 C, 1.32 V, over %.1f %% of I_P (%.4f nA)" \
+                            [expr {1e9 * $leak}] [expr {100 * $pulldown_limit}] [expr {1e9 * $pulldown_limit * $current}]]
+    }
     set summary [dict create \
         headroom [list $tightest [dict get $margins $tightest]] \
+        diode [list $lowest [dict get $diodes $lowest]] \
         density [list $densest [dict get $densities $densest]] \
         line [list $flattest [dict get $lines $flattest]] \
         sigma_mean [list $spread [dict get $sigmas $spread]] \
         noise [list $loudest [dict get $noises $loudest]] \
-        supply [list {ff 80 1.32} $supply]]
+        supply [list {ff 80 1.32} $supply] \
+        pulldown [list {ff 80 1.32} $leak [expr {$leak / $current}]]]
     return [list $misses $summary]
 }
 
@@ -779,12 +983,14 @@ proc sizing::judge {data sizes folder} {
             }
         }
     }
-    set ops [operate $data $netlist [file join $folder final] $points]
+    set ops [operate $data $sizes $netlist [file join $folder final] $points]
     set offsets [device_runs [file join $folder units] [lmap point $points {
         expr {[lindex $point 2] == 1.2 ? [lrange $point 0 1] : [continue]}}]]
 
     set predicted {}
     set margins {}
+    set diodes {}
+    set factored {}
     set densities {}
     set lines {}
     set sigmas {}
@@ -817,36 +1023,50 @@ proc sizing::judge {data sizes folder} {
             set shift3 [expr {$dibl * (([dict get $high n3] - [dict get $high s1]) - ([dict get $low n3] - [dict get $low s1]))}]
             set shift5 [expr {$dibl * (([dict get $high n5] - [dict get $high s2]) - ([dict get $low n5] - [dict get $low s2]))}]
             dict set lines "$corner $celsius" [expr {100 * (abs($shift3) + abs($shift5)) / (0.24 * $vref)}]
+            # the same figure from the operating points' own VREF, for comparison
+            set rise [expr {[dict get $high vref] - [dict get $low vref]}]
+            dict set predicted $corner $celsius line_op [expr {100 * abs($rise) / (0.24 * [dict get $voltages vref])}]
+            dict set predicted $corner $celsius line [dict get $lines "$corner $celsius"]
 
             foreach vdd [list 1.08 1.2 1.32] {
                 lassign [dict get $ops [list $corner $celsius $vdd]] supply voltages devices
                 dict for {name margin} [headroom $voltages $vdd $celsius] {
                     dict set margins "$corner $celsius $vdd $name" $margin
                 }
+                dict for {name margin} [diode_margins $voltages $vdd $celsius] {
+                    if {$name in [factored]} {
+                        dict set factored "$corner $celsius $vdd $name" $margin
+                    } else {
+                        dict set diodes "$corner $celsius $vdd $name" $margin
+                    }
+                }
                 foreach key {m1 m2 m3 m4 m5 m6 m7} {
-                    set length [expr {[dict exists $sizes series $key] ? [dict get $sizes series $key] : 1}]
-                    dict set densities "$corner $celsius $vdd $key" [expr {[dict get $devices $key ids] * $length}]
+                    dict set densities "$corner $celsius $vdd $key" [density $sizes $key [dict get $devices $key ids]]
                 }
             }
         }
     }
 
-    # supply current at ff, 80 C, 1.32 V from I_P and the branch multiples
-    # legs on pg, M3 and M5 from VDD, A1's tail and the master
+    # supply current at ff, 80 C, 1.32 V from I_P and the branch multiples:
+    # MP2 and the legs on pg, M3 and M5 from VDD, A1's tail
     set branches [expr {[supply_multiple $sizes] + [dict get $multiples m3] + [dict get $multiples m5]}]
     set hot [dict get $predicted ff 80 current]
     lassign [dict get $ops {ff 80 1.32}] supply voltages devices
     set pullup [dict get $devices msn ids]
-    set figures [dict create margins $margins densities $densities lines $lines sigmas $sigmas \
-                     noises $noises supply [expr {$branches * $hot + $pullup}] m4 [dict get $sizes m4]]
+    set leak [expr {abs([dict get $devices msp ids])}]
+    set figures [dict create margins $margins diodes $diodes densities $densities lines $lines \
+                     sigmas $sigmas noises $noises supply [expr {$branches * $hot + $pullup}] \
+                     m4 [dict get $sizes m4] pulldown [list $leak [dict get $devices m2 ids]]]
     lassign [refuse $figures] misses summary
+    set low [worst $factored least]
+    dict set summary factored_diode [list $low [dict get $factored $low]]
     dict set summary pullup $pullup
     dict set summary loop_tt_27 $tt_loop
     dict set summary noise_shares_tt_27 [dict map {key power} $tt_shares {format %.3g [expr {sqrt($power)}]}]
     return [list $misses $predicted $summary]
 }
 
-proc sizing::format_sizes {sizes predicted summary product history} {
+proc sizing::format_sizes {sizes predicted summary product history choices} {
     variable corners
     variable temperatures
     set lines [list "# Generated by vref/sizing.tcl (make sizes); do not edit." \
@@ -869,9 +1089,10 @@ proc sizing::format_sizes {sizes predicted summary product history} {
             dict for {node value} [dict get $row nodes] {
                 lappend nodes $node [format %.4f $value]
             }
-            lappend lines [format "        %s {vref %.5f current %.4g supply %.4g vref_op %.5f supply_op %.4g sigma_mean %.5f noise %.4g nodes {%s}}" \
+            lappend lines [format "        %s {vref %.5f current %.4g supply %.4g vref_op %.5f supply_op %.4g sigma_mean %.5f noise %.4g line %.4f line_op %.4f nodes {%s}}" \
                 $celsius [dict get $row vref] [dict get $row current] [dict get $row supply] [dict get $row vref_op] \
-                [dict get $row supply_op] [dict get $row sigma_mean] [dict get $row noise] $nodes]
+                [dict get $row supply_op] [dict get $row sigma_mean] [dict get $row noise] [dict get $row line] \
+                [dict get $row line_op] $nodes]
         }
         lappend lines "    \}"
     }
@@ -881,6 +1102,17 @@ proc sizing::format_sizes {sizes predicted summary product history} {
         set etas [expr {[dict size $loop] ? [format "eta_a %.4f eta_b %.4f eta12 %.4f" \
                             [dict get $loop eta_a] [dict get $loop eta_b] [dict get $loop eta12]] : ""}]
         lappend lines "    $round \{m5 $m5 mr1 $mr1 $etas\}"
+    }
+    lappend lines "\}" "" \
+        "# leak of each pull-down stack length (A), and the worst headroom of MP2 and" \
+        "# MN2 by leg string length and of MA2 by MN2 fingers (V over 4 VT + 50 mV, 1.08 V)" \
+        "set choices \{" \
+        "    pulldown \{[dict map {length leak} [dict get $choices pulldown] {format %.4g $leak}]\}"
+    foreach key {legs mn2} {
+        set tried [dict map {size found} [dict get $choices $key] {
+            dict map {device worst} $found {
+                list [format %.4f [dict get $worst margin]] [dict get $worst point]}}]
+        lappend lines "    $key \{$tried\}"
     }
     lappend lines "\}" "" "set checks \{"
     dict for {key value} $summary {
@@ -896,7 +1128,7 @@ proc sizing::main {argv} {
     set folder [file join $root build sizing]
     file delete -force $folder
     set data [read_char [file join $root char results]]
-    lassign [solve $data $folder] sizes loop product history
+    lassign [solve $data $folder] sizes loop product history choices
     foreach entry $history {
         lassign $entry round m5 mr1 loop
         if {![dict size $loop]} {
@@ -907,6 +1139,9 @@ proc sizing::main {argv} {
                   $round $m5 $mr1 [dict get $loop eta_a] [dict get $loop eta_b] [dict get $loop eta12] \
                   [dict get $loop ca] [dict get $loop cb]]
     }
+    puts "pull-down leak by stack length: [dict get $choices pulldown]"
+    puts "MP2 and MN2 headroom by leg string length: [dict get $choices legs]"
+    puts "MA2 headroom by MN2 fingers: [dict get $choices mn2]"
     lassign [judge $data $sizes $folder] misses predicted summary
     dict for {key value} $summary {
         puts "$key: $value"
@@ -926,7 +1161,7 @@ proc sizing::main {argv} {
         }
         return 1
     }
-    char::spill $out [format_sizes $sizes $predicted $summary $product $history]
+    char::spill $out [format_sizes $sizes $predicted $summary $product $history $choices]
     puts "wrote $out"
     return 0
 }
