@@ -38,8 +38,8 @@ signoff/vref.toml.
        high-impedance node, a1o, and the β-multiplier closes through
        low-impedance nodes only (doc/sizing.rst). The pulse of
        ``vref/kick.tcl`` at tt, 27 °C settles without a compensation
-       capacitor (x back within 0.1 % 10.0 µs after the pulse starts, a1o
-       11.6 µs, VREF 8.6 µs), in ``make test``. The loop-gain study at
+       capacitor (x back within 0.1 % 7.8 µs after the pulse starts, a1o
+       9.6 µs, VREF 7.4 µs), in ``make test``. The loop-gain study at
        every corner, temperature and supply and the step bench are not
        built yet (unbuilt:study:stability).
    * - DR-4
@@ -138,7 +138,7 @@ signoff/vref.toml.
        (doc/sizing.rst), and the change went through the review of R3. The
        sizing refuses any saturated device below 4 VT + 50 mV at tt, ss, ff,
        -20, 27, 80 °C and 1.08, 1.2, 1.32 V. In ``make sizes`` the tightest
-       is M5 at ff, 80 °C, 1.08 V with 19.7 mV to spare. tests/sizing.test
+       is M5 at ff, 80 °C, 1.08 V with 18.7 mV to spare. tests/sizing.test
        refuses 0.1 mV short and passes 0.1 mV over. The temperature bench is
        not built yet (vref:spec:tc).
    * - DR-14
@@ -210,18 +210,19 @@ signoff/vref.toml.
      - Review: with MP7 feeding vc instead of VREF, its drain no longer
        tracks MP2's, and the reviewer's netlist (A1 holding a cascode top at
        VREF) read 1.12 %/V at ss, -20 °C.
-     - Not reproduced on the built netlist, where A1 holds d2 itself. The
+     - Not reproduced on the built netlist, where A1 holds x itself. The
        operating points of ``make sizes`` at 1.08 and 1.32 V give 0.20 to
-       0.33 %/V at every corner and temperature (VREF printed to 0.1 mV,
-       so about ±0.1 %/V). The line bench is not built yet (vref:spec:line).
+       0.37 %/V at tt and ss and 0.27 to 0.59 %/V at ff, the most at ff,
+       80 °C, from leakage on pg that follows VDD (doc/sizing.rst, Line;
+       miss:second:line). The line bench is not built yet (vref:spec:line).
    * - R3-4
      - Review: A1's tail keeps only 0.12 V at ss, -20 °C and 1.08 V, since
        its inputs now sit at VREF.
      - Shown: MPA is in the sizing's headroom list, and every point passes
        in ``make sizes``. A1's output device MA2, whose VSD is
-       VSG(MA2) − VGS(MN2) in the changed circuit, is in the list too, and
-       MN2 is widened for it (128 fingers, MA2 28.9 mV over the bound at ss,
-       -20 °C, 1.08 V).
+       VSG(MA2) − VGS(MN2) in the changed circuit, is in the list too. A1's
+       pair is strings of 2 and MN2 is chosen for it (32 fingers); at ss,
+       -20 °C, 1.08 V MA2 keeps 24.0 mV over the bound and MPA 35.0 mV.
    * - R3-5
      - Review: a string of 4 units paired with parallel fingers leaves 3 to
        6 mV of threshold difference in a pair, moving 2.5 mV between
@@ -242,8 +243,8 @@ signoff/vref.toml.
        and tt, 27 °C; where it misses 500 µs, the start-up senses the core
        current.
      - Not built yet: the start-up bench and its stopped-state cases
-       (vref:spec:startup*). The legs and MP2 now run 16 times denser at
-       the same area (strings of 4), which the review expects to weaken the
+       (vref:spec:startup*). The legs and MP2 now run 64 times denser at
+       the same area (strings of 8), which the review expects to weaken the
        stopped state.
    * - R4-2
      - The start-up pull-down's off-current at ff, 80 °C, 1.32 V is at most
@@ -260,13 +261,14 @@ signoff/vref.toml.
      - MP2 and M1 fall below the headroom bound as diodes at ff, 80 °C. The
        legs and MP2 run denser; every diode is checked against the bound or
        carries its VDS factor in the equations.
-     - Shown: the legs and MP2 are 16 strings of 4 units per I_P, chosen by
-       the sizing as the shortest strings that keep MP2 15 mV over the
-       bound (22.9 mV at ff, 80 °C, 1.08 V in ``make sizes``). The tail
-       references are strings of 16 and pass the bound. M1's factor f1
-       enters equation 2 (tests/sizing.test, sizing-eq2-3, worked by hand),
-       as the factors of M4, M6 and M7 already entered equation 3; M1 sits
-       55.6 mV under the bound at ff, 80 °C. The sizing refuses a diode
+     - Shown: the legs and MP2 are 8 strings of 8 units per I_P, chosen by
+       the sizing as the longest strings that keep both MP2 and MN2 15 mV
+       over the bound (MP2 81.8 mV at ff, 80 °C, MN2 21.0 mV at ss, -20 °C,
+       both at 1.08 V, in ``make sizes``). The tail references are strings
+       of 16 and keep 30.1 mV. M1's factor f1 enters equation 2
+       (tests/sizing.test, sizing-eq2-3, worked by hand), as the factors of
+       M4, M6 and M7 already entered equation 3; M1 sits 56.7 mV under the
+       bound at ff, 80 °C. The sizing refuses a diode
        without its factor 0.1 mV under the bound and passes it 0.1 mV over
        (sizing-refuse-11, -13). The temperature bench at ff is not built
        yet (vref:spec:tc).
@@ -275,7 +277,7 @@ signoff/vref.toml.
        pulse is judged on x and on A1's output, VREF for the core's loops.
      - Shown at tt, 27 °C: ``vref/kick.tcl`` judges x, a1o and VREF, each
        within 0.1 % of its operating point from 100 µs after the pulse on,
-       and checks x's rise against 2 nA / g_m(MN2) (ratio 0.92). Its
+       and checks x's rise against 2 nA / g_m(MN2) (ratio 0.91). Its
        judgement is tested in tests/kick.test (a sample just inside and just
        outside the band and the deadline, a trace cut short, missing or
        garbled). The 18 points of the loop-gain study are
@@ -285,5 +287,5 @@ signoff/vref.toml.
        layout every finger is extracted as its own device.
      - Not built yet: the first layout step times the benches on an
        extracted tile (unbuilt:vref:layout). The schematic fold is timed
-       in doc/sizing.rst (whole vref run 141 s unit by unit, 13.8 s
+       in doc/sizing.rst (whole vref run 80.8 s unit by unit, 14.3 s
        folded).

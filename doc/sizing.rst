@@ -7,7 +7,7 @@ Analog Circuits" (Section II), built from lv unit fingers (W = 1 µm,
 L = 2 µm). ``vref/sizing.tcl`` solves the finger counts from the measured
 device data in char/results and writes ``vref/sizes.tcl``, which
 ``vref/netlist.tcl`` turns into ``build/spice/vref.spice``. ``make sizes``
-runs the solve (30 s on 8 cores); ``make`` and ``make test`` only read the
+runs the solve (33 s on 8 cores); ``make`` and ``make test`` only read the
 committed sizes.tcl, and ``make test`` checks that a new solve writes the
 same file byte for byte.
 
@@ -41,17 +41,17 @@ source of MN2, is a low-impedance node.
      - 31 units in series
    * - MN2
      - cascode from x to pg, gate at a1o
-     - 128 fingers
+     - 32 fingers
    * - MP2
      - pMOS diode at pg, carries M2's current
-     - 16 strings of 4 units
+     - 8 strings of 8 units
    * - MP1 … MPT2
      - pMOS legs on pg into d1, v4 (3 I_P), v6, vc, vt1 and vt2
-     - 16 strings of 4 units per I_P
+     - 8 strings of 8 units per I_P
    * - A1
      - pMOS pair MA1 (gate VREF) and MA2 (gate x) on tail a1t, nMOS mirror
        load MA3/MA4, output a1o; own tail leg MPA of I_P/2
-     - pair 4 fingers each, load 1 string of 8, tail 8 strings of 4
+     - pair 2 strings of 2 each, load 1 string of 8, tail 4 strings of 8
    * - M4
      - diode at v4, 3 I_P
      - 8 strings of 4 units
@@ -82,9 +82,10 @@ so at the same current it sits 4 times denser. We need that because the lv
 nMOS threshold of equation 1 is only 88 mV at ff and 80 °C (char/results),
 and a weak-inversion diode at a few nA per unit finger would sit at VGS of
 one or two VT, where its current already depends on VDS. The pMOS legs run
-as strings of 4 at the same gate area as 64 single fingers per I_P, 16
+as strings of 8 at the same gate area as 64 single fingers per I_P, 64
 times denser, so that MP2 keeps its VSD above the headroom bound (see
-below).
+below). A1's input pair is strings of 2, which raises its VSG and with it
+the room of A1's output device.
 
 M2's drain is held at VREF rather than at M1's drain. Held at VGS1, M2 would
 keep only VGS1 less the drop on MR1, two or three VT at ff and 80 °C
@@ -114,10 +115,10 @@ by 1/sqrt(w l).
 
 ``tclsh vref/netlist.tcl SIZES OUT units`` writes the same circuit unit by
 unit, with the strings apart, for comparison. At tt, 27 °C the two agree to
-26.6 µV in VREF and 0.06 % in the supply current (the dc bench's run at tt,
-27 °C of both, below), and tests/vref_netlist.test (vref-netlist-12)
-requires 0.1 mV and 0.1 %. The folded netlist holds 218 kit instances, the
-unit-by-unit one 1,809.
+43 µV in VREF and 0.09 % in the supply current (the dc bench's run at tt,
+27 °C of both, in the timing runs below), and tests/vref_netlist.test
+(vref-netlist-12) requires 0.1 mV and 0.1 %. The folded netlist holds 252
+kit instances, the unit-by-unit one 1,713.
 
 A1's polarity
 -------------
@@ -175,15 +176,20 @@ of them.
    unit leaks 7.16 nA, 16 units 0.246 nA and 32 units 0.126 nA, so MSP is a
    string of 32.
 7. The legs and MP2 keep 64 units per I_P, as strings of 1, 2, 4 or 8. The
-   shortest string whose MP2 keeps 15 mV over the headroom bound at every
-   corner and temperature at 1.08 V is taken. Single fingers leave MP2
-   78.2 mV under the bound at ff, 80 °C, strings of 2 leave it 29.8 mV under
-   and strings of 4 22.8 mV over.
+   longest string that keeps both MP2 and MN2 15 mV over the headroom bound
+   at every corner and temperature at 1.08 V is taken. Longer strings raise
+   MP2's VSD, but they lower pg and with it MN2's VDS at ss and -20 °C.
+   They also narrow the drain-side stage of every leg, whose gate-drain
+   leakage on pg follows VDD (see Line, below). MP2 keeps −78.2, −29.8,
+   +22.8 and +81.8 mV at ff, 80 °C for strings of 1, 2, 4 and 8, and MN2
+   +139.2, +102.9, +64.8 and +21.0 mV at ss, -20 °C, so the legs are
+   strings of 8.
 8. MN2 doubles from 16 fingers until A1's output device MA2 keeps 15 mV over
    the bound at every corner and temperature at 1.08 V. MA2's VSD is
    VSG(MA2) − VGS(MN2), so a wider MN2, deeper in weak inversion, gives it
-   room. The worst point is ss at -20 °C: 16 fingers leave −24.8 mV,
-   32 −6.9 mV, 64 +11.0 mV and 128 +28.9 mV.
+   room. The worst point is ss at -20 °C: 16 fingers leave +6.0 mV and 32
+   +24.0 mV, so MN2 has 32 fingers. Every finger of MN2 adds drain leakage
+   on pg, which is why A1's pair is made denser rather than MN2 wider.
 
 The 15 mV keeps the choices away from their bars, so that a shift of a few
 mV elsewhere in the solve does not flip them. The refusals below use the
@@ -209,7 +215,7 @@ PTAT ratio, so M5 grows from 6 strings (table) to 8 (operating point).
 In the β-multiplier the body of M2 is on VSS while its source is at r, so
 V_R = VT ln(K2/K1) in the EKV limit rather than η VT ln(K2/K1). The script
 writes equation 2 with η12 = V_R / (VT ln(K2 / (K1 f1))) from the run,
-1.184 at tt, 27 °C (1.0 in the first guess), which shortened MR1 from 33 to
+1.180 at tt, 27 °C (1.0 in the first guess), which shortened MR1 from 33 to
 31 units. f1 is M1's diode factor, below.
 
 The residual of this handling, VREF and the TC with the pair bodies tied to
@@ -235,7 +241,7 @@ either kept above the headroom bound or has its factor in the equations.
      - worst VDS over 4 VT + 50 mV (make sizes)
    * - M1
      - f1 in equation 2, V_R = η12 VT ln(K2 / (K1 f1))
-     - −55.6 mV at ff, 80 °C (f1 = 0.9996 at tt, 27 °C)
+     - −56.7 mV at ff, 80 °C, 1.08 V (f1 = 0.9996 at tt, 27 °C)
    * - M4
      - its factor in the fixed point of VGS4
      - 
@@ -243,11 +249,11 @@ either kept above the headroom bound or has its factor in the equations.
      - fa and fb in the pair terms of equation 3
      - 
    * - MP2
-     - legs as strings of 4, above the bound
-     - +22.9 mV at ff, 80 °C, 1.08 V
+     - legs as strings of 8, above the bound
+     - +81.8 mV at ff, 80 °C, 1.08 V
    * - MTR1, MTR2
      - strings of 16, above the bound
-     - passes everywhere
+     - +30.1 mV at ff, 80 °C, 1.08 V
 
 MA3 only sets A1's offset, which reaches VREF through M2's output
 conductance, and MC only sets the cascode gates, so neither is listed.
@@ -272,38 +278,38 @@ voltages and device currents. Worst points and values are those of
        cascodes, tail sinks, A1's pair and its output devices MA2 and MA4,
        every leg, A1's tail)
      - M5 at ff, 80 °C, 1.08 V
-     - 19.7 mV to spare
+     - 18.7 mV to spare
    * - VDS of every diode without its factor in the equations (MP2, MTR1,
        MTR2) ≥ 4 VT + 50 mV
-     - MP2 at ff, 80 °C, 1.08 V
-     - 22.9 mV to spare
+     - MTR1 at ff, 80 °C, 1.08 V
+     - 30.1 mV to spare
    * - start-up pull-down leak ≤ 0.5 % of I_P at ff, 80 °C, 1.32 V
      - ff, 80 °C, 1.32 V
      - 0.119 nA, 0.23 % of I_P
    * - M1 to M7 in weak inversion, ≤ 100 nA per unit finger (strings
        counted per unit)
      - M4 at ff, 80 °C, 1.32 V
-     - 79.4 nA
+     - 76.7 nA
    * - line from the VGS shift of M3 and M5 < 0.5 %/V
-     - ff, 80 °C
-     - 0.289 %/V
+     - ss, 80 °C
+     - 0.283 %/V
    * - σ/μ of VREF ≤ 1.2 %
      - ff, -20 °C
      - 0.670 %
    * - 0.1 to 10 Hz noise with the worst-case factor ≤ 40 µVrms
      - ff, -20 °C
-     - 31.7 µVrms
+     - 31.4 µVrms
    * - supply current at ff, 80 °C, 1.32 V ≤ 0.9 µA
      - ff, 80 °C, 1.32 V
-     - 0.654 µA
+     - 0.645 µA
    * - M4 a multiple of 4
      - 
      - 8 strings
 
-A1's output device MA2 keeps 28.9 mV over the bound at its worst point, ss
-at -20 °C and 1.08 V, where an MN2 of 16 fingers (the probe of the plan)
-left it 24.8 mV short. The inverter's low level su stays at 0.9 mV at ff,
-80 °C, 1.32 V, so the pull-down's gate is at VSS to within that.
+At ss, -20 °C and 1.08 V, where A1 is tightest, MA2 keeps 24.0 mV over the
+bound, MN2 21.0 mV and A1's tail MPA 35.0 mV. The inverter's low level su
+stays at 0.9 mV at ff, 80 °C, 1.32 V, so the pull-down's gate is at VSS to
+within that.
 
 The weak-inversion bound is 100 nA per unit finger because the band η that
 equation 1 uses (1.36 at tt) matches the local η of one unit within 8 % up
@@ -326,8 +332,8 @@ over its area, integrated as K ln 100, times Brederlow's worst-case factor
 Considerations for CMOS Analog Circuit Design", statistical effects) with
 σ = 1 and N_t,f = S_Vg W L Cox² / q², 1.33 µm⁻² for nMOS and 6.5 µm⁻² for
 pMOS from the kit's oxide thickness. At tt, 27 °C the largest shares are
-the four gain-2 feeds and tail legs (11.4 µVrms each) and the tail
-references (8.7 µVrms each).
+the four gain-2 feeds and tail legs (11.1 to 11.2 µVrms each) and the tail
+references (8.6 to 8.7 µVrms each).
 
 Predictions
 -----------
@@ -347,28 +353,28 @@ operating point of the same netlist, I_P, σ/μ and noise of the model.
      - noise
    * - tt
      - -20 / 27 / 80
-     - 0.4588 / 0.4567 / 0.4567 V
-     - 0.4591 / 0.4607 / 0.4582 V
-     - 48.0 / 48.8 / 51.3 nA
+     - 0.4586 / 0.4563 / 0.4562 V
+     - 0.4589 / 0.4604 / 0.4576 V
+     - 47.8 / 48.5 / 51.0 nA
      - 0.60 %
-     - 31.7 / 31.4 / 30.9 µV
+     - 31.3 / 31.1 / 30.7 µV
    * - ss
      - -20 / 27 / 80
-     - 0.5051 / 0.5031 / 0.5026 V
-     - 0.5046 / 0.5066 / 0.5040 V
-     - 46.9 / 47.5 / 49.7 nA
+     - 0.5050 / 0.5030 / 0.5024 V
+     - 0.5045 / 0.5064 / 0.5037 V
+     - 46.8 / 47.4 / 49.6 nA
      - 0.54 %
-     - 31.4 / 31.2 / 30.9 µV
+     - 31.0 / 30.9 / 30.6 µV
    * - ff
      - -20 / 27 / 80
-     - 0.4133 / 0.4115 / 0.4141 V
-     - 0.4143 / 0.4156 / 0.4150 V
-     - 48.7 / 49.9 / 54.0 nA
-     - 0.65 to 0.67 %
-     - 31.7 / 31.3 / 30.6 µV
+     - 0.4128 / 0.4107 / 0.4128 V
+     - 0.4137 / 0.4147 / 0.4136 V
+     - 48.3 / 49.4 / 53.2 nA
+     - 0.66 to 0.67 %
+     - 31.4 / 31.0 / 30.4 µV
 
 The equations stay within 4.1 mV of the operating point everywhere. The
-operating points span 2.5 mV (tt), 2.6 mV (ss) and 1.3 mV (ff) over -20 to
+operating points span 2.8 mV (tt), 2.7 mV (ss) and 1.1 mV (ff) over -20 to
 80 °C at these three temperatures. The box TC over the full range is the
 temperature bench's figure, not this table's.
 
@@ -382,14 +388,60 @@ following at 1.2 V.
      - VREF at -20 / 27 / 80 °C
      - supply current at -20 / 27 / 80 °C
    * - tt
-     - 0.4588 / 0.4602 / 0.4570 V
-     - 0.530 / 0.562 / 0.576 µA
+     - 0.4585 / 0.4598 / 0.4566 V
+     - 0.527 / 0.557 / 0.570 µA
    * - ss
-     - 0.5045 / 0.5064 / 0.5036 V
-     - 0.510 / 0.542 / 0.553 µA
+     - 0.5044 / 0.5062 / 0.5033 V
+     - 0.508 / 0.540 / 0.550 µA
    * - ff
-     - 0.4133 / 0.4140 / 0.4125 V
-     - 0.544 / 0.577 / 0.618 µA
+     - 0.4128 / 0.4131 / 0.4109 V
+     - 0.535 / 0.566 / 0.601 µA
+
+The bench sits up to 2.7 mV below the sizing's operating points at ff and
+80 °C, and 0.6 mV at tt, 27 °C. The difference is its load, a 100 µm² lv
+nMOS gate at VREF, which leaks 1.27 nA through the thin oxide at ff,
+80 °C and 0.415 V (a single-device run), and every nA taken from VREF is
+taken from M7's current. The sizing's runs have no load.
+
+Line
+----
+
+The sizing's line figure is the VGS shift of M3 and M5 with their VDS
+(above). The operating points at 1.08 and 1.32 V give the line of the whole
+netlist, which ``make sizes`` also writes (line_op in vref/sizes.tcl).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - M3 and M5, -20 / 27 / 80 °C
+     - operating points, -20 / 27 / 80 °C
+   * - tt
+     - 0.165 / 0.215 / 0.273 %/V
+     - 0.210 / 0.268 / 0.372 %/V
+   * - ss
+     - 0.171 / 0.223 / 0.283 %/V
+     - 0.204 / 0.252 / 0.329 %/V
+   * - ff
+     - 0.162 / 0.190 / 0.271 %/V
+     - 0.269 / 0.360 / 0.585 %/V
+
+The two agree at tt and ss and part at ff and 80 °C. What the model leaves
+out is the leakage on pg. Every leg's drain-side stage has its gate on pg
+and its drain on a node that VDD does not move, so its gate-drain
+tunnelling current grows with VDD, and so does MN2's drain leakage. MP2
+supplies that current on top of M2's, and every leg copies it. In a probe
+with the legs and MPA on a supply of their own, stepping only that supply
+from 1.08 to 1.32 V moved VREF by 0.25 %/V at ff, 80 °C (0.07 %/V at tt,
+27 °C), and stepping only the cascode drains by 0.34 %/V. The first
+schematic of this topology, with strings of 4 and an MN2 of 128 fingers,
+read 0.98 %/V at ff, 80 °C; strings of 8, A1's pair as strings of 2 and an
+MN2 of 32 fingers brought it to 0.585 %/V. That is under the 1 %/V of the
+line row, which holds at 27 °C, where the operating points give at most
+0.36 %/V, but over the sizing's 0.5 %/V bar at ff, 80 °C.
+``vref/second.tcl`` compares the two figures where the operating points'
+line is greatest and requires the model to hold 0.6 to 1.4 of it. It holds
+0.46 at ff, 80 °C, which stays listed as miss:second:line.
 
 Second numbers
 --------------
@@ -410,35 +462,39 @@ operating point. From ``make test`` on 2026-12-25:
      - sign-off run
      - result
    * - VREF, tt, 27 °C
-     - 0.4567 V
-     - 0.4602 V (dc bench)
+     - 0.4563 V
+     - 0.4598 V (dc bench)
      - −3.5 mV, within 10 mV
    * - supply current, tt, 27 °C
-     - 562.1 nA
-     - 561.6 nA (dc bench)
-     - +0.1 %, within 10 %
+     - 559.5 nA
+     - 556.8 nA (dc bench)
+     - +0.5 %, within 10 %
    * - σ/μ, tt
-     - 0.603 %
-     - 0.559 % (40 samples)
-     - ratio 0.927, within 0.779 to 1.221
+     - 0.602 %
+     - 0.557 % (40 samples)
+     - ratio 0.925, within 0.779 to 1.221
    * - σ/μ, ss
-     - 0.545 %
-     - 0.500 %
-     - ratio 0.917
+     - 0.544 %
+     - 0.503 %
+     - ratio 0.925
    * - σ/μ, ff
-     - 0.668 %
-     - 0.622 %
-     - ratio 0.932
+     - 0.669 %
+     - 0.621 %
+     - ratio 0.928
+   * - line, ff, 80 °C
+     - 0.271 %/V
+     - 0.585 %/V (operating points)
+     - ratio 0.46, outside 0.6 to 1.4, listed
 
 The σ/μ ratios of the folded netlist sit 7 to 8 % below the prediction. The
-unit-by-unit netlist of the same sizes read 0.646, 0.586 and 0.708 % in the
-timing run below (ratios 1.07, 1.07 and 1.06), on a different random draw,
+unit-by-unit netlist of the same sizes read 0.589, 0.536 and 0.658 % in the
+timing run below (ratios 0.98, 0.99 and 0.98), on a different random draw,
 because the two netlists hold different numbers of instances. Both sets lie
 inside the interval, which at ±22 % is wider than the gap between them.
 
-The same run measures current/schematic at 0.510 to 0.618 µA over tt, ss and
-ff at -20, 27 and 80 °C (1 µA row) and mismatch/schematic at 0.500 to
-0.622 % (1.5 % row).
+The same run measures current/schematic at 0.508 to 0.601 µA over tt, ss and
+ff at -20, 27 and 80 °C (1 µA row) and mismatch/schematic at 0.503 to
+0.621 % (1.5 % row).
 
 The pulse
 ---------
@@ -459,26 +515,27 @@ moves the operating point itself. From ``make test`` on 2026-12-25:
      - peak deviation
      - last outside 0.1 %
    * - x
-     - 0.4591 V
-     - −1.238 mV
-     - 10.0 µs after the pulse starts
+     - 0.4586 V
+     - −1.532 mV
+     - 7.8 µs after the pulse starts
    * - a1o
-     - 0.5463 V
-     - −1.747 mV
-     - 11.6 µs
+     - 0.5895 V
+     - −2.006 mV
+     - 9.6 µs
    * - VREF
-     - 0.4602 V
-     - −0.929 mV
-     - 8.6 µs
+     - 0.4598 V
+     - −0.634 mV
+     - 7.4 µs
 
-x first rises by 1.16 mV while the pulse is on, then falls below its
-operating point when the pulse ends and A1 has already moved a1o. The rise
-is the kick's second number: x sits on MN2's source, so before A1 acts it
-rises by at most 2 nA / g_m(MN2) = 1.257 mV (g_m = 1.59 µS from the same
-operating point). The ratio is 0.92, and the script accepts 0.6 to 1.1,
-which a pulse of the wrong sense or a factor of 2 leaves. The loop-gain
-study at every corner, temperature and supply, and the pulse at those
-points, are unbuilt:study:stability.
+x first rises while the pulse is on, then falls below its operating point
+when the pulse ends and A1 has already moved a1o. The rise is the kick's
+second number: x sits on MN2's source, so before A1 acts it steps by about
+2 nA / g_m(MN2) = 1.265 mV, with g_m from the same operating point. It rose
+1.155 mV, a ratio of 0.91. A1 and the core's own loop move the step by tens
+of per cent within 2 µs, so the script accepts 0.6 to 1.4, which a pulse of
+the wrong sense or a factor of 2 leaves. The loop-gain study at every
+corner, temperature and supply, and the pulse at those points, are
+unbuilt:study:stability.
 
 Simulation cost
 ---------------
@@ -500,26 +557,27 @@ signoff/vref.toml``.
      - mean of the 129 runs
      - whole vref run
    * - unit by unit
-     - 1,809
-     - 1.55 to 2.21 s
-     - 88.7 s (ss, sample with seed 27)
-     - 6.4 s
-     - 141 s
+     - 1,713
+     - 1.33 to 1.82 s
+     - 15.1 s (ss, -20 °C)
+     - 4.8 s
+     - 80.8 s
    * - folded
-     - 218
-     - 0.31 to 0.48 s
-     - 1.85 s (ss, -20 °C)
-     - 0.75 s
-     - 13.8 s
+     - 252
+     - 0.30 to 0.36 s
+     - 2.2 s (tt, -20 °C)
+     - 0.76 s
+     - 14.3 s
 
-Unit by unit, the ss sample with seed 27 went through dynamic gmin stepping
-for 88.7 s, and 8 of the 129 runs stepped gmin. Folded, with the dc bench's
-nodesets near the new operating point, 3 runs step gmin (ss and tt at
--20 °C, the ss sample with seed 37), and the slowest sample is that ss
-sample at 1.19 s. The budget is 20 minutes for the whole vref run. For
-comparison, the netlist of the first schematic (1,715 instances, master
-diode and M9) took 9.3 s for one operating point at tt, 27 °C in the same
-sitting.
+With the dc bench's nodesets near the new operating point, 5 of the 129
+runs step gmin in either netlist. The slowest sample is the ss sample with
+seed 30 unit by unit (12.8 s) and the ss sample with seed 2 folded
+(1.87 s). The budget is 20 minutes for the whole vref run. Before the dc
+bench's nodesets were moved to the new operating point, the unit-by-unit
+netlist of an earlier solve (strings of 4, MN2 of 128) spent 88.7 s on the
+ss sample with seed 27 and 141 s on the whole run. The netlist of the first
+schematic (1,715 instances, master diode and M9) took 9.3 s for one
+operating point at tt, 27 °C in the same sitting.
 
 After layout every row runs on the extracted netlist, where Magic extracts
 each drawn finger as its own device, so these times hold for the schematic

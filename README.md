@@ -2,7 +2,7 @@
 
 duffle-ref is a threshold-voltage reference for IHP SG13G2, built from the
 thin-oxide devices sg13_lv_nmos and sg13_lv_pmos. Its output sits near the
-nMOS threshold voltage extrapolated to 0 K (0.465 V at tt and 27 °C on the
+nMOS threshold voltage extrapolated to 0 K (0.460 V at tt and 27 °C on the
 schematic, dc bench), so it moves with the die's process corner and stays
 flat over temperature, and the SiGe front ends read it to learn which corner
 the die landed on. The layout is tiled from a Tcl library of Magic
@@ -17,14 +17,15 @@ sizes (doc/sizing.rst); its layout is not tiled yet.
                   # on signoff/prims.toml and signoff/vref.toml
     make test     # tcltest suites, make char and make sizes against the
                   # committed results, the same sign-off runs, the sizing's
-                  # second numbers, the kick of the reference's loop and the
+                  # second numbers, the current pulse into the reference and the
                   # kit's KLayout LVS deck on every cell, then prints
                   # signoff/pending; the last line is "N passed, N failed"
     make kit_lvs  # the kit's KLayout LVS deck alone (doc/kit_lvs.rst)
     make pictures # PNGs of the primitive layouts for doc/primitives.rst
     make char     # device characterisation into char/results (doc/characterisation.rst)
     make sizes    # solves vref/sizes.tcl from char/results (doc/sizing.rst)
-    make netlist  # build/spice/vref.spice from the committed vref/sizes.tcl
+    make netlist  # build/spice/vref.spice from the committed vref/sizes.tcl,
+                  # parallel fingers folded into one instance (doc/sizing.rst)
 
 Both need PDK_ROOT in the environment; the Makefile sets PDK=ihp-sg13g2.
 
@@ -43,7 +44,7 @@ signoff/pending, which holds every unmet row and every part not built yet.
 | leaf/ | hand-drawn Magic leaf cells |
 | prim/ | Tcl package `prim`: placement helper, guard ring, MOS row, MOS array and common-centroid pair, npn grid, netlist writer, geometry checks |
 | prims/ | the list of primitive instances, the Magic script that draws them, the npn GDS step and the picture script |
-| vref/ | the reference: sizing script, generated sizes, netlist writer, second-number and kick checks |
+| vref/ | the reference: sizing script, generated sizes, netlist writer, second-number and pulse checks |
 | benches/ | ngspice decks that signoff runs (dvbe, stack_r, dc) |
 | char/ | device characterisation (`make char`) with its decks and committed results, and studies run by hand |
 | signoff/ | configurations, locked limits, pending list |
