@@ -306,7 +306,7 @@ test sizing-choose-1 {legs: the longest string that keeps MP2 and MN2 at or over
             set key [expr {$device eq "ma2" ? [dict get $sizes mn2] : [dict get $sizes series leg]}]
             dict set found $device [dict create margin [dict get $sizing_margins $device $key] point {ss -20 1.08}]
         }
-        list $found
+        return $found
     }
 } -body {
     global sizing_margins sizing_committed
@@ -327,7 +327,7 @@ test sizing-choose-2 {MN2: the fewest fingers that keep MA2 at or over 15 mV, an
     rename sizing::worst_margins sizing_worst_margins_saved
     proc sizing::worst_margins {data sizes folder devices} {
         global sizing_margins
-        list [dict create ma2 [dict create margin [dict get $sizing_margins [dict get $sizes mn2]] point {ss -20 1.08}]]
+        dict create ma2 [dict create margin [dict get $sizing_margins [dict get $sizes mn2]] point {ss -20 1.08}]
     }
 } -body {
     global sizing_margins sizing_committed

@@ -31,7 +31,7 @@ namespace eval sizing {
     variable pull_lengths {1 2 4 8 16 32 64}
 
     # A choice of legs or MN2 keeps this much over the headroom bound at
-    # its worst point, so that the later rounds of the solve do not undo it
+    # its worst point, so that a few mV moved elsewhere do not undo it
     variable choice_margin 0.015
 
     # branch currents as multiples of I_P
@@ -602,8 +602,8 @@ proc sizing::pick_pulldown {log} {
 }
 
 # Headroom of each of DEVICES over 4 VT + 50 mV at every corner and
-# temperature at 1.08 V, for the netlist of SIZES; returns a dict device ->
-# {margin M point P} of its worst point.
+# temperature at 1.08 V, for the netlist of SIZES, as a dict device ->
+# {margin M point P} of its worst point
 proc sizing::worst_margins {data sizes folder devices} {
     variable corners
     variable temperatures
@@ -629,7 +629,7 @@ proc sizing::worst_margins {data sizes folder devices} {
         set point [worst [dict get $margins $device] least]
         dict set found $device [dict create margin [dict get $margins $device $point] point $point]
     }
-    return [list $found]
+    return $found
 }
 
 # Legs and MP2: 64 units per I_P, as the longest strings that keep both
@@ -649,7 +649,7 @@ proc sizing::choose_legs {data sizes folder} {
         dict set candidate leg $strings
         dict set candidate a1_tail [expr {$strings / 2}]
         dict set candidate series leg $length
-        lassign [worst_margins $data $candidate [file join $folder legs$length] {mp2 mn2}] margins
+        set margins [worst_margins $data $candidate [file join $folder legs$length] {mp2 mn2}]
         lappend tried $length $margins
         if {[dict get $margins mp2 margin] >= $choice_margin && [dict get $margins mn2 margin] >= $choice_margin} {
             set chosen $candidate
@@ -669,7 +669,7 @@ proc sizing::choose_mn2 {data sizes folder} {
     set tried {}
     foreach count $mn2_counts {
         dict set sizes mn2 $count
-        lassign [worst_margins $data $sizes [file join $folder mn2_$count] ma2] margins
+        set margins [worst_margins $data $sizes [file join $folder mn2_$count] ma2]
         lappend tried $count $margins
         if {[dict get $margins ma2 margin] >= $choice_margin} {
             return [list $sizes $tried]
