@@ -103,8 +103,8 @@ instance (w = N µm, l = 2 µm, ng = N). A device of K strings of L units is
 written as L instances of K fingers each, one per stage, with the middle
 nodes of the K strings joined. The layout will join them too. Each stage is
 then a row of K fingers on one pair of nets, which the MOS array of the
-primitive library draws as it draws a mirror output, and which both netgen
-and the kit's KLayout deck merge into one device. With the middle nodes
+primitive library can draw like a mirror output, and which netgen and the
+kit's KLayout deck both merge into one device. With the middle nodes
 apart, every string would be a separate chain of L devices in LVS and in the
 extracted netlist. The long-L stack primitive (bare diffusion between the
 units, contacts only at the ends) stays for the single strings: MR1, the
@@ -165,9 +165,8 @@ The steps of the paper come first.
    equations 6 and 2 again, and repeats until the sizes repeat (three
    rounds, M5 8 strings, MR1 31 units; M5 alternates between 8 and 9).
 
-Three choices follow on the solved core. Each takes the first size that
-clears its bar, and the operating point at tt, 27 °C hardly moves with any
-of them.
+Three choices follow on the solved core. The operating point at tt, 27 °C
+hardly moves with any of them.
 
 6. The start-up pull-down MSP is a stack of units with its gate at su. A
    device run at ff, 80 °C with the gate at VSS and 1.32 V across the stack
