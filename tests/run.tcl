@@ -4,6 +4,9 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+set file [open signoff/pending]
+set pending [read $file]
+close $file
 set passed 0
 set failed 0
 
@@ -80,9 +83,6 @@ foreach config $argv {
 if {"signoff/vref.toml" in $argv} {
     catch {exec tclsh vref/second.tcl 2>@1} second
     puts "\nsizing against the sign-off run:\n$second"
-    set file [open signoff/pending]
-    set pending [read $file]
-    close $file
     set lines [regexp -all -inline -line {^(?:PASS|FAIL)  .*$} $second]
     if {![llength $lines]} {
         incr failed
@@ -106,9 +106,7 @@ if {"signoff/vref.toml" in $argv} {
 # kick of the schematic's line-regulation loop: a listed miss is printed, not counted
 set status [catch {exec tclsh vref/kick.tcl 2>@1} kick_log]
 set code [expr {$status ? [lindex $::errorCode 2] : 0}]
-set file [open signoff/pending]
-set kick_listed [regexp -line {^miss:vref:kick\s+\S} [read $file]]
-close $file
+set kick_listed [regexp -line {^miss:vref:kick\s+\S} $pending]
 puts "\n$kick_log"
 if {$code == 0 && !$kick_listed} {
     puts "PASS  kick"
@@ -143,9 +141,7 @@ if {[catch {kit_lvs::check $argv signoff/pending build/kit_lvs} results]} {
 }
 
 puts "\nsignoff/pending:"
-set file [open signoff/pending]
-puts -nonewline [read $file]
-close $file
+puts -nonewline $pending
 
 if {$misses} {
     puts "$misses listed misses of the kit LVS deck (miss: rows above), not counted"

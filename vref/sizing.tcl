@@ -192,23 +192,28 @@ proc sizing::eta_at {device vsb} {
     return [dict get $points [lindex $keys end]]
 }
 
+# units in series in each string of a group, 1 for fingers
+proc sizing::length {sizes key} {
+    return [expr {[dict exists $sizes series $key] ? [dict get $sizes series $key] : 1}]
+}
+
 # aspect ratio W/L of a group: strings of units in series, or fingers
 proc sizing::aspect {sizes key} {
     set count [dict get $sizes $key]
-    set length [expr {[dict exists $sizes series $key] ? [dict get $sizes series $key] : 1}]
+    set length [length $sizes $key]
     return [expr {0.5 * $count / $length}]
 }
 
 # current per unit finger of a device carrying CURRENT; a string counts
 # as one finger of its length
 proc sizing::density {sizes key current} {
-    set length [expr {[dict exists $sizes series $key] ? [dict get $sizes series $key] : 1}]
+    set length [length $sizes $key]
     return [expr {$current / [dict get $sizes $key] * $length}]
 }
 
 proc sizing::units {sizes key} {
     set count [dict get $sizes $key]
-    set length [expr {[dict exists $sizes series $key] ? [dict get $sizes series $key] : 1}]
+    set length [length $sizes $key]
     return [expr {$count * $length}]
 }
 
@@ -326,7 +331,7 @@ proc sizing::probed {} {
 proc sizing::probes {sizes} {
     set found {}
     foreach {key name size type} [probed] {
-        set length [expr {[dict exists $sizes series $size] ? [dict get $sizes series $size] : 1}]
+        set length [length $sizes $size]
         set instance [string tolower [expr {$length > 1 ? "x${name}_1" : "x$name"}]]
         lappend found $key $instance $type
     }
@@ -478,7 +483,7 @@ proc sizing::loop_of {op celsius device sizes offset} {
 }
 
 proc sizing::offset_of {sizes key runs} {
-    set length [expr {[dict exists $sizes series $key] ? [dict get $sizes series $key] : 1}]
+    set length [length $sizes $key]
     if {$length == 1} {
         return 0.0
     }
