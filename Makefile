@@ -49,10 +49,14 @@ pictures: layout
 	    $(PYTHON_EXE) prims/picture.py build/gds/$$cell.gds doc/pictures/$$cell.png 900 || exit 1; \
 	done
 
+# Bode plot of the loop-gain study's worst point; needs the run folders of make char
+bode:
+	@PYTHON_EXE=$(PYTHON_EXE) tclsh char/stability.tcl plot
+
 # Device characterisation; char/results/*.tcl are committed. A script that
 # exits 1 on a check listed as miss:char:SCRIPT in signoff/pending has
 # written its results and lets the others run; any other failure stops.
-CHAR = vth0 triode subthreshold mismatch noise1f
+CHAR = vth0 triode subthreshold mismatch noise1f stability
 
 char:
 	@start=$$(date +%s); \
@@ -70,4 +74,4 @@ kit_lvs: layout
 clean:
 	rm -rf build
 
-.PHONY: all layout netlist sizes test pictures char kit_lvs clean
+.PHONY: all layout netlist sizes test pictures bode char kit_lvs clean

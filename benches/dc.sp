@@ -8,8 +8,8 @@ xdut vdd 0 vref vref
 
 * working state near the operating point at tt, 27 C, so that .op neither
 * settles at zero current nor spends long in gmin stepping
-.nodeset v(vref)=0.46 v(xdut.x)=0.459 v(xdut.pg)={vdd-0.344} v(xdut.a1o)=0.59 v(xdut.a1t)=0.817
-.nodeset v(xdut.a1d)=0.218 v(xdut.d1)=0.203 v(xdut.r)=0.042 v(xdut.v4)=0.207 v(xdut.s1)=0.197
+.nodeset v(vref)=0.46 v(xdut.x)=0.455 v(xdut.pg)={vdd-0.344} v(xdut.a1o)=0.586 v(xdut.a1t)=0.815
+.nodeset v(xdut.a1d)=0.166 v(xdut.d1)=0.203 v(xdut.r)=0.042 v(xdut.v4)=0.207 v(xdut.s1)=0.197
 .nodeset v(xdut.v6)=0.427 v(xdut.s2)=0.227 v(xdut.n3)=0.494 v(xdut.n5)=0.493 v(xdut.vc)=0.642
 .nodeset v(xdut.vt1)=0.279 v(xdut.vt2)=0.279 v(xdut.su)=0
 

@@ -28,25 +28,28 @@ namespace eval kick {
     variable rise_band {0.6 1.4}
 }
 
-proc kick::deck {netlist nodesets} {
+# The pulse deck at POINT {corner celsius vdd}; EXTRA control lines run
+# after the transient's trace is written
+proc kick::deck {netlist nodesets {point {tt 27 1.2}} {extra {}}} {
     variable pulse
     variable start
     variable width
     variable stop
     variable step
     variable nodes
+    lassign $point corner celsius vdd
     set rise 10e-9
     set shape [format "pwl(0 0 %g 0 %g %g %g %g %g 0)" $start [expr {$start + $rise}] $pulse \
                    [expr {$start + $width}] $pulse [expr {$start + $width + $rise}]]
     set vectors [dict values $nodes]
     return [join [list "kick: a current pulse into x of the reference" \
-        ".lib cornerMOSlv.lib mos_tt" ".lib cornerCAP.lib cap_typ" ".include $netlist" \
-        ".param vdd=1.2" ".temp 27" "vdd vdd 0 {vdd}" "xdut vdd 0 vref vref" \
+        ".lib cornerMOSlv.lib mos_$corner" ".lib cornerCAP.lib cap_typ" ".include $netlist" \
+        ".param vdd=$vdd" ".temp $celsius" "vdd vdd 0 {vdd}" "xdut vdd 0 vref vref" \
         "xload 0 vref 0 0 sg13_lv_nmos w=10u l=10u ng=1" "iinj 0 xdut.x dc 0 $shape" \
         {*}$nodesets ".control" "set num_threads=1" "op" "print [join $vectors]" \
         "print @n.xdut.xmn2.nsg13_lv_nmos\[gm\]" \
         "tran $step $stop 0 $step" "set wr_singlescale" "set wr_vecnames" \
-        "wrdata trace.txt [join $vectors]" ".endc" ".end"] \n]
+        "wrdata trace.txt [join $vectors]" {*}$extra ".endc" ".end"] \n]
 }
 
 # operating value of each node, from the op printed before the transient
@@ -143,12 +146,16 @@ proc kick::second {operating trace} {
     return [list $rise $expected $ratio [expr {$ratio >= $low && $ratio <= $top}]]
 }
 
+# the dc bench's nodesets, which steer the op to the working state
+proc kick::nodesets {} {
+    variable root
+    return [regexp -all -inline -line {^\.nodeset .*$} [char::slurp [file join $root benches dc.sp]]]
+}
+
 # Runs the pulse on NETLIST in FOLDER: {operating trace}
 proc kick::pulse {netlist folder} {
-    variable root
-    set nodesets [regexp -all -inline -line {^\.nodeset .*$} [char::slurp [file join $root benches dc.sp]]]
     file delete -force $folder
-    set log [char::run $folder kick [deck $netlist $nodesets]]
+    set log [char::run $folder kick [deck $netlist [nodesets]]]
     return [list [operating $log] [read_trace [file join $folder trace.txt]]]
 }
 

@@ -21,7 +21,7 @@ set sizes {
     mr1 31
     m3 594
     m5 8
-    series {m1 4 m2 4 m4 4 m5 4 m6 4 m7 4 tail 16 leg 8 a1_input 2 a1_load 8 startup_pull 32}
+    series {m1 4 m2 4 m4 4 m5 4 m6 4 m7 4 tail 16 leg 8 a1_input 2 a1_load 2 startup_pull 32}
 }
 
 # eq. 8 product K_R1 K3 K5 ln(K2/K1) / (K4 K6 K7) at tt (paper's factor 6)
@@ -32,19 +32,19 @@ set branches {m1 1 m2 1 m3 1 m4 3 m5 1 m6 1 m7 1 mt1 2 mt2 2 a1_tail 0.5 supply 
 
 set predicted {
     tt {
-        -20 {vref 0.45864 current 4.781e-08 supply 5.501e-07 vref_op 0.45886 supply_op 5.277e-07 sigma_mean 0.00602 noise 3.131e-05 line 0.1653 line_op 0.2099 nodes {vref 0.4589 d1 0.2397 x 0.4578 r 0.0360 v4 0.2433 s1 0.1687 v6 0.4302 s2 0.1944 n3 0.4864 n5 0.4862 vc 0.6847 vt1 0.3042 vt2 0.3042 pg 0.8289 a1o 0.6429 a1t 0.8435 a1d 0.2524 su 0.0000}}
-        27 {vref 0.45634 current 4.854e-08 supply 5.595e-07 vref_op 0.46038 supply_op 5.585e-07 sigma_mean 0.00602 noise 3.105e-05 line 0.2150 line_op 0.2683 nodes {vref 0.4604 d1 0.2032 x 0.4591 r 0.0423 v4 0.2074 s1 0.1971 v6 0.4269 s2 0.2270 n3 0.4935 n5 0.4933 vc 0.6418 vt1 0.2787 vt2 0.2787 pg 0.8561 a1o 0.5903 a1t 0.8172 a1d 0.2179 su 0.0000}}
-        80 {vref 0.45617 current 5.095e-08 supply 5.917e-07 vref_op 0.45763 supply_op 5.729e-07 sigma_mean 0.00597 noise 3.068e-05 line 0.2734 line_op 0.3718 nodes {vref 0.4576 d1 0.1572 x 0.4561 r 0.0498 v4 0.1622 s1 0.2290 v6 0.4187 s2 0.2636 n3 0.4977 n5 0.4973 vc 0.5846 vt1 0.2453 vt2 0.2453 pg 0.8949 a1o 0.5205 a1t 0.7777 a1d 0.1742 su 0.0002}}
+        -20 {vref 0.45862 current 4.779e-08 supply 5.498e-07 vref_op 0.45884 supply_op 5.275e-07 sigma_mean 0.00602 noise 3.131e-05 line 0.1655 line_op 0.2138 nodes {vref 0.4588 d1 0.2397 x 0.4543 r 0.0360 v4 0.2433 s1 0.1687 v6 0.4301 s2 0.1944 n3 0.4863 n5 0.4862 vc 0.6846 vt1 0.3042 vt2 0.3042 pg 0.8289 a1o 0.6390 a1t 0.8419 a1d 0.2080 su 0.0000}}
+        27 {vref 0.45632 current 4.851e-08 supply 5.592e-07 vref_op 0.46035 supply_op 5.582e-07 sigma_mean 0.00602 noise 3.105e-05 line 0.2151 line_op 0.2694 nodes {vref 0.4604 d1 0.2032 x 0.4550 r 0.0423 v4 0.2074 s1 0.1971 v6 0.4268 s2 0.2270 n3 0.4935 n5 0.4932 vc 0.6417 vt1 0.2786 vt2 0.2786 pg 0.8561 a1o 0.5856 a1t 0.8154 a1d 0.1662 su 0.0000}}
+        80 {vref 0.45614 current 5.092e-08 supply 5.913e-07 vref_op 0.45759 supply_op 5.724e-07 sigma_mean 0.00597 noise 3.068e-05 line 0.2734 line_op 0.3730 nodes {vref 0.4576 d1 0.1572 x 0.4507 r 0.0498 v4 0.1622 s1 0.2290 v6 0.4187 s2 0.2636 n3 0.4977 n5 0.4974 vc 0.5846 vt1 0.2452 vt2 0.2452 pg 0.8949 a1o 0.5143 a1t 0.7753 a1d 0.1144 su 0.0002}}
     }
     ss {
-        -20 {vref 0.50499 current 4.684e-08 supply 5.386e-07 vref_op 0.50450 supply_op 5.087e-07 sigma_mean 0.00542 noise 3.104e-05 line 0.1709 line_op 0.2037 nodes {vref 0.5045 d1 0.2851 x 0.5034 r 0.0358 v4 0.2887 s1 0.1688 v6 0.4757 s2 0.1944 n3 0.5303 n5 0.5301 vc 0.7799 vt1 0.3496 vt2 0.3496 pg 0.7814 a1o 0.7426 a1t 0.9245 a1d 0.2979 su 0.0000}}
-        27 {vref 0.50296 current 4.74e-08 supply 5.454e-07 vref_op 0.50641 supply_op 5.404e-07 sigma_mean 0.00544 noise 3.088e-05 line 0.2228 line_op 0.2519 nodes {vref 0.5064 d1 0.2487 x 0.5051 r 0.0422 v4 0.2529 s1 0.1974 v6 0.4727 s2 0.2273 n3 0.5376 n5 0.5374 vc 0.7375 vt1 0.3243 vt2 0.3243 pg 0.8081 a1o 0.6909 a1t 0.8985 a1d 0.2636 su 0.0000}}
-        80 {vref 0.50237 current 4.956e-08 supply 5.715e-07 vref_op 0.50372 supply_op 5.51e-07 sigma_mean 0.00542 noise 3.062e-05 line 0.2835 line_op 0.3285 nodes {vref 0.5037 d1 0.2026 x 0.5022 r 0.0495 v4 0.2075 s1 0.2293 v6 0.4645 s2 0.2640 n3 0.5416 n5 0.5413 vc 0.6802 vt1 0.2909 vt2 0.2909 pg 0.8466 a1o 0.6214 a1t 0.8588 a1d 0.2198 su 0.0000}}
+        -20 {vref 0.50498 current 4.681e-08 supply 5.384e-07 vref_op 0.50449 supply_op 5.085e-07 sigma_mean 0.00542 noise 3.104e-05 line 0.1709 line_op 0.2040 nodes {vref 0.5045 d1 0.2851 x 0.4998 r 0.0358 v4 0.2886 s1 0.1688 v6 0.4757 s2 0.1944 n3 0.5303 n5 0.5301 vc 0.7799 vt1 0.3496 vt2 0.3496 pg 0.7814 a1o 0.7385 a1t 0.9228 a1d 0.2531 su 0.0000}}
+        27 {vref 0.50294 current 4.738e-08 supply 5.451e-07 vref_op 0.50639 supply_op 5.401e-07 sigma_mean 0.00544 noise 3.088e-05 line 0.2228 line_op 0.2535 nodes {vref 0.5064 d1 0.2487 x 0.5008 r 0.0421 v4 0.2529 s1 0.1974 v6 0.4727 s2 0.2273 n3 0.5376 n5 0.5374 vc 0.7375 vt1 0.3243 vt2 0.3243 pg 0.8081 a1o 0.6859 a1t 0.8965 a1d 0.2113 su 0.0000}}
+        80 {vref 0.50234 current 4.953e-08 supply 5.711e-07 vref_op 0.50368 supply_op 5.506e-07 sigma_mean 0.00542 noise 3.062e-05 line 0.2836 line_op 0.3300 nodes {vref 0.5037 d1 0.2026 x 0.4970 r 0.0495 v4 0.2075 s1 0.2293 v6 0.4645 s2 0.2640 n3 0.5415 n5 0.5413 vc 0.6801 vt1 0.2909 vt2 0.2909 pg 0.8466 a1o 0.6154 a1t 0.8564 a1d 0.1591 su 0.0000}}
     }
     ff {
-        -20 {vref 0.41284 current 4.832e-08 supply 5.577e-07 vref_op 0.41368 supply_op 5.385e-07 sigma_mean 0.00670 noise 3.136e-05 line 0.1617 line_op 0.2688 nodes {vref 0.4137 d1 0.1959 x 0.4127 r 0.0359 v4 0.1995 s1 0.1679 v6 0.3853 s2 0.1934 n3 0.4426 n5 0.4423 vc 0.5916 vt1 0.2599 vt2 0.2599 pg 0.8803 a1o 0.5465 a1t 0.7592 a1d 0.2084 su 0.0000}}
-        27 {vref 0.41066 current 4.935e-08 supply 5.743e-07 vref_op 0.41469 supply_op 5.703e-07 sigma_mean 0.00669 noise 3.1e-05 line 0.1899 line_op 0.3603 nodes {vref 0.4147 d1 0.1593 x 0.4135 r 0.0422 v4 0.1635 s1 0.1962 v6 0.3817 s2 0.2258 n3 0.4493 n5 0.4489 vc 0.5480 vt1 0.2341 vt2 0.2341 pg 0.9081 a1o 0.4929 a1t 0.7325 a1d 0.1738 su 0.0002}}
-        80 {vref 0.41283 current 5.32e-08 supply 6.317e-07 vref_op 0.41359 supply_op 6.073e-07 sigma_mean 0.00655 noise 3.044e-05 line 0.2714 line_op 0.5851 nodes {vref 0.4136 d1 0.1151 x 0.4117 r 0.0505 v4 0.1200 s1 0.2286 v6 0.3754 s2 0.2630 n3 0.4565 n5 0.4560 vc 0.4951 vt1 0.2020 vt2 0.2020 pg 0.9463 a1o 0.4250 a1t 0.6952 a1d 0.1314 su 0.0006}}
+        -20 {vref 0.41283 current 4.83e-08 supply 5.574e-07 vref_op 0.41366 supply_op 5.382e-07 sigma_mean 0.00670 noise 3.136e-05 line 0.1617 line_op 0.2696 nodes {vref 0.4137 d1 0.1959 x 0.4095 r 0.0359 v4 0.1995 s1 0.1679 v6 0.3853 s2 0.1934 n3 0.4425 n5 0.4423 vc 0.5916 vt1 0.2599 vt2 0.2599 pg 0.8803 a1o 0.5428 a1t 0.7577 a1d 0.1647 su 0.0000}}
+        27 {vref 0.41066 current 4.933e-08 supply 5.741e-07 vref_op 0.41469 supply_op 5.7e-07 sigma_mean 0.00669 noise 3.1e-05 line 0.2114 line_op 0.3803 nodes {vref 0.4147 d1 0.1593 x 0.4097 r 0.0422 v4 0.1635 s1 0.1962 v6 0.3817 s2 0.2258 n3 0.4497 n5 0.4493 vc 0.5485 vt1 0.2340 vt2 0.2340 pg 0.9081 a1o 0.4885 a1t 0.7307 a1d 0.1229 su 0.0002}}
+        80 {vref 0.41274 current 5.313e-08 supply 6.31e-07 vref_op 0.41350 supply_op 6.066e-07 sigma_mean 0.00656 noise 3.044e-05 line 0.2717 line_op 0.5930 nodes {vref 0.4135 d1 0.1151 x 0.4044 r 0.0504 v4 0.1199 s1 0.2286 v6 0.3753 s2 0.2630 n3 0.4565 n5 0.4559 vc 0.4950 vt1 0.2019 vt2 0.2019 pg 0.9464 a1o 0.4165 a1t 0.6917 a1d 0.0734 su 0.0006}}
     }
 }
 
@@ -52,30 +52,30 @@ set predicted {
 set rounds {
     eq8 {m5 3 mr1 33 }
     table {m5 6 mr1 33 eta_a 1.3507 eta_b 1.3476 eta12 1.0000}
-    1 {m5 6 mr1 33 eta_a 1.2252 eta_b 1.2290 eta12 1.1850}
-    2 {m5 9 mr1 31 eta_a 1.2294 eta_b 1.2307 eta12 1.2015}
-    3 {m5 8 mr1 31 eta_a 1.2287 eta_b 1.2309 eta12 1.1985}
+    1 {m5 6 mr1 33 eta_a 1.2252 eta_b 1.2289 eta12 1.1844}
+    2 {m5 9 mr1 30 eta_a 1.2306 eta_b 1.2323 eta12 1.2048}
+    3 {m5 8 mr1 31 eta_a 1.2287 eta_b 1.2309 eta12 1.1979}
 }
 
 # leak of each pull-down stack length (A), and the worst headroom of MP2 and
 # MN2 by leg string length and of MA2 by MN2 fingers (V over 4 VT + 50 mV, 1.08 V)
 set choices {
     pulldown {1 7.159e-09 2 2.436e-09 4 1.053e-09 8 4.971e-10 16 2.459e-10 32 1.264e-10 64 6.838e-11}
-    legs {1 {mp2 {-0.0782 {ff 80 1.08}} mn2 {0.1392 {ss -20 1.08}}} 2 {mp2 {-0.0298 {ff 80 1.08}} mn2 {0.1029 {ss -20 1.08}}} 4 {mp2 {0.0228 {ff 80 1.08}} mn2 {0.0648 {ss -20 1.08}}} 8 {mp2 {0.0818 {ff 80 1.08}} mn2 {0.0210 {ss -20 1.08}}}}
-    mn2 {16 {ma2 {0.0060 {ss -20 1.08}}} 32 {ma2 {0.0240 {ss -20 1.08}}}}
+    legs {1 {mp2 {-0.0782 {ff 80 1.08}} mn2 {0.1430 {ss -20 1.08}}} 2 {mp2 {-0.0298 {ff 80 1.08}} mn2 {0.1066 {ss -20 1.08}}} 4 {mp2 {0.0228 {ff 80 1.08}} mn2 {0.0685 {ss -20 1.08}}} 8 {mp2 {0.0818 {ff 80 1.08}} mn2 {0.0247 {ss -20 1.08}}}}
+    mn2 {16 {ma2 {0.0086 {ss -20 1.08}}} 32 {ma2 {0.0265 {ss -20 1.08}}}}
 }
 
 set checks {
-    headroom {{ff 80 1.08 m5} 0.01872515404200001}
-    diode {{ff 80 1.08 mtr1} 0.03010545404200002}
-    density {{ff 80 1.32 m4} 7.66654e-8}
-    line {{ss 80} 0.2834984477433884}
-    sigma_mean {{ff -20} 0.006699908371925547}
-    noise {{ff -20} 3.135866225238548e-5}
-    supply {{ff 80 1.32} 6.447338479030515e-7}
-    pulldown {{ff 80 1.32} 1.192514e-10 0.002316736177649713}
-    factored_diode {{ff 80 1.08 m1} -0.05673044595799999}
-    pullup {3.297020e-08}
+    headroom {{ff 80 1.08 m5} 0.018697154042000036}
+    diode {{ff 80 1.08 mtr1} 0.030031454042}
+    density {{ff 80 1.32 m4} 7.65781e-8}
+    line {{ss 80} 0.2835612829549074}
+    sigma_mean {{ff -20} 0.006700496854020614}
+    noise {{ff -20} 3.136025414253721e-5}
+    supply {{ff 80 1.32} 6.439861287997062e-7}
+    pulldown {{ff 80 1.32} 1.1925e-10 0.0023194125788600275}
+    factored_diode {{ff 80 1.08 m1} -0.056781845957999996}
+    pullup {3.296794e-08}
     loop_tt_27 {eta4 1.363 eta_a 1.228 eta_b 1.23 eta12 1.18 c4 2.988 ca 1.012 cb 0.9982 f1 0.9996 fa 0.9999 fb 0.9999 dibl 0.02647 off4 0.003083 offa 0.004847 offb 0.0008703}
-    noise_shares_tt_27 {m4 4.53e-06 m3 9.47e-07 m6 7.94e-06 m5 4.53e-06 m7 7.94e-06 m1 5.42e-06 m2 2.47e-06 mt1 5.92e-06 mtr1 8.69e-06 mt2 5.89e-06 mtr2 8.64e-06 mp4 3.49e-06 mp6 1.12e-05 mp7 1.11e-05 mpt1 1.12e-05 mpt2 1.11e-05 mp1 3.91e-06 mp2 3.91e-06}
+    noise_shares_tt_27 {m4 4.53e-06 m3 9.47e-07 m6 7.94e-06 m5 4.53e-06 m7 7.94e-06 m1 5.43e-06 m2 2.47e-06 mt1 5.92e-06 mtr1 8.69e-06 mt2 5.89e-06 mtr2 8.64e-06 mp4 3.49e-06 mp6 1.12e-05 mp7 1.11e-05 mpt1 1.12e-05 mpt2 1.11e-05 mp1 3.91e-06 mp2 3.91e-06}
 }

@@ -19,11 +19,14 @@ namespace eval sizing {
     # the diodes. m3, m5 and mr1 are solved below, and so are the legs'
     # string length (64 units per I_P), MN2 and the start-up pull-down's
     # stack. Counts are fingers, or strings where series gives a length.
+    # A1's load mirror is a string of 2, not 8: the pole of a string of 8
+    # sat near the loop's unity-gain frequency and cost about 12 degrees
+    # of margin (char/stability.tcl, choice of the load).
     variable fixed {
         m1 3 m2 12 m3c 16 m4 8 m5c 16 m6 3 m7 3 tail 2 mc 8 mn2 16
         leg 64 a1_tail 32 a1_input 2 a1_load 1
         startup_diodes 3 startup_stack 8 startup_sense 1 startup_pull 1
-        series {m1 4 m2 4 m4 4 m5 4 m6 4 m7 4 tail 16 leg 1 a1_input 2 a1_load 8 startup_pull 1}
+        series {m1 4 m2 4 m4 4 m5 4 m6 4 m7 4 tail 16 leg 1 a1_input 2 a1_load 2 startup_pull 1}
     }
     variable leg_units 64
     variable leg_lengths {1 2 4 8}
