@@ -588,7 +588,7 @@ proc stability::main {arguments} {
         set variant [vref::netlist_text [with_load $sizes $length] folded]
         set figures [dict get [measure $variant [file join $folder load_$length] [list $worst]] $worst]
         puts "stability: load as strings of $length at $worst: [format_point $worst $figures]"
-        dict set choices $length [dict filter $figures key unity margin overshoot settled]
+        dict set choices $length [dict filter $figures key dc unity margin overshoot settled]
     }
     set methods {}
     set plain [file join $folder plain]

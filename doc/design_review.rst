@@ -36,12 +36,18 @@ signoff/vref.toml.
      - Changed fix: CC did not hold (R3-1). A1 now drives the nMOS cascode
        MN2 between M2's drain x and the pMOS diode MP2, so its loop has one
        high-impedance node, a1o, and the β-multiplier closes through
-       low-impedance nodes only (doc/sizing.rst). The pulse of
-       ``vref/kick.tcl`` at tt, 27 °C settles without a compensation
-       capacitor (x back within 0.1 % 7.8 µs after the pulse starts, a1o
-       9.6 µs, VREF 7.4 µs), in ``make test``. The loop-gain study at
-       every corner, temperature and supply and the step bench are not
-       built yet (unbuilt:study:stability).
+       low-impedance nodes only (doc/sizing.rst). Shown by
+       ``char/stability.tcl`` in ``make char`` (doc/stability.rst): the
+       loop broken at MN2's gate (the plan's break at pg belonged to the
+       first schematic) at tt, ss and ff, -20, 27 and 80 °C, 1.08 and
+       1.32 V, and at tt, 27 °C, 1.2 V. The least phase margin is 71.3° at
+       ss, -20 °C, 1.32 V. The pulse settles at all 19 points, and the
+       overshoot of x agrees with the margin's second-order damping
+       (ratio 0.84 at the worst point, 0.82 at tt, 27 °C). No capacitor:
+       the study chose A1's load mirror as a string of 2 instead of 8
+       (58.9° with 8). ``benches/step.sp`` under ``signoff sim`` at tt,
+       27 °C: overshoot 0.316 mV, settle_time 14.0 µs. The study's logic is
+       tested in tests/stability.test.
    * - DR-4
      - Cascodes on the M3 and M5 drains; sizing predicts the line figure and
        refuses above 0.5 %/V.
@@ -280,8 +286,11 @@ signoff/vref.toml.
        and checks x's rise against 2 nA / g_m(MN2) (ratio 0.91). Its
        judgement is tested in tests/kick.test (a sample just inside and just
        outside the band and the deadline, a trace cut short, missing or
-       garbled). The 18 points of the loop-gain study are
-       unbuilt:study:stability.
+       garbled). The loop-gain study runs the same pulse at all 18 points
+       of corner, temperature and supply and at tt, 27 °C, 1.2 V, and x,
+       a1o and VREF are back within 0.1 % by 15.0 µs at every one
+       (doc/stability.rst); the overshoot of x against VREF is compared
+       with the measured margin.
    * - R4-5
      - The simulation-time budget was measured on the wrong netlist: after
        layout every finger is extracted as its own device.

@@ -7,7 +7,7 @@ Analog Circuits" (Section II), built from lv unit fingers (W = 1 µm,
 L = 2 µm). ``vref/sizing.tcl`` solves the finger counts from the measured
 device data in char/results and writes ``vref/sizes.tcl``, which
 ``vref/netlist.tcl`` turns into ``build/spice/vref.spice``. ``make sizes``
-runs the solve (33 s on 8 cores); ``make`` and ``make test`` only read the
+runs the solve (23 s on 8 cores on 2026-12-25); ``make`` and ``make test`` only read the
 committed sizes.tcl, and ``make test`` checks that a new solve writes the
 same file byte for byte.
 
@@ -51,7 +51,7 @@ source of MN2, is a low-impedance node.
    * - A1
      - pMOS pair MA1 (gate VREF) and MA2 (gate x) on tail a1t, nMOS mirror
        load MA3/MA4, output a1o; own tail leg MPA of I_P/2
-     - pair 2 strings of 2 each, load 1 string of 8, tail 4 strings of 8
+     - pair 2 strings of 2 each, load 1 string of 2, tail 4 strings of 8
    * - M4
      - diode at v4, 3 I_P
      - 8 strings of 4 units
@@ -114,11 +114,17 @@ the kit draws each instance's threshold and mobility offsets with σ scaled
 by 1/sqrt(w l).
 
 ``tclsh vref/netlist.tcl SIZES OUT units`` writes the same circuit unit by
-unit, with the strings apart, for comparison. At tt, 27 °C the two agree to
-43 µV in VREF and 0.09 % in the supply current (the dc bench's run at tt,
-27 °C of both, in the timing runs below), and tests/vref_netlist.test
-(vref-netlist-12) requires 0.1 mV and 0.1 %. The folded netlist holds 252
-kit instances, the unit-by-unit one 1,713.
+unit, with the strings apart, for comparison. tests/vref_netlist.test
+(vref-netlist-12) requires the two to agree within 0.1 mV in VREF and 0.1 %
+in the supply current at tt, 27 °C. With A1's load mirror as a string of 8
+they agreed to 43 µV and 0.09 % (the timing runs below). With the string of
+2 they agree to 48 µV and 0.103 %, with pg 43 µV apart, so the case fails
+and is listed on signoff/pending (miss:test:vref-netlist-12). The kit's
+instance gives a multi-finger device shared source and drain areas, so the
+folded legs carry less junction area than separate units, which is the
+likely cause; no run has isolated it. The folded netlist holds 240
+kit instances, the unit-by-unit one 1,701 (252 and 1,713 in the timing runs
+below, which had A1's load mirror as a string of 8).
 
 A1's polarity
 -------------
@@ -132,6 +138,14 @@ tests/vref_netlist.test (vref-netlist-9) runs the pulse of
 ``vref/kick.tcl`` on the netlist as drawn, where x settles, and with the two
 inputs swapped, where x runs 0.44 V away from its operating point by the end
 of the run.
+
+A1's load mirror MA3/MA4 is one string of 2 units, chosen by the loop-gain
+study (doc/stability.rst): as a string of 8 its pole and zero sat near the
+loop's unity-gain frequency and left 58.9° of phase margin at the worst
+point. The short mirror gives A1 a systematic offset, because MA3's drain
+sits at its own gate voltage (a1d, 0.07 to 0.25 V) while MA4's sees a1o.
+x sits 4 to 9 mV under VREF in the operating points of ``make sizes``, and
+the headroom check of M2 uses that x.
 
 How the sizes are solved
 ------------------------

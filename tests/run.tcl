@@ -27,6 +27,20 @@ if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)}
     incr failed $bad
 }
 
+# a failing case listed as miss:test:NAME is printed, not counted; a
+# listed case that passes fails
+set failing [lsort -unique [regexp -all -inline -line {^==== \S+ FAILED$} $suites]]
+set failing [lmap line $failing {lindex $line 1}]
+foreach {line name} [regexp -all -inline -line {^miss:test:(\S+)\s+\S.*$} $pending] {
+    if {$name in $failing} {
+        puts "MISS  $name (listed as miss:test:$name)"
+        incr failed -1
+    } else {
+        puts "FAIL  $name passes, but miss:test:$name is still on signoff/pending"
+        incr failed
+    }
+}
+
 # TARGET must run and leave the committed PATH as it is
 proc reproduces {target path} {
     set status [catch {exec make --no-print-directory $target 2>@1} log]

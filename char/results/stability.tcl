@@ -28,10 +28,10 @@ set stability {
         {tt 27 1.2} {margin 72.3 overshoot 0.04332 predicted 0.004566 damping 0.7068 predicted_damping 0.8639 ratio 0.8182 passed 1}
     }
     loads {
-        8 {unity 4.444e+05 margin 58.87 settled 1 overshoot 0.1298}
-        4 {unity 5.172e+05 margin 66.06 settled 1 overshoot 0.07121}
-        2 {unity 5.529e+05 margin 71.32 settled 1 overshoot 0.04428}
-        1 {unity 6.072e+05 margin 73.43 settled 1 overshoot 0.05384}
+        8 {dc 51.68 unity 4.444e+05 margin 58.87 settled 1 overshoot 0.1298}
+        4 {dc 47.46 unity 5.172e+05 margin 66.06 settled 1 overshoot 0.07121}
+        2 {dc 41.84 unity 5.529e+05 margin 71.32 settled 1 overshoot 0.04428}
+        1 {dc 34.04 unity 6.072e+05 margin 73.43 settled 1 overshoot 0.05384}
     }
     methods {
         plain {unity 8.727e+06 margin 19.55}
