@@ -189,6 +189,39 @@ proc char::conclude {name misses write results} {
     return 0
 }
 
+# Runs JOBS {name folder deck} in parallel, at most 8 at a time, each as
+# run.sp in its folder: dict name -> log. A failed run is an error.
+proc char::run_all {jobs} {
+    set slots 8
+    set running {}
+    set logs [dict create]
+    foreach job $jobs {
+        lassign $job name folder deck
+        file delete -force $folder
+        prepare $folder run $deck
+        while {[llength $running] >= $slots} {
+            set running [lassign $running done]
+            dict set logs {*}[finish $done]
+        }
+        lappend running [list $name $folder [open "|sh -c {cd $folder && PDK=ihp-sg13g2 exec ngspice -b run.sp 2>&1}" r]]
+    }
+    foreach done $running {
+        dict set logs {*}[finish $done]
+    }
+    return $logs
+}
+
+proc char::finish {job} {
+    lassign $job name folder channel
+    set log [read $channel]
+    spill [file join $folder run.txt] $log
+    if {[catch {close $channel} message]} {
+        error "ngspice failed on $name: [lindex [split $log \n] end]"
+    }
+    check_log $log $name
+    return [list $name $log]
+}
+
 # one run folder per script and case, under build/char
 proc char::folder {args} {
     variable root

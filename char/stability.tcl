@@ -345,43 +345,19 @@ proc stability::unity_check {injected broken} {
     return [list $ratio [expr {$ratio >= $low && $ratio <= $high}]]
 }
 
-# Runs JOBS {name folder deck} in parallel, at most 8 at a time; returns
-# a dict name -> log. A failed run is an error.
+# Runs JOBS {name folder deck} in parallel and checks that each rests in
+# the working state: dict name -> log
 proc stability::run_all {jobs} {
-    set slots 8
-    set running {}
-    set logs [dict create]
-    foreach job $jobs {
-        lassign $job name folder deck
-        file delete -force $folder
-        char::prepare $folder run $deck
-        while {[llength $running] >= $slots} {
-            set running [lassign $running done]
-            dict set logs {*}[finish $done]
+    set logs [char::run_all $jobs]
+    dict for {name log} $logs {
+        if {![regexp -line {^v\(vref\)\s*=\s*(\S+)} $log -> vref] || ![string is double -strict $vref]} {
+            error "the run $name printed no VREF"
         }
-        lappend running [list $name $folder [open "|sh -c {cd $folder && PDK=ihp-sg13g2 exec ngspice -b run.sp 2>&1}" r]]
-    }
-    foreach done $running {
-        dict set logs {*}[finish $done]
+        if {$vref < 0.3} {
+            error "the run $name rests at VREF = $vref V, not the working state"
+        }
     }
     return $logs
-}
-
-proc stability::finish {job} {
-    lassign $job name folder channel
-    set log [read $channel]
-    char::spill [file join $folder run.txt] $log
-    if {[catch {close $channel} message]} {
-        error "ngspice failed on $name: [lindex [split $log \n] end]"
-    }
-    char::check_log $log $name
-    if {![regexp -line {^v\(vref\)\s*=\s*(\S+)} $log -> vref] || ![string is double -strict $vref]} {
-        error "the run $name printed no VREF"
-    }
-    if {$vref < 0.3} {
-        error "the run $name rests at VREF = $vref V, not the working state"
-    }
-    return [list $name $log]
 }
 
 # Loop gain and pulse of every point in POINTS on NETLIST (text), in
@@ -522,7 +498,7 @@ proc stability::plot {} {
     set table [file join [char::folder stability design] loop_[join $worst _] loop.txt]
     read_loop $table
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    exec $python [file join $root char bode.py] $table [file join $root doc pictures stability_bode.png] \
+    exec $python [file join $root char plot.py] bode $table [file join $root doc pictures stability_bode.png] \
         "A1's loop at [lindex $worst 0], [lindex $worst 1] C, [lindex $worst 2] V, make char" >@ stdout 2>@ stderr
 }
 

@@ -19,7 +19,7 @@ runs the loop-gain study of the reference, ``char/stability.tcl``
 (doc/stability.rst). The files are committed, and a second run reproduces
 them. The run of ``make char`` on 2026-12-25 took 45 s of wall time, 41 s
 of it in the mismatch Monte Carlo, before the study was added; with the
-study it took 173 s. ``make test`` re-runs the VTH0 fit at tt and compares
+study it took 211 s. ``make test`` re-runs the VTH0 fit at tt and compares
 it with the committed table within 1 mV.
 
 Threshold and its temperature slope

@@ -40,13 +40,13 @@ signoff/vref.toml.
        ``char/stability.tcl`` in ``make char`` (doc/stability.rst): the
        loop broken at MN2's gate (the plan's break at pg belonged to the
        first schematic) at tt, ss and ff, -20, 27 and 80 °C, 1.08 and
-       1.32 V, and at tt, 27 °C, 1.2 V. The least phase margin is 71.3° at
+       1.32 V, and at tt, 27 °C, 1.2 V. The least phase margin is 71.4° at
        ss, -20 °C, 1.32 V. The pulse settles at all 19 points, and the
        overshoot of x agrees with the margin's second-order damping
-       (ratio 0.84 at the worst point, 0.82 at tt, 27 °C). No capacitor:
+       (ratio 0.83 at the worst point, 0.81 at tt, 27 °C). No capacitor:
        the study chose A1's load mirror as a string of 2 instead of 8
        (58.9° with 8). ``benches/step.sp`` under ``signoff sim`` at tt,
-       27 °C: overshoot 0.316 mV, settle_time 14.0 µs. The study's logic is
+       27 °C: overshoot 0.315 mV, settle_time 14.0 µs. The study's logic is
        tested in tests/stability.test.
    * - DR-4
      - Cascodes on the M3 and M5 drains; sizing predicts the line figure and
@@ -95,12 +95,21 @@ signoff/vref.toml.
    * - DR-8
      - Supply as ``dc {vdd} pwl(...)``, nodesets, final_error = 1 when the
        reference VREF is below 0.3 V or the current below 0.1 µA.
-     - Not built yet: the startup bench (vref:spec:startup*).
+     - Shown: ``benches/startup.sp`` (doc/startup.rst). tests/startup.test
+       runs it on stand-ins whose operating point is 0.2999 and 0.3001 V
+       and 0.0999 and 0.1001 µA (final_error 1 below, the real error above),
+       and whose VREF settles 499 and 501 µs after the ramp; a stand-in
+       whose transient stops at 600 µs stops the run. The fault
+       startup_removed fails startup_state in ``make test``.
    * - DR-9
      - Always-on long-L pull-up in the start-up inverter; a planted fault
        removes the pull-down.
-     - Not built yet: the start-up path and its fault
-       (unbuilt:fault:startup_removed).
+     - Shown: the pull-up is MSD1 and 48 narrow stages with gates at VSS,
+       42.1 nA from VDD at ff, 80 °C, 1.32 V against one leg's 50.9 nA
+       (``tclsh char/startup.tcl``). The startup bench starts the schematic
+       at tt, ss and ff, -20, 27 and 80 °C within 53.4 µs (ss, 80 °C), and
+       the fault startup_removed, which drops MSP, fails startup_state in
+       signoff's faults check.
    * - DR-10
      - M4 has a multiple of 4 fingers; the fault patches the generated
        vref/sizes.tcl.
@@ -208,10 +217,12 @@ signoff/vref.toml.
        0.2 V and the reviewer's transient stays at zero current at tt and ss
        -20 °C and ss 27 °C. Suggested fix: turn the start-up off on a copy
        of the current instead of on VREF.
-     - Not fixed: the startup bench and the start-up fault are not built yet
-       (vref:spec:startup*, unbuilt:fault:startup_removed). The operating
-       points of ``make sizes`` give the pull-up 33 nA at ff, 80 °C,
-       1.32 V, inside one leg, which the reviewer's figure matches.
+     - Fixed as suggested: the start-up senses a mirror of M1 (MSN, gate
+       d1) instead of VREF, reviewed before it was built (R5). The old path
+       left the present core near zero current at tt, -20 and 27 °C and at
+       ss in hand runs of the startup bench; the new one starts it at every
+       corner and temperature, at 1.08 and 1.32 V and with a 100 µs ramp
+       (doc/startup.rst). The slowest case is ss, -20 °C, 1.08 V, 61.4 µs.
    * - R3-3
      - Review: with MP7 feeding vc instead of VREF, its drain no longer
        tracks MP2's, and the reviewer's netlist (A1 holding a cascode top at
@@ -248,10 +259,10 @@ signoff/vref.toml.
        one. The start-up study also starts from that state at ff, -20 °C
        and tt, 27 °C; where it misses 500 µs, the start-up senses the core
        current.
-     - Not built yet: the start-up bench and its stopped-state cases
-       (vref:spec:startup*). The legs and MP2 now run 64 times denser at
-       the same area (strings of 8), which the review expects to weaken the
-       stopped state.
+     - Shown by ``tclsh char/startup.tcl``: from pg held at VDD and
+       released, the block settles within 1 % in 29.6 µs at ff, -20 °C and
+       30.8 µs at tt, 27 °C. The start-up senses the core current through
+       MSN, so a stopped core fires it whatever VREF does.
    * - R4-2
      - The start-up pull-down's off-current at ff, 80 °C, 1.32 V is at most
        0.5 % of I_P; the inverter's low level stays within a few mV of VSS.
@@ -259,7 +270,9 @@ signoff/vref.toml.
        series (one unit leaks 7.16 nA at ff, 80 °C, 32 units 0.126 nA) and
        refuses a netlist whose pull-down leaks more than 0.5 % of I_P at ff,
        80 °C, 1.32 V. In ``make sizes`` MSP is a string of 32 and leaks
-       0.119 nA, 0.23 % of I_P, with su at 0.9 mV. tests/sizing.test
+       0.187 nA, 0.36 % of I_P (0.188 nA, 0.37 %, in ``tclsh
+       char/startup.tcl``), with su at 18.3 mV, more than a few mV because
+       the sense MSN is in weak inversion there (doc/startup.rst). tests/sizing.test
        (sizing-refuse-12) refuses 0.2651 nA against a bar of 0.2650 nA and
        passes 0.2649, and sizing-pull-1 and -2 test the choice. The
        temperature bench at ff is not built yet (vref:spec:tc).
@@ -298,3 +311,67 @@ signoff/vref.toml.
        extracted tile (unbuilt:vref:layout). The schematic fold is timed
        in doc/sizing.rst (whole vref run 80.8 s unit by unit, 14.3 s
        folded).
+
+Review of the changed start-up
+-------------------------------
+
+The start-up path departs from the plan, which has it sense VREF. One
+reviewer, given only the specification and the changed path (a pull-up of
+MSD1 and 256 full-width stages, MSN sensing d1, MSP), worked it by runs of
+the whole schematic and by hand before it was built. No case failed. The
+pull-up was then made narrow (48 stages of 0.15 µm) for the gate current
+found afterwards (R5-4); the other findings were not re-run on that
+version except where the column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - #
+     - finding
+     - what was done
+   * - R5-1
+     - A 1 µs ramp with ``tran 1u 600u`` aborts with "timestep too small"
+       at tt, 27 °C and ss, -20 °C as the sense lets go.
+     - The startup bench integrates with Gear's method and steps of at
+       most 0.1 µs; a second probe found the NaN iterate on MSP's inner
+       nodes (doc/startup.rst). The bench runs at all nine sign-off points
+       in ``make test``.
+   * - R5-2
+     - When the sense lets go, A1 has not started yet at the cold corners,
+       and pg drifts back up by 2 to 37 % of the way to the level where the
+       sense releases (worst ff, 80 °C). No run re-fired or stuck; a pg
+       sweep found one stable crossing in all 27 cases.
+     - Noted for the extracted netlist, where more capacitance on x and pg
+       raises the figure. Not re-run on the narrow pull-up.
+   * - R5-3
+     - At ff, 80 °C, 1.32 V su sits at 12.1 mV and the pull-down leaks
+       0.33 % of I_P, under the 0.5 % bound.
+     - With the narrow pull-up: su 18.3 mV, 0.37 % of I_P (``tclsh
+       char/startup.tcl``), and ``make sizes`` refuses more than 0.5 %.
+   * - R5-4
+     - The pull-up delivers 29.5 nA at ff, 80 °C, 1.32 V and 5.97 nA at
+       ss, -20 °C, 1.08 V.
+     - Measured afterwards at its top, the 256 full-width stages drew
+       62 nA from VDD at ff, 80 °C, 1.32 V, over one leg's current, the
+       rest tunnelling into their gates. The narrow stack draws 42.1 nA
+       there and 5.76 nA at ss, -20 °C, 1.08 V; ``make sizes`` now reads
+       the pull-up at MSD1.
+   * - R5-5
+     - The 256-stage pull-up acts as a distributed RC line and sets most
+       of the start-up time (su passes 0.3 V 25 to 60 µs after the ramp).
+     - The narrow stack settles the block in 19 to 53 µs at the sign-off
+       points, against 59 to 102 µs in the reviewer's runs.
+   * - R5-6
+     - The start-up takes 313 of the block's 1,970 units.
+     - Now 1 + 48 narrow + 24 + 32 devices; the area row waits for the
+       layout (unbuilt:vref:layout).
+
+Checked and found sound by the reviewer, on the 256-stage version: no
+intermediate equilibrium (pg forced and swept in 2 mV steps at tt, ss
+and ff, -20, 27 and 80 °C, 1.08, 1.2 and 1.32 V), the zero state (the
+pull-down sinks 0.6 to 1.2 µA with pg at VDD), the stopped state at
+ff, -20 °C, tt, 27 °C and ss, -20 °C (restart within 2 µs, settled in
+26.5 to 30.9 µs), and the load that MSN puts on d1 (VREF moved by 3 µV
+or less, no peaking at pg or VREF, PSRR at 1 kHz changed by 0.6 dB or
+less, noise unchanged).

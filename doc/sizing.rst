@@ -72,9 +72,11 @@ source of MN2, is a low-impedance node.
      - diode in M7's feed, vc = VREF + VGS(MC), no extra current
      - 8 fingers
    * - start-up
-     - three pMOS diodes and an 8-unit pMOS stack (gate at VSS) pull su
-       up; MSN (gate VREF) pulls it down; MSP (gate su) pulls pg down
-     - MSN 1 finger, MSP 1 string of 32
+     - the pMOS diode MSD1 and a narrow pMOS stack MSU (gates at VSS) pull
+       su up; MSN, a mirror of M1 (gate d1), pulls it down once the core
+       conducts; MSP (gate su) pulls pg down (doc/startup.rst)
+     - MSU 48 stages of 0.15 µm × 2 µm, MSN 6 strings of 4, MSP 1 string
+       of 32
 
 Devices that run as diodes, and their mirror partners, are strings of units
 in series with one gate. A string of 4 is one device of 4 times the length,
@@ -195,13 +197,13 @@ hardly moves with any of them.
    They also narrow the drain-side stage of every leg, whose gate-drain
    leakage on pg follows VDD (see Line, below). MP2 keeps −78.2, −29.8,
    +22.8 and +81.8 mV at ff, 80 °C for strings of 1, 2, 4 and 8, and MN2
-   +139.2, +102.9, +64.8 and +21.0 mV at ss, -20 °C, so the legs are
+   +142.9, +106.6, +68.5 and +24.7 mV at ss, -20 °C, so the legs are
    strings of 8.
 8. MN2 doubles from 16 fingers until A1's output device MA2 keeps 15 mV over
    the bound at every corner and temperature at 1.08 V. MA2's VSD is
    VSG(MA2) − VGS(MN2), so a wider MN2, deeper in weak inversion, gives it
-   room. The worst point is ss at -20 °C: 16 fingers leave +6.0 mV and 32
-   +24.0 mV, so MN2 has 32 fingers. Every finger of MN2 adds drain leakage
+   room. The worst point is ss at -20 °C: 16 fingers leave +8.6 mV and 32
+   +26.5 mV, so MN2 has 32 fingers. Every finger of MN2 adds drain leakage
    on pg, which is why A1's pair is made denser rather than MN2 wider.
 
 The 15 mV keeps the choices away from their bars, so that a shift of a few
@@ -291,21 +293,21 @@ voltages and device currents. Worst points and values are those of
        cascodes, tail sinks, A1's pair and its output devices MA2 and MA4,
        every leg, A1's tail)
      - M5 at ff, 80 °C, 1.08 V
-     - 18.7 mV to spare
+     - 18.8 mV to spare
    * - VDS of every diode without its factor in the equations (MP2, MTR1,
        MTR2) ≥ 4 VT + 50 mV
      - MTR1 at ff, 80 °C, 1.08 V
      - 30.1 mV to spare
    * - start-up pull-down leak ≤ 0.5 % of I_P at ff, 80 °C, 1.32 V
      - ff, 80 °C, 1.32 V
-     - 0.119 nA, 0.23 % of I_P
+     - 0.187 nA, 0.36 % of I_P
    * - M1 to M7 in weak inversion, ≤ 100 nA per unit finger (strings
        counted per unit)
      - M4 at ff, 80 °C, 1.32 V
-     - 76.7 nA
+     - 76.8 nA
    * - line from the VGS shift of M3 and M5 < 0.5 %/V
      - ss, 80 °C
-     - 0.283 %/V
+     - 0.284 %/V
    * - σ/μ of VREF ≤ 1.2 %
      - ff, -20 °C
      - 0.670 %
@@ -314,15 +316,15 @@ voltages and device currents. Worst points and values are those of
      - 31.4 µVrms
    * - supply current at ff, 80 °C, 1.32 V ≤ 0.9 µA
      - ff, 80 °C, 1.32 V
-     - 0.645 µA
+     - 0.654 µA
    * - M4 a multiple of 4
      - 
      - 8 strings
 
-At ss, -20 °C and 1.08 V, where A1 is tightest, MA2 keeps 24.0 mV over the
-bound, MN2 21.0 mV and A1's tail MPA 35.0 mV. The inverter's low level su
-stays at 0.9 mV at ff, 80 °C, 1.32 V, so the pull-down's gate is at VSS to
-within that.
+At ss, -20 °C and 1.08 V, where A1 is tightest, MA2 keeps 26.5 mV over the
+bound and MN2 24.7 mV. The inverter's low level su is 18.3 mV at ff,
+80 °C, 1.32 V, because the sense MSN is in weak inversion there
+(doc/startup.rst); the pull-down's leak above stays under its bound.
 
 The weak-inversion bound is 100 nA per unit finger because the band η that
 equation 1 uses (1.36 at tt) matches the local η of one unit within 8 % up

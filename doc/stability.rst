@@ -12,8 +12,8 @@ node, and answers more slowly. It also feeds A1's tail, which hangs on pg.
 ``char/stability.tcl`` measures the loop at tt, ss and ff, at -20, 27 and
 80 °C and at 1.08 and 1.32 V, and at tt, 27 °C, 1.2 V, and writes
 ``char/results/stability.tcl``. ``make char`` runs it with the other
-characterisation scripts (100 s on 8 cores for this script alone, 173 s
-for the whole ``make char``, on 2026-12-25), and ``make test`` checks that it writes the same file byte
+characterisation scripts (211 s for the whole ``make char`` on 8 cores
+on 2026-12-25), and ``make test`` checks that it writes the same file byte
 for byte. ``make bode`` draws the Bode plot below from the run folders
 that ``make char`` leaves in build/char/stability.
 
@@ -49,13 +49,13 @@ injection (a 0 V source in series and a current into MN2's gate, loop gain
      - phase margin
    * - with the copy of MN2's gate load (the study's figure)
      - 483 kHz
-     - 72.3°
+     - 72.4°
    * - plain, no load on a1o
-     - 8.73 MHz
-     - 19.5°
+     - 8.72 MHz
+     - 19.4°
    * - double injection
      - 534 kHz
-     - 77.6°
+     - 77.7°
 
 The plain break reads the loop 18 times too fast. The double injection
 treats the gate wire as the only path around the loop, while MN2's current
@@ -63,7 +63,7 @@ also reaches A1 through pg (A1's tail) and through VREF, and the pulse
 below rings more than either figure predicts. The study's limit is judged
 on the break with the load copy, the lower of the two. The double injection is its
 second number for the unity-gain frequency (ratio 1.11, band 0.67 to 1.5).
-Its gain margin is 37.4 dB at 10.8 MHz, against 16.0 dB at 3.89 MHz with
+Its gain margin is 37.3 dB at 10.8 MHz, against 16.0 dB at 3.88 MHz with
 the copy.
 
 Margins
@@ -87,85 +87,85 @@ Margins
      - 1.08 / 1.32 V
      - 40.7 / 41.0 dB
      - 541 / 555 kHz
-     - 71.6 / 71.4°
-     - 15.5 / 15.6 dB
-     - 4.4 / 4.4 %
+     - 71.7 / 71.5°
+     - 15.5 / 15.5 dB
+     - 4.6 / 4.7 %
    * - tt
      - 27
      - 1.08 / 1.32 V
-     - 39.0 / 39.4 dB
-     - 479 / 495 kHz
-     - 72.3 / 72.1°
+     - 39.0 / 39.3 dB
+     - 476 / 489 kHz
+     - 72.5 / 72.3°
      - 16.0 / 16.0 dB
-     - 4.3 / 4.4 %
+     - 4.5 / 4.6 %
    * - tt
      - 80
      - 1.08 / 1.32 V
      - 36.9 / 37.2 dB
-     - 399 / 410 kHz
-     - 73.6 / 73.3°
-     - 16.7 / 16.7 dB
-     - 2.9 / 3.0 %
+     - 399 / 411 kHz
+     - 73.6 / 73.4°
+     - 16.6 / 16.6 dB
+     - 3.2 / 3.3 %
    * - ss
      - -20
      - 1.08 / 1.32 V
      - 41.3 / 41.8 dB
      - 538 / 553 kHz
-     - 71.4 / **71.3°**
-     - 15.5 / 15.6 dB
-     - 4.4 / 4.4 %
+     - 71.5 / **71.4°**
+     - 15.4 / 15.5 dB
+     - 4.6 / 4.7 %
    * - ss
      - 27
      - 1.08 / 1.32 V
      - 39.6 / 40.1 dB
      - 475 / 490 kHz
-     - 72.2 / 72.0°
-     - 15.9 / 16.0 dB
-     - 4.3 / 4.3 %
+     - 72.3 / 72.1°
+     - 15.9 / 15.9 dB
+     - 4.5 / 4.6 %
    * - ss
      - 80
      - 1.08 / 1.32 V
      - 37.8 / 38.2 dB
      - 402 / 415 kHz
-     - 73.1 / 72.9°
-     - 16.5 / 16.6 dB
-     - 4.1 / 4.1 %
+     - 73.2 / 72.9°
+     - 16.5 / 16.5 dB
+     - 4.3 / 4.4 %
    * - ff
      - -20
      - 1.08 / 1.32 V
      - 40.0 / 40.1 dB
-     - 535 / 547 kHz
-     - 71.8 / 71.7°
-     - 15.6 / 15.6 dB
-     - 4.4 / 4.4 %
+     - 534 / 547 kHz
+     - 71.9 / 71.7°
+     - 15.5 / 15.5 dB
+     - 4.6 / 4.7 %
    * - ff
      - 27
      - 1.08 / 1.32 V
      - 38.1 / 38.3 dB
      - 464 / 476 kHz
-     - 72.8 / 72.6°
+     - 72.9 / 72.7°
      - 16.1 / 16.1 dB
-     - 3.9 / 4.0 %
+     - 4.2 / 4.3 %
    * - ff
      - 80
      - 1.08 / 1.32 V
      - 35.6 / 35.6 dB
-     - 390 / 401 kHz
-     - 74.4 / 74.2°
-     - 16.8 / 16.8 dB
-     - -0.9 / -0.7 %
+     - 390 / 402 kHz
+     - 74.5 / 74.3°
+     - 16.8 / 16.7 dB
+     - -0.7 / -0.4 %
    * - tt
      - 27
      - 1.2 V
      - 39.2 dB
      - 483 kHz
-     - 72.3°
+     - 72.4°
      - 16.0 dB
-     - 4.3 %
+     - 4.6 %
 
 The margin hardly moves, because every current in the loop is a multiple
 of I_P and the gains and poles scale together. The worst point is ss,
--20 °C, 1.32 V, 71.3° against the limit of 60°.
+-20 °C, 1.32 V, 71.4° against the limit of 60°.
 
 .. figure:: pictures/stability_bode.png
    :width: 100%
@@ -181,7 +181,7 @@ At every point the study also runs the pulse of ``vref/kick.tcl``: 2 nA for
 deck. x, a1o and VREF must each stay within 0.1 % of their operating value
 from 100 µs after the pulse starts. At every one of the 19 points all three
 are back within 15 µs. The latest is a1o at ff, 80 °C, 1.08 V (15.0 µs),
-and the largest peak is a1o's -2.13 mV at ss, 80 °C, 1.08 V.
+and the largest peak is a1o's -2.11 mV at ss, 80 °C, 1.08 V.
 
 A second, finer transient (10 ns steps over the first 20 µs) gives the
 overshoot of x against VREF after the pulse ends. We take x - VREF, A1's
@@ -203,19 +203,19 @@ measured margin implies:
      - ζ from the overshoot
      - ratio
    * - ss, -20 °C, 1.32 V (worst)
-     - 71.3°
+     - 71.4°
      - 0.8 %
-     - 4.4 %
+     - 4.7 %
      - 0.84
      - 0.70
-     - 0.84
+     - 0.83
    * - tt, 27 °C, 1.2 V
-     - 72.3°
-     - 0.5 %
-     - 4.3 %
-     - 0.86
-     - 0.71
-     - 0.82
+     - 72.4°
+     - 0.4 %
+     - 4.6 %
+     - 0.87
+     - 0.70
+     - 0.81
 
 The band is 0.7 to 1.3 in ζ. The loop has more than two poles, and the
 load mirror's pole and zero, x's own pole and the core's answer through pg
@@ -223,7 +223,7 @@ all add overshoot that a second-order loop lacks, so the measured damping
 comes out lower. A margin misread by a factor of 2 (30° against 60° is ζ of
 0.28 against 0.6) or a pulse whose sense is reversed falls outside. At ff,
 80 °C the slow part through pg outweighs the ringing and x comes back from
-below without overshoot (-0.9 % and -0.7 %).
+below without overshoot (-0.7 % and -0.4 %).
 
 Compensation
 ------------
@@ -245,22 +245,22 @@ strings of 8, 4, 2 and 1:
      - 51.7 dB
      - 444 kHz
      - 58.9°
-     - 13.0 %
+     - 13.1 %
    * - strings of 4
      - 47.5 dB
      - 517 kHz
      - 66.1°
-     - 7.1 %
+     - 7.4 %
    * - strings of 2 (chosen)
      - 41.8 dB
      - 553 kHz
-     - 71.3°
-     - 4.4 %
+     - 71.4°
+     - 4.7 %
    * - strings of 1
      - 34.0 dB
      - 607 kHz
-     - 73.4°
-     - 5.4 %
+     - 73.5°
+     - 5.6 %
 
 Strings of 2 give the least overshoot. A single unit adds little margin and
 costs another 8 dB of loop gain. The string of 2 costs 10 dB against the
@@ -285,7 +285,7 @@ the step (overshoot) and the time from the step until VREF stays within
 0.01 % of its final value (settle_time). The final value is the mean over
 the last 10 µs of the 110 µs run, and a run still outside the band at its
 end stops with an error. ``signoff sim signoff/vref.toml step --corner tt``
-on 2026-12-25 printed overshoot = 0.316 mV and settle_time = 14.0 µs at
+on 2026-12-25 printed overshoot = 0.315 mV and settle_time = 14.0 µs at
 tt, 27 °C, 1.2 V. In a hand probe of the same deck VREF jumped with the
 step through the gate capacitances and returned on the core's own time
 constant without ringing. No row of the specification judges the step.

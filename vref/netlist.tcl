@@ -27,7 +27,7 @@ namespace eval vref {
     }
 
     # devices drawn as strings of units in series, raising their density
-    variable strung {m1 m2 m4 m5 m6 m7 tail leg a1_input a1_load startup_pull}
+    variable strung {m1 m2 m4 m5 m6 m7 tail leg a1_input a1_load startup_sense startup_pull}
 }
 
 # Sizes as a dict, checked for every key and a positive whole count
@@ -176,8 +176,11 @@ proc vref::netlist_text {sizes {form folded}} {
         lappend lines {*}[fingers $f MSD$i $p 1 u$i u$i $upper VDD]
         set upper u$i
     }
-    lappend lines {*}[stages MSU $p 1 $startup_stack $upper VSS su VDD]
-    lappend lines {*}[fingers $f MSN $n $startup_sense su VREF VSS VSS]
+    # The pull-up stack is narrow: at 1 um wide, its gates at VSS drew more
+    # tunnelling current than the stack delivered at ff, 80 C
+    set stack [stages MSU $p 1 $startup_stack $upper VSS su VDD]
+    lappend lines {*}[lmap line $stack {string map {" w=1u l=2u ng=1" " w=0.15u l=2u ng=1"} $line}]
+    lappend lines {*}[strings $f MSN $n $startup_sense [dict get $chain startup_sense] su d1 VSS VSS]
     lappend lines {*}[strings $f MSP $n $startup_pull [dict get $chain startup_pull] pg su VSS VSS]
 
     lappend lines ".ends vref"

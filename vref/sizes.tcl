@@ -14,14 +14,14 @@ set sizes {
     a1_tail 4
     a1_input 2
     a1_load 1
-    startup_diodes 3
-    startup_stack 8
-    startup_sense 1
+    startup_diodes 1
+    startup_stack 48
+    startup_sense 6
     startup_pull 1
     mr1 31
     m3 594
     m5 8
-    series {m1 4 m2 4 m4 4 m5 4 m6 4 m7 4 tail 16 leg 8 a1_input 2 a1_load 2 startup_pull 32}
+    series {m1 4 m2 4 m4 4 m5 4 m6 4 m7 4 tail 16 leg 8 a1_input 2 a1_load 2 startup_sense 4 startup_pull 32}
 }
 
 # eq. 8 product K_R1 K3 K5 ln(K2/K1) / (K4 K6 K7) at tt (paper's factor 6)
@@ -32,19 +32,19 @@ set branches {m1 1 m2 1 m3 1 m4 3 m5 1 m6 1 m7 1 mt1 2 mt2 2 a1_tail 0.5 supply 
 
 set predicted {
     tt {
-        -20 {vref 0.45862 current 4.779e-08 supply 5.498e-07 vref_op 0.45884 supply_op 5.275e-07 sigma_mean 0.00602 noise 3.131e-05 line 0.1655 line_op 0.2138 nodes {vref 0.4588 d1 0.2397 x 0.4543 r 0.0360 v4 0.2433 s1 0.1687 v6 0.4301 s2 0.1944 n3 0.4863 n5 0.4862 vc 0.6846 vt1 0.3042 vt2 0.3042 pg 0.8289 a1o 0.6390 a1t 0.8419 a1d 0.2080 su 0.0000}}
-        27 {vref 0.45632 current 4.851e-08 supply 5.592e-07 vref_op 0.46035 supply_op 5.582e-07 sigma_mean 0.00602 noise 3.105e-05 line 0.2151 line_op 0.2694 nodes {vref 0.4604 d1 0.2032 x 0.4550 r 0.0423 v4 0.2074 s1 0.1971 v6 0.4268 s2 0.2270 n3 0.4935 n5 0.4932 vc 0.6417 vt1 0.2786 vt2 0.2786 pg 0.8561 a1o 0.5856 a1t 0.8154 a1d 0.1662 su 0.0000}}
-        80 {vref 0.45614 current 5.092e-08 supply 5.913e-07 vref_op 0.45759 supply_op 5.724e-07 sigma_mean 0.00597 noise 3.068e-05 line 0.2734 line_op 0.3730 nodes {vref 0.4576 d1 0.1572 x 0.4507 r 0.0498 v4 0.1622 s1 0.2290 v6 0.4187 s2 0.2636 n3 0.4977 n5 0.4974 vc 0.5846 vt1 0.2452 vt2 0.2452 pg 0.8949 a1o 0.5143 a1t 0.7753 a1d 0.1144 su 0.0002}}
+        -20 {vref 0.45863 current 4.779e-08 supply 5.693e-07 vref_op 0.45885 supply_op 5.47e-07 sigma_mean 0.00602 noise 3.131e-05 line 0.1654 line_op 0.2137 nodes {vref 0.4588 d1 0.2397 x 0.4544 r 0.0360 v4 0.2433 s1 0.1687 v6 0.4301 s2 0.1944 n3 0.4863 n5 0.4862 vc 0.6846 vt1 0.3042 vt2 0.3042 pg 0.8289 a1o 0.6390 a1t 0.8419 a1d 0.2080 su 0.0066}}
+        27 {vref 0.45633 current 4.851e-08 supply 5.783e-07 vref_op 0.46037 supply_op 5.773e-07 sigma_mean 0.00602 noise 3.106e-05 line 0.2151 line_op 0.2712 nodes {vref 0.4604 d1 0.2032 x 0.4550 r 0.0423 v4 0.2074 s1 0.1971 v6 0.4268 s2 0.2270 n3 0.4935 n5 0.4933 vc 0.6418 vt1 0.2786 vt2 0.2786 pg 0.8561 a1o 0.5856 a1t 0.8154 a1d 0.1662 su 0.0075}}
+        80 {vref 0.45618 current 5.093e-08 supply 6.076e-07 vref_op 0.45763 supply_op 5.888e-07 sigma_mean 0.00597 noise 3.068e-05 line 0.2742 line_op 0.3883 nodes {vref 0.4576 d1 0.1572 x 0.4508 r 0.0498 v4 0.1622 s1 0.2290 v6 0.4187 s2 0.2636 n3 0.4978 n5 0.4974 vc 0.5847 vt1 0.2453 vt2 0.2453 pg 0.8949 a1o 0.5143 a1t 0.7753 a1d 0.1145 su 0.0091}}
     }
     ss {
-        -20 {vref 0.50498 current 4.681e-08 supply 5.384e-07 vref_op 0.50449 supply_op 5.085e-07 sigma_mean 0.00542 noise 3.104e-05 line 0.1709 line_op 0.2040 nodes {vref 0.5045 d1 0.2851 x 0.4998 r 0.0358 v4 0.2886 s1 0.1688 v6 0.4757 s2 0.1944 n3 0.5303 n5 0.5301 vc 0.7799 vt1 0.3496 vt2 0.3496 pg 0.7814 a1o 0.7385 a1t 0.9228 a1d 0.2531 su 0.0000}}
-        27 {vref 0.50294 current 4.738e-08 supply 5.451e-07 vref_op 0.50639 supply_op 5.401e-07 sigma_mean 0.00544 noise 3.088e-05 line 0.2228 line_op 0.2535 nodes {vref 0.5064 d1 0.2487 x 0.5008 r 0.0421 v4 0.2529 s1 0.1974 v6 0.4727 s2 0.2273 n3 0.5376 n5 0.5374 vc 0.7375 vt1 0.3243 vt2 0.3243 pg 0.8081 a1o 0.6859 a1t 0.8965 a1d 0.2113 su 0.0000}}
-        80 {vref 0.50234 current 4.953e-08 supply 5.711e-07 vref_op 0.50368 supply_op 5.506e-07 sigma_mean 0.00542 noise 3.062e-05 line 0.2836 line_op 0.3300 nodes {vref 0.5037 d1 0.2026 x 0.4970 r 0.0495 v4 0.2075 s1 0.2293 v6 0.4645 s2 0.2640 n3 0.5415 n5 0.5413 vc 0.6801 vt1 0.2909 vt2 0.2909 pg 0.8466 a1o 0.6154 a1t 0.8564 a1d 0.1591 su 0.0000}}
+        -20 {vref 0.50498 current 4.681e-08 supply 5.498e-07 vref_op 0.50449 supply_op 5.199e-07 sigma_mean 0.00542 noise 3.104e-05 line 0.1709 line_op 0.2047 nodes {vref 0.5045 d1 0.2851 x 0.4998 r 0.0358 v4 0.2886 s1 0.1688 v6 0.4757 s2 0.1944 n3 0.5303 n5 0.5301 vc 0.7799 vt1 0.3496 vt2 0.3496 pg 0.7814 a1o 0.7385 a1t 0.9228 a1d 0.2531 su 0.0038}}
+        27 {vref 0.50294 current 4.738e-08 supply 5.574e-07 vref_op 0.50639 supply_op 5.524e-07 sigma_mean 0.00544 noise 3.088e-05 line 0.2228 line_op 0.2539 nodes {vref 0.5064 d1 0.2487 x 0.5008 r 0.0421 v4 0.2529 s1 0.1974 v6 0.4727 s2 0.2273 n3 0.5376 n5 0.5374 vc 0.7375 vt1 0.3243 vt2 0.3243 pg 0.8081 a1o 0.6859 a1t 0.8965 a1d 0.2113 su 0.0046}}
+        80 {vref 0.50235 current 4.953e-08 supply 5.839e-07 vref_op 0.50369 supply_op 5.634e-07 sigma_mean 0.00542 noise 3.062e-05 line 0.2837 line_op 0.3327 nodes {vref 0.5037 d1 0.2026 x 0.4970 r 0.0495 v4 0.2075 s1 0.2293 v6 0.4645 s2 0.2640 n3 0.5415 n5 0.5413 vc 0.6802 vt1 0.2909 vt2 0.2909 pg 0.8466 a1o 0.6154 a1t 0.8564 a1d 0.1591 su 0.0060}}
     }
     ff {
-        -20 {vref 0.41283 current 4.83e-08 supply 5.574e-07 vref_op 0.41366 supply_op 5.382e-07 sigma_mean 0.00670 noise 3.136e-05 line 0.1617 line_op 0.2696 nodes {vref 0.4137 d1 0.1959 x 0.4095 r 0.0359 v4 0.1995 s1 0.1679 v6 0.3853 s2 0.1934 n3 0.4425 n5 0.4423 vc 0.5916 vt1 0.2599 vt2 0.2599 pg 0.8803 a1o 0.5428 a1t 0.7577 a1d 0.1647 su 0.0000}}
-        27 {vref 0.41066 current 4.933e-08 supply 5.741e-07 vref_op 0.41469 supply_op 5.7e-07 sigma_mean 0.00669 noise 3.1e-05 line 0.2114 line_op 0.3803 nodes {vref 0.4147 d1 0.1593 x 0.4097 r 0.0422 v4 0.1635 s1 0.1962 v6 0.3817 s2 0.2258 n3 0.4497 n5 0.4493 vc 0.5485 vt1 0.2340 vt2 0.2340 pg 0.9081 a1o 0.4885 a1t 0.7307 a1d 0.1229 su 0.0002}}
-        80 {vref 0.41274 current 5.313e-08 supply 6.31e-07 vref_op 0.41350 supply_op 6.066e-07 sigma_mean 0.00656 noise 3.044e-05 line 0.2717 line_op 0.5930 nodes {vref 0.4135 d1 0.1151 x 0.4044 r 0.0504 v4 0.1199 s1 0.2286 v6 0.3753 s2 0.2630 n3 0.4565 n5 0.4559 vc 0.4950 vt1 0.2019 vt2 0.2019 pg 0.9464 a1o 0.4165 a1t 0.6917 a1d 0.0734 su 0.0006}}
+        -20 {vref 0.41285 current 4.831e-08 supply 5.871e-07 vref_op 0.41368 supply_op 5.679e-07 sigma_mean 0.00670 noise 3.136e-05 line 0.1617 line_op 0.2708 nodes {vref 0.4137 d1 0.1959 x 0.4095 r 0.0359 v4 0.1995 s1 0.1679 v6 0.3853 s2 0.1934 n3 0.4426 n5 0.4423 vc 0.5916 vt1 0.2599 vt2 0.2599 pg 0.8803 a1o 0.5428 a1t 0.7577 a1d 0.1647 su 0.0111}}
+        27 {vref 0.41070 current 4.935e-08 supply 5.988e-07 vref_op 0.41473 supply_op 5.947e-07 sigma_mean 0.00669 noise 3.1e-05 line 0.2120 line_op 0.3958 nodes {vref 0.4147 d1 0.1593 x 0.4097 r 0.0422 v4 0.1635 s1 0.1962 v6 0.3817 s2 0.2259 n3 0.4498 n5 0.4494 vc 0.5486 vt1 0.2341 vt2 0.2341 pg 0.9081 a1o 0.4886 a1t 0.7308 a1d 0.1229 su 0.0119}}
+        80 {vref 0.41288 current 5.319e-08 supply 6.438e-07 vref_op 0.41365 supply_op 6.199e-07 sigma_mean 0.00655 noise 3.044e-05 line 0.2751 line_op 0.6735 nodes {vref 0.4137 d1 0.1151 x 0.4045 r 0.0504 v4 0.1200 s1 0.2286 v6 0.3754 s2 0.2630 n3 0.4566 n5 0.4561 vc 0.4953 vt1 0.2021 vt2 0.2021 pg 0.9463 a1o 0.4168 a1t 0.6919 a1d 0.0735 su 0.0130}}
     }
 }
 
@@ -52,30 +52,30 @@ set predicted {
 set rounds {
     eq8 {m5 3 mr1 33 }
     table {m5 6 mr1 33 eta_a 1.3507 eta_b 1.3476 eta12 1.0000}
-    1 {m5 6 mr1 33 eta_a 1.2252 eta_b 1.2289 eta12 1.1844}
-    2 {m5 9 mr1 30 eta_a 1.2306 eta_b 1.2323 eta12 1.2048}
-    3 {m5 8 mr1 31 eta_a 1.2287 eta_b 1.2309 eta12 1.1979}
+    1 {m5 6 mr1 33 eta_a 1.2253 eta_b 1.2291 eta12 1.1859}
+    2 {m5 9 mr1 31 eta_a 1.2295 eta_b 1.2307 eta12 1.2019}
+    3 {m5 8 mr1 31 eta_a 1.2288 eta_b 1.2310 eta12 1.1990}
 }
 
 # leak of each pull-down stack length (A), and the worst headroom of MP2 and
 # MN2 by leg string length and of MA2 by MN2 fingers (V over 4 VT + 50 mV, 1.08 V)
 set choices {
     pulldown {1 7.159e-09 2 2.436e-09 4 1.053e-09 8 4.971e-10 16 2.459e-10 32 1.264e-10 64 6.838e-11}
-    legs {1 {mp2 {-0.0782 {ff 80 1.08}} mn2 {0.1430 {ss -20 1.08}}} 2 {mp2 {-0.0298 {ff 80 1.08}} mn2 {0.1066 {ss -20 1.08}}} 4 {mp2 {0.0228 {ff 80 1.08}} mn2 {0.0685 {ss -20 1.08}}} 8 {mp2 {0.0818 {ff 80 1.08}} mn2 {0.0247 {ss -20 1.08}}}}
+    legs {1 {mp2 {-0.0782 {ff 80 1.08}} mn2 {0.1429 {ss -20 1.08}}} 2 {mp2 {-0.0298 {ff 80 1.08}} mn2 {0.1066 {ss -20 1.08}}} 4 {mp2 {0.0228 {ff 80 1.08}} mn2 {0.0685 {ss -20 1.08}}} 8 {mp2 {0.0818 {ff 80 1.08}} mn2 {0.0247 {ss -20 1.08}}}}
     mn2 {16 {ma2 {0.0086 {ss -20 1.08}}} 32 {ma2 {0.0265 {ss -20 1.08}}}}
 }
 
 set checks {
-    headroom {{ff 80 1.08 m5} 0.018697154042000036}
-    diode {{ff 80 1.08 mtr1} 0.030031454042}
-    density {{ff 80 1.32 m4} 7.65781e-8}
-    line {{ss 80} 0.2835612829549074}
-    sigma_mean {{ff -20} 0.006700496854020614}
-    noise {{ff -20} 3.136025414253721e-5}
-    supply {{ff 80 1.32} 6.439861287997062e-7}
-    pulldown {{ff 80 1.32} 1.1925e-10 0.0023194125788600275}
-    factored_diode {{ff 80 1.08 m1} -0.056781845957999996}
-    pullup {3.296794e-08}
-    loop_tt_27 {eta4 1.363 eta_a 1.228 eta_b 1.23 eta12 1.18 c4 2.988 ca 1.012 cb 0.9982 f1 0.9996 fa 0.9999 fb 0.9999 dibl 0.02647 off4 0.003083 offa 0.004847 offb 0.0008703}
-    noise_shares_tt_27 {m4 4.53e-06 m3 9.47e-07 m6 7.94e-06 m5 4.53e-06 m7 7.94e-06 m1 5.43e-06 m2 2.47e-06 mt1 5.92e-06 mtr1 8.69e-06 mt2 5.89e-06 mtr2 8.64e-06 mp4 3.49e-06 mp6 1.12e-05 mp7 1.11e-05 mpt1 1.12e-05 mpt2 1.11e-05 mp1 3.91e-06 mp2 3.91e-06}
+    headroom {{ff 80 1.08 m5} 0.018799454042000036}
+    diode {{ff 80 1.08 mtr1} 0.030119554042000007}
+    density {{ff 80 1.32 m4} 7.68116e-8}
+    line {{ss 80} 0.2836936119413056}
+    sigma_mean {{ff -20} 0.006700666101082504}
+    noise {{ff -20} 3.136309555712917e-5}
+    supply {{ff 80 1.32} 6.538156071115473e-7}
+    pulldown {{ff 80 1.32} 1.870858e-10 0.0036324786490735993}
+    factored_diode {{ff 80 1.08 m1} -0.056727845958}
+    pullup {4.208959e-8}
+    loop_tt_27 {eta4 1.363 eta_a 1.228 eta_b 1.23 eta12 1.18 c4 2.988 ca 1.012 cb 0.9986 f1 0.9996 fa 0.9999 fb 0.9999 dibl 0.02647 off4 0.003083 offa 0.004847 offb 0.0008704}
+    noise_shares_tt_27 {m4 4.53e-06 m3 9.47e-07 m6 7.94e-06 m5 4.53e-06 m7 7.94e-06 m1 5.43e-06 m2 2.47e-06 mt1 5.92e-06 mtr1 8.69e-06 mt2 5.89e-06 mtr2 8.65e-06 mp4 3.49e-06 mp6 1.12e-05 mp7 1.11e-05 mpt1 1.12e-05 mpt2 1.11e-05 mp1 3.91e-06 mp2 3.91e-06}
 }

@@ -25,8 +25,8 @@ namespace eval sizing {
     variable fixed {
         m1 3 m2 12 m3c 16 m4 8 m5c 16 m6 3 m7 3 tail 2 mc 8 mn2 16
         leg 64 a1_tail 32 a1_input 2 a1_load 1
-        startup_diodes 3 startup_stack 8 startup_sense 1 startup_pull 1
-        series {m1 4 m2 4 m4 4 m5 4 m6 4 m7 4 tail 16 leg 1 a1_input 2 a1_load 2 startup_pull 1}
+        startup_diodes 1 startup_stack 48 startup_sense 6 startup_pull 1
+        series {m1 4 m2 4 m4 4 m5 4 m6 4 m7 4 tail 16 leg 1 a1_input 2 a1_load 2 startup_sense 4 startup_pull 1}
     }
     variable leg_units 64
     variable leg_lengths {1 2 4 8}
@@ -325,7 +325,7 @@ proc sizing::probed {} {
         m6 M6 m6 nmos  m7 M7 m7 nmos  m3c M3C m3c nmos  m5c M5C m5c nmos
         mt1 MT1 tail nmos  mt2 MT2 tail nmos  mn2 MN2 mn2 nmos
         mp1 MP1 leg pmos  mp2 MP2 leg pmos  mp6 MP6 leg pmos
-        msn MSN startup_sense nmos  msp MSP startup_pull nmos
+        msd MSD1 startup_diodes pmos  msn MSN startup_sense nmos  msp MSP startup_pull nmos
     }
 }
 
@@ -1018,7 +1018,7 @@ proc sizing::judge {data sizes folder} {
             }
             set branches [expr {[supply_multiple $sizes] + [dict get $multiples m3] + [dict get $multiples m5]}]
             dict set predicted $corner $celsius [dict create vref $vref current $current \
-                supply [expr {$branches * $current + [dict get $devices msn ids]}] \
+                supply [expr {$branches * $current + abs([dict get $devices msd ids])}] \
                 supply_op $supply vref_op [dict get $voltages vref] sigma_mean [expr {$sigma / $vref}] \
                 noise $noise nodes $voltages]
             dict set sigmas "$corner $celsius" [expr {$sigma / $vref}]
@@ -1060,7 +1060,7 @@ proc sizing::judge {data sizes folder} {
     set branches [expr {[supply_multiple $sizes] + [dict get $multiples m3] + [dict get $multiples m5]}]
     set hot [dict get $predicted ff 80 current]
     lassign [dict get $ops {ff 80 1.32}] supply voltages devices
-    set pullup [dict get $devices msn ids]
+    set pullup [expr {abs([dict get $devices msd ids])}]
     set leak [expr {abs([dict get $devices msp ids])}]
     set figures [dict create margins $margins diodes $diodes densities $densities lines $lines \
                      sigmas $sigmas noises $noises supply [expr {$branches * $hot + $pullup}] \

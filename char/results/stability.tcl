@@ -3,40 +3,40 @@ set stability {
     limit 60
     worst {ss -20 1.32}
     points {
-        {tt -20 1.08} {dc 40.71 unity 5.413e+05 margin 71.62 gain_margin 15.53 gain_at 4.195e+06 pulse {x {peak -0.001323 settle 7.014e-06} a1o {peak -0.00179 settle 7.814e-06} vref {peak -0.000609 settle 6.614e-06}} settled 1 dip -0.0008951 overshoot 0.04382}
-        {tt -20 1.32} {dc 41.03 unity 5.553e+05 margin 71.44 gain_margin 15.56 gain_at 4.244e+06 pulse {x {peak -0.001327 settle 7.014e-06} a1o {peak -0.001779 settle 7.614e-06} vref {peak -0.00061 settle 6.614e-06}} settled 1 dip -0.0009017 overshoot 0.0443}
-        {tt 27 1.08} {dc 39.04 unity 4.785e+05 margin 72.35 gain_margin 16.02 gain_at 3.872e+06 pulse {x {peak -0.001451 settle 8.414e-06} a1o {peak -0.00195 settle 1.041e-05} vref {peak -0.0006303 settle 7.414e-06}} settled 1 dip -0.0009839 overshoot 0.04307}
-        {tt 27 1.32} {dc 39.36 unity 4.946e+05 margin 72.08 gain_margin 16.03 gain_at 3.928e+06 pulse {x {peak -0.001437 settle 8.014e-06} a1o {peak -0.001913 settle 9.814e-06} vref {peak -0.0006325 settle 7.414e-06}} settled 1 dip -0.0009921 overshoot 0.04355}
-        {tt 80 1.08} {dc 36.94 unity 3.988e+05 margin 73.56 gain_margin 16.66 gain_at 3.459e+06 pulse {x {peak -0.001565 settle 9.414e-06} a1o {peak -0.002103 settle 1.281e-05} vref {peak -0.000657 settle 8.614e-06}} settled 1 dip -0.001129 overshoot 0.02945}
-        {tt 80 1.32} {dc 37.16 unity 4.104e+05 margin 73.33 gain_margin 16.65 gain_at 3.506e+06 pulse {x {peak -0.001575 settle 9.214e-06} a1o {peak -0.002088 settle 1.281e-05} vref {peak -0.0006564 settle 8.614e-06}} settled 1 dip -0.001139 overshoot 0.03023}
-        {ss -20 1.08} {dc 41.25 unity 5.379e+05 margin 71.44 gain_margin 15.45 gain_at 4.115e+06 pulse {x {peak -0.00136 settle 6.214e-06} a1o {peak -0.001845 settle 6.614e-06} vref {peak -0.0006236 settle 6.014e-06}} settled 1 dip -0.0009193 overshoot 0.04385}
-        {ss -20 1.32} {dc 41.84 unity 5.529e+05 margin 71.32 gain_margin 15.55 gain_at 4.183e+06 pulse {x {peak -0.001364 settle 6.214e-06} a1o {peak -0.001832 settle 6.614e-06} vref {peak -0.0006255 settle 6.014e-06}} settled 1 dip -0.0009249 overshoot 0.04428}
-        {ss 27 1.08} {dc 39.61 unity 4.753e+05 margin 72.19 gain_margin 15.93 gain_at 3.8e+06 pulse {x {peak -0.001458 settle 7.214e-06} a1o {peak -0.001989 settle 8.614e-06} vref {peak -0.0006497 settle 6.814e-06}} settled 1 dip -0.001005 overshoot 0.04298}
-        {ss 27 1.32} {dc 40.12 unity 4.895e+05 margin 72.01 gain_margin 16 gain_at 3.86e+06 pulse {x {peak -0.001462 settle 7.014e-06} a1o {peak -0.001956 settle 8.214e-06} vref {peak -0.0006459 settle 6.614e-06}} settled 1 dip -0.001014 overshoot 0.04344}
-        {ss 80 1.08} {dc 37.76 unity 4.016e+05 margin 73.09 gain_margin 16.54 gain_at 3.388e+06 pulse {x {peak -0.001565 settle 7.814e-06} a1o {peak -0.002125 settle 1.041e-05} vref {peak -0.0006476 settle 7.414e-06}} settled 1 dip -0.001144 overshoot 0.04104}
-        {ss 80 1.32} {dc 38.18 unity 4.145e+05 margin 72.86 gain_margin 16.57 gain_at 3.442e+06 pulse {x {peak -0.001581 settle 7.814e-06} a1o {peak -0.002111 settle 1.041e-05} vref {peak -0.0006512 settle 7.414e-06}} settled 1 dip -0.001155 overshoot 0.04148}
-        {ff -20 1.08} {dc 39.96 unity 5.351e+05 margin 71.83 gain_margin 15.59 gain_at 4.212e+06 pulse {x {peak -0.0013 settle 7.814e-06} a1o {peak -0.001748 settle 9.214e-06} vref {peak -0.0005866 settle 7.214e-06}} settled 1 dip -0.0008852 overshoot 0.04387}
-        {ff -20 1.32} {dc 40.14 unity 5.468e+05 margin 71.65 gain_margin 15.58 gain_at 4.249e+06 pulse {x {peak -0.001294 settle 7.614e-06} a1o {peak -0.001727 settle 9.014e-06} vref {peak -0.0005866 settle 7.214e-06}} settled 1 dip -0.0008901 overshoot 0.04449}
-        {ff 27 1.08} {dc 38.14 unity 4.644e+05 margin 72.78 gain_margin 16.12 gain_at 3.866e+06 pulse {x {peak -0.001415 settle 9.214e-06} a1o {peak -0.001891 settle 1.201e-05} vref {peak -0.0006207 settle 8.614e-06}} settled 1 dip -0.0009823 overshoot 0.03932}
-        {ff 27 1.32} {dc 38.26 unity 4.762e+05 margin 72.59 gain_margin 16.1 gain_at 3.908e+06 pulse {x {peak -0.001415 settle 9.014e-06} a1o {peak -0.001877 settle 1.181e-05} vref {peak -0.0006222 settle 8.614e-06}} settled 1 dip -0.0009877 overshoot 0.04019}
-        {ff 80 1.08} {dc 35.6 unity 3.896e+05 margin 74.41 gain_margin 16.8 gain_at 3.542e+06 pulse {x {peak -0.001561 settle 1.061e-05} a1o {peak -0.002071 settle 1.501e-05} vref {peak -0.0006342 settle 9.214e-06}} settled 1 dip -0.001137 overshoot -0.009038}
-        {ff 80 1.32} {dc 35.62 unity 4.009e+05 margin 74.21 gain_margin 16.77 gain_at 3.591e+06 pulse {x {peak -0.001566 settle 1.041e-05} a1o {peak -0.002055 settle 1.481e-05} vref {peak -0.0006339 settle 9.214e-06}} settled 1 dip -0.001141 overshoot -0.006745}
-        {tt 27 1.2} {dc 39.16 unity 4.828e+05 margin 72.3 gain_margin 16.04 gain_at 3.891e+06 pulse {x {peak -0.001426 settle 7.814e-06} a1o {peak -0.001914 settle 9.814e-06} vref {peak -0.0006338 settle 7.414e-06}} settled 1 dip -0.0009883 overshoot 0.04332}
+        {tt -20 1.08} {dc 40.71 unity 5.413e+05 margin 71.7 gain_margin 15.48 gain_at 4.178e+06 pulse {x {peak -0.001324 settle 6.814e-06} a1o {peak -0.001776 settle 7.814e-06} vref {peak -0.0006078 settle 6.614e-06}} settled 1 dip -0.0008977 overshoot 0.04606}
+        {tt -20 1.32} {dc 41.03 unity 5.553e+05 margin 71.53 gain_margin 15.51 gain_at 4.227e+06 pulse {x {peak -0.001329 settle 6.814e-06} a1o {peak -0.001764 settle 7.614e-06} vref {peak -0.0006088 settle 6.614e-06}} settled 1 dip -0.0009043 overshoot 0.04671}
+        {tt 27 1.08} {dc 39 unity 4.759e+05 margin 72.49 gain_margin 15.97 gain_at 3.849e+06 pulse {x {peak -0.001421 settle 7.814e-06} a1o {peak -0.001897 settle 9.614e-06} vref {peak -0.0006281 settle 7.414e-06}} settled 1 dip -0.0009867 overshoot 0.04533}
+        {tt 27 1.32} {dc 39.27 unity 4.889e+05 margin 72.28 gain_margin 15.98 gain_at 3.896e+06 pulse {x {peak -0.00143 settle 7.814e-06} a1o {peak -0.001885 settle 9.614e-06} vref {peak -0.0006302 settle 7.414e-06}} settled 1 dip -0.0009949 overshoot 0.04597}
+        {tt 80 1.08} {dc 36.94 unity 3.989e+05 margin 73.63 gain_margin 16.61 gain_at 3.446e+06 pulse {x {peak -0.001566 settle 9.214e-06} a1o {peak -0.002082 settle 1.281e-05} vref {peak -0.0006547 settle 8.614e-06}} settled 1 dip -0.001132 overshoot 0.03179}
+        {tt 80 1.32} {dc 37.16 unity 4.106e+05 margin 73.41 gain_margin 16.61 gain_at 3.493e+06 pulse {x {peak -0.001575 settle 9.214e-06} a1o {peak -0.002065 settle 1.261e-05} vref {peak -0.0006535 settle 8.414e-06}} settled 1 dip -0.001142 overshoot 0.03273}
+        {ss -20 1.08} {dc 41.26 unity 5.378e+05 margin 71.52 gain_margin 15.4 gain_at 4.099e+06 pulse {x {peak -0.001362 settle 6.214e-06} a1o {peak -0.001831 settle 6.614e-06} vref {peak -0.0006227 settle 6.014e-06}} settled 1 dip -0.000922 overshoot 0.04607}
+        {ss -20 1.32} {dc 41.84 unity 5.528e+05 margin 71.4 gain_margin 15.5 gain_at 4.167e+06 pulse {x {peak -0.001365 settle 6.214e-06} a1o {peak -0.001817 settle 6.614e-06} vref {peak -0.0006237 settle 6.014e-06}} settled 1 dip -0.0009276 overshoot 0.04661}
+        {ss 27 1.08} {dc 39.61 unity 4.752e+05 margin 72.27 gain_margin 15.88 gain_at 3.785e+06 pulse {x {peak -0.00146 settle 7.014e-06} a1o {peak -0.001973 settle 8.614e-06} vref {peak -0.0006486 settle 6.814e-06}} settled 1 dip -0.001008 overshoot 0.04521}
+        {ss 27 1.32} {dc 40.12 unity 4.895e+05 margin 72.09 gain_margin 15.95 gain_at 3.845e+06 pulse {x {peak -0.001465 settle 7.014e-06} a1o {peak -0.00194 settle 8.214e-06} vref {peak -0.0006452 settle 6.614e-06}} settled 1 dip -0.001017 overshoot 0.0458}
+        {ss 80 1.08} {dc 37.76 unity 4.016e+05 margin 73.16 gain_margin 16.49 gain_at 3.375e+06 pulse {x {peak -0.001567 settle 7.814e-06} a1o {peak -0.002106 settle 1.041e-05} vref {peak -0.0006474 settle 7.414e-06}} settled 1 dip -0.001147 overshoot 0.04331}
+        {ss 80 1.32} {dc 38.18 unity 4.146e+05 margin 72.93 gain_margin 16.52 gain_at 3.429e+06 pulse {x {peak -0.001584 settle 7.814e-06} a1o {peak -0.002094 settle 1.041e-05} vref {peak -0.000652 settle 7.414e-06}} settled 1 dip -0.001158 overshoot 0.04389}
+        {ff -20 1.08} {dc 39.95 unity 5.341e+05 margin 71.93 gain_margin 15.54 gain_at 4.192e+06 pulse {x {peak -0.001303 settle 7.814e-06} a1o {peak -0.001735 settle 9.214e-06} vref {peak -0.0005951 settle 7.414e-06}} settled 1 dip -0.0008879 overshoot 0.0461}
+        {ff -20 1.32} {dc 40.14 unity 5.469e+05 margin 71.74 gain_margin 15.53 gain_at 4.231e+06 pulse {x {peak -0.001306 settle 7.814e-06} a1o {peak -0.001726 settle 9.214e-06} vref {peak -0.0005963 settle 7.414e-06}} settled 1 dip -0.0008928 overshoot 0.04691}
+        {ff 27 1.08} {dc 38.14 unity 4.644e+05 margin 72.86 gain_margin 16.07 gain_at 3.85e+06 pulse {x {peak -0.001416 settle 9.014e-06} a1o {peak -0.001874 settle 1.181e-05} vref {peak -0.0006191 settle 8.414e-06}} settled 1 dip -0.000985 overshoot 0.04161}
+        {ff 27 1.32} {dc 38.27 unity 4.765e+05 margin 72.67 gain_margin 16.05 gain_at 3.893e+06 pulse {x {peak -0.001417 settle 8.814e-06} a1o {peak -0.00186 settle 1.181e-05} vref {peak -0.0006212 settle 8.414e-06}} settled 1 dip -0.0009902 overshoot 0.04262}
+        {ff 80 1.08} {dc 35.6 unity 3.901e+05 margin 74.47 gain_margin 16.75 gain_at 3.53e+06 pulse {x {peak -0.001563 settle 1.061e-05} a1o {peak -0.002053 settle 1.501e-05} vref {peak -0.0006342 settle 9.214e-06}} settled 1 dip -0.001139 overshoot -0.006589}
+        {ff 80 1.32} {dc 35.63 unity 4.021e+05 margin 74.27 gain_margin 16.71 gain_at 3.582e+06 pulse {x {peak -0.001566 settle 1.041e-05} a1o {peak -0.002034 settle 1.481e-05} vref {peak -0.0006325 settle 9.014e-06}} settled 1 dip -0.001142 overshoot -0.004061}
+        {tt 27 1.2} {dc 39.16 unity 4.828e+05 margin 72.38 gain_margin 15.99 gain_at 3.875e+06 pulse {x {peak -0.001426 settle 7.614e-06} a1o {peak -0.00189 settle 9.614e-06} vref {peak -0.000629 settle 7.414e-06}} settled 1 dip -0.0009911 overshoot 0.04564}
     }
     second {
-        {ss -20 1.32} {margin 71.32 overshoot 0.04428 predicted 0.008207 damping 0.7043 predicted_damping 0.8369 ratio 0.8416 passed 1}
-        {tt 27 1.2} {margin 72.3 overshoot 0.04332 predicted 0.004566 damping 0.7068 predicted_damping 0.8639 ratio 0.8182 passed 1}
+        {ss -20 1.32} {margin 71.4 overshoot 0.04661 predicted 0.007863 damping 0.6984 predicted_damping 0.8391 ratio 0.8324 passed 1}
+        {tt 27 1.2} {margin 72.38 overshoot 0.04564 predicted 0.004317 damping 0.7009 predicted_damping 0.8662 ratio 0.8092 passed 1}
     }
     loads {
-        8 {dc 51.68 unity 4.444e+05 margin 58.87 settled 1 overshoot 0.1298}
-        4 {dc 47.46 unity 5.172e+05 margin 66.06 settled 1 overshoot 0.07121}
-        2 {dc 41.84 unity 5.529e+05 margin 71.32 settled 1 overshoot 0.04428}
-        1 {dc 34.04 unity 6.072e+05 margin 73.43 settled 1 overshoot 0.05384}
+        8 {dc 51.68 unity 4.443e+05 margin 58.93 settled 1 overshoot 0.131}
+        4 {dc 47.46 unity 5.172e+05 margin 66.14 settled 1 overshoot 0.07408}
+        2 {dc 41.84 unity 5.528e+05 margin 71.4 settled 1 overshoot 0.04661}
+        1 {dc 34.04 unity 6.073e+05 margin 73.52 settled 1 overshoot 0.056}
     }
     methods {
-        plain {unity 8.727e+06 margin 19.55}
-        injected {unity 5.34e+05 margin 77.63}
-        load_copy {unity 4.828e+05 margin 72.3}
+        plain {unity 8.723e+06 margin 19.42}
+        injected {unity 5.34e+05 margin 77.73}
+        load_copy {unity 4.828e+05 margin 72.38}
         unity_ratio 1.106
     }
     misses {}
