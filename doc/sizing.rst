@@ -120,13 +120,12 @@ unit, with the strings apart, for comparison. tests/vref_netlist.test
 (vref-netlist-12) requires the two to agree within 0.1 mV in VREF and 0.1 %
 in the supply current at tt, 27 °C. With A1's load mirror as a string of 8
 they agreed to 43 µV and 0.09 % (the timing runs below). With the string of
-2 they agree to 48 µV and 0.103 %, with pg 43 µV apart, so the case fails
-and is listed on signoff/pending (miss:test:vref-netlist-12). The kit's
-instance gives a multi-finger device shared source and drain areas, so the
-folded legs carry less junction area than separate units, which is the
-likely cause; no run has isolated it. The folded netlist holds 240
-kit instances, the unit-by-unit one 1,701 (252 and 1,713 in the timing runs
-below, which had A1's load mirror as a string of 8).
+2 and the first start-up they agreed to 48 µV and 0.103 %, over the limit,
+and the case was listed as a miss. With the start-up that senses M1 they
+agree to 38 µV and 0.078 % (a hand run of the test's decks on 2026-12-25),
+and the case passes again. The folded netlist holds 281
+kit instances, the unit-by-unit one 1,762 (252 and 1,713 in the timing runs
+below, which had A1's load mirror as a string of 8 and the first start-up).
 
 A1's polarity
 -------------
@@ -134,12 +133,16 @@ A1's polarity
 The loop must be negative. A rise at x turns MA2 down, MA4 (mirroring MA1)
 pulls a1o down, and x, MN2's source, follows a1o down. MA2, the input whose
 drain is the output, therefore takes x, and MA1, on the mirror's diode side,
-takes VREF. An operating point cannot show the sign, because .op finds the
-equilibrium with x at VREF whichever way round the inputs are.
-tests/vref_netlist.test (vref-netlist-9) runs the pulse of
+takes VREF. An operating point need not show the sign: with the first
+start-up, .op found the equilibrium with x at VREF whichever way round the
+inputs were. tests/vref_netlist.test (vref-netlist-9) runs the pulse of
 ``vref/kick.tcl`` on the netlist as drawn, where x settles, and with the two
-inputs swapped, where x runs 0.44 V away from its operating point by the end
-of the run.
+inputs swapped, where x ran 0.44 V away from its operating point by the end
+of the run. With the start-up that senses M1, .op of the swapped netlist
+already lands in the railed state (x at 9.8 mV, a1o at 0.07 mV, VREF at
+0.398 V), so x does not run 50 mV from it, as the test expects, and the
+case is listed as a miss (miss:test:vref-netlist-9). The swapped netlist
+still does not settle after the pulse, and the drawn one does.
 
 A1's load mirror MA3/MA4 is one string of 2 units, chosen by the loop-gain
 study (doc/stability.rst): as a string of 8 its pole and zero sat near the
@@ -403,14 +406,14 @@ following at 1.2 V.
      - VREF at -20 / 27 / 80 °C
      - supply current at -20 / 27 / 80 °C
    * - tt
-     - 0.4585 / 0.4598 / 0.4566 V
-     - 0.527 / 0.557 / 0.570 µA
+     - 0.4585 / 0.4598 / 0.4565 V
+     - 0.546 / 0.576 / 0.586 µA
    * - ss
      - 0.5044 / 0.5062 / 0.5033 V
-     - 0.508 / 0.540 / 0.550 µA
+     - 0.519 / 0.552 / 0.562 µA
    * - ff
-     - 0.4128 / 0.4131 / 0.4109 V
-     - 0.535 / 0.566 / 0.601 µA
+     - 0.4128 / 0.4131 / 0.4111 V
+     - 0.565 / 0.590 / 0.614 µA
 
 The bench sits up to 2.7 mV below the sizing's operating points at ff and
 80 °C, and 0.6 mV at tt, 27 °C. The difference is its load, a 100 µm² lv
@@ -481,35 +484,37 @@ operating point. From ``make test`` on 2026-12-25:
      - 0.4598 V (dc bench)
      - −3.5 mV, within 10 mV
    * - supply current, tt, 27 °C
-     - 559.5 nA
-     - 556.8 nA (dc bench)
+     - 578.3 nA
+     - 575.6 nA (dc bench)
      - +0.5 %, within 10 %
    * - σ/μ, tt
      - 0.602 %
-     - 0.557 % (40 samples)
-     - ratio 0.925, within 0.779 to 1.221
+     - 0.589 % (40 samples)
+     - ratio 0.978, within 0.779 to 1.221
    * - σ/μ, ss
      - 0.544 %
-     - 0.503 %
-     - ratio 0.925
+     - 0.527 %
+     - ratio 0.968
    * - σ/μ, ff
      - 0.669 %
-     - 0.621 %
-     - ratio 0.928
+     - 0.662 %
+     - ratio 0.990
    * - line, ff, 80 °C
-     - 0.271 %/V
-     - 0.585 %/V (operating points)
-     - ratio 0.46, outside 0.6 to 1.4, listed
+     - 0.275 %/V
+     - 0.673 %/V (operating points)
+     - ratio 0.41, outside 0.6 to 1.4, listed
 
-The σ/μ ratios of the folded netlist sit 7 to 8 % below the prediction. The
-unit-by-unit netlist of the same sizes read 0.589, 0.536 and 0.658 % in the
-timing run below (ratios 0.98, 0.99 and 0.98), on a different random draw,
-because the two netlists hold different numbers of instances. Both sets lie
-inside the interval, which at ±22 % is wider than the gap between them.
+The σ/μ ratios of the folded netlist sit 1 to 3 % below the prediction.
+With A1's load mirror as a string of 8 and the first start-up they sat 7 to
+8 % below (0.557, 0.503 and 0.621 %), and the unit-by-unit netlist of those
+sizes read 0.589, 0.536 and 0.658 % in the timing run below. Each netlist
+holds a different number of instances and so takes a different random
+draw; every set lies inside the interval, which at ±22 % is wider than the
+gaps between them.
 
-The same run measures current/schematic at 0.508 to 0.601 µA over tt, ss and
-ff at -20, 27 and 80 °C (1 µA row) and mismatch/schematic at 0.503 to
-0.621 % (1.5 % row).
+The same run measures current/schematic at 0.519 to 0.614 µA over tt, ss and
+ff at -20, 27 and 80 °C (1 µA row) and mismatch/schematic at 0.527 to
+0.662 % (1.5 % row).
 
 The pulse
 ---------
@@ -530,27 +535,26 @@ moves the operating point itself. From ``make test`` on 2026-12-25:
      - peak deviation
      - last outside 0.1 %
    * - x
-     - 0.4586 V
-     - −1.532 mV
-     - 7.8 µs after the pulse starts
+     - 0.4545 V
+     - −1.426 mV
+     - 7.6 µs after the pulse starts
    * - a1o
-     - 0.5895 V
-     - −2.006 mV
+     - 0.5849 V
+     - −1.890 mV
      - 9.6 µs
    * - VREF
      - 0.4598 V
-     - −0.634 mV
+     - −0.629 mV
      - 7.4 µs
 
 x first rises while the pulse is on, then falls below its operating point
 when the pulse ends and A1 has already moved a1o. The rise is the kick's
 second number: x sits on MN2's source, so before A1 acts it steps by about
-2 nA / g_m(MN2) = 1.265 mV, with g_m from the same operating point. It rose
-1.155 mV, a ratio of 0.91. A1 and the core's own loop move the step by tens
+2 nA / g_m(MN2) = 1.266 mV, with g_m from the same operating point. It rose
+1.130 mV, a ratio of 0.89. A1 and the core's own loop move the step by tens
 of per cent within 2 µs, so the script accepts 0.6 to 1.4, which a pulse of
-the wrong sense or a factor of 2 leaves. The loop-gain study at every
-corner, temperature and supply, and the pulse at those points, are
-unbuilt:study:stability.
+the wrong sense or a factor of 2 leaves. The loop-gain study runs the pulse
+at every corner, temperature and supply (doc/stability.rst).
 
 Simulation cost
 ---------------

@@ -36,17 +36,27 @@ test vref-netlist-1 {the block has the ports VDD VSS VREF and only kit devices} 
     list [lindex [regexp -line -inline {^\.subckt .*$} $text] 0] [lsort -unique $models]
 } -result {{.subckt vref VDD VSS VREF} {sg13_lv_nmos sg13_lv_pmos}}
 
-test vref-netlist-2 {no m= and no ideal element; every MOS is N unit fingers, w = N um, l = 2 um} -body {
+test vref-netlist-2 {no m= and no ideal element; every MOS is N unit fingers, w = N um, l = 2 um, but the start-up pull-up stages, 0.15 um by 2 um} -body {
     set odd {}
     foreach form {folded units} {
+        set stages 0
         foreach line [split [vref::netlist_text [vref_sizes] $form] \n] {
             if {[regexp {\mm=} $line] || [regexp {^[RCLVIEGFHB]} $line]} {
                 lappend odd $line
             }
-            if {[string match "X* sg13_lv_*" $line]
+            if {[string match "XMSU_* sg13_lv_*" $line]} {
+                if {[regexp { sg13_lv_pmos w=0.15u l=2u ng=1$} $line]} {
+                    incr stages
+                } else {
+                    lappend odd $line
+                }
+            } elseif {[string match "X* sg13_lv_*" $line]
                 && !([regexp { w=(\d+)u l=2u ng=(\d+)$} $line -> w ng] && $w == $ng)} {
                 lappend odd $line
             }
+        }
+        if {$stages != [dict get [vref_sizes] startup_stack]} {
+            lappend odd "$form: $stages pull-up stages"
         }
     }
     set odd
