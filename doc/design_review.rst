@@ -55,8 +55,12 @@ signoff/vref.toml.
        VREF. ``make sizes`` predicts the line figure from the VDS change of
        M3 and M5 between 1.08 and 1.32 V and the measured VGS shift per volt
        (worst 0.284 %/V at ss, 80 °C), and tests/sizing.test refuses
-       0.5 %/V and passes 0.499. The line bench is not built yet
-       (vref:spec:line).
+       0.5 %/V and passes 0.499. ``benches/line.sp`` reads 0.274, 0.255
+       and 0.402 %/V at tt, ss and ff (``signoff sim``, 1 %/V row), and
+       vref/second.tcl works the figure again as the least-squares slope
+       of its 13 points. The operating points of ``make sizes`` give
+       0.674 %/V at ff, 80 °C, over the sizing's 0.5 %/V bar
+       (miss:second:line).
    * - DR-5
      - The npn leaf goes through ``signoff run --only drc,lvs`` when drawn;
        the layers the deck misses are added to the GDS in a project step.
@@ -117,16 +121,22 @@ signoff/vref.toml.
        that is not a multiple of 4 (tests/sizing.test, 6 and 2 fail, 4
        passes), and ``make`` rebuilds build/spice/vref.spice from
        vref/sizes.tcl and vref/netlist.tcl alone, without the solve. The
-       fault is not planted yet (unbuilt:fault:m4_quarter).
+       fault m4_quarter patches vref/sizes.tcl to 2 strings and rebuilds
+       with ``make -B netlist``; in a patched copy the temperature bench read
+       360.7 to 384.0 ppm/°C, and signoff's faults check fails spec:tc with
+       it in ``make test``.
    * - DR-11
      - The tracking command replaces the header's one corner line and checks
        VTH0(ss) − VTH0(ff).
      - Partly built: ``char::vth0`` in char/vth0.tcl takes a deck header and
        returns VTH0 and κ, and its span check (60 to 110 mV) is tested at
        59.9, 60.1, 109.9 and 110.1 mV and on corners that stayed at tt
-       (tests/char.test). ``make char`` gives 91.7 mV for nMOS. The tracking
-       command, which replaces the header's section line, is not built yet
-       (vref:spec:tracking).
+       (tests/char.test). ``make char`` gives 91.7 mV for nMOS.
+       ``benches/tracking.tcl`` replaces the header's one section line of
+       cornerMOSlv.lib, fails on a header with none or two
+       (tests/tracking.test) and on a span outside 60 to 110 mV (59.9 and
+       110.1 mV fail, 60.1 and 109.9 mV pass), and gives a span of 91.8 mV
+       and a slope of 1.014 at tt (``signoff sim``).
    * - DR-12
      - Pass bars, non-zero exits on a miss, a missing or an unparsed file,
        layout read alone, [[fault]] entries with command and says.
@@ -154,8 +164,9 @@ signoff/vref.toml.
        sizing refuses any saturated device below 4 VT + 50 mV at tt, ss, ff,
        -20, 27, 80 °C and 1.08, 1.2, 1.32 V. In ``make sizes`` the tightest
        is M5 at ff, 80 °C, 1.08 V with 18.7 mV to spare. tests/sizing.test
-       refuses 0.1 mV short and passes 0.1 mV over. The temperature bench is
-       not built yet (vref:spec:tc).
+       refuses 0.1 mV short and passes 0.1 mV over. The temperature bench
+       reads 62.3 ppm/°C at ff, against 72.9 at tt and 58.8 at ss
+       (``signoff sim``), so no hot-end sag shows at ff.
    * - DR-14
      - The gain of about 2 of tails and feeds enters the mismatch and noise
        predictions; those devices are sized about four times larger.
@@ -229,9 +240,10 @@ signoff/vref.toml.
        VREF) read 1.12 %/V at ss, -20 °C.
      - Not reproduced on the built netlist, where A1 holds x itself. The
        operating points of ``make sizes`` at 1.08 and 1.32 V give 0.20 to
-       0.37 %/V at tt and ss and 0.27 to 0.59 %/V at ff, the most at ff,
+       0.39 %/V at tt and ss and 0.27 to 0.67 %/V at ff, the most at ff,
        80 °C, from leakage on pg that follows VDD (doc/sizing.rst, Line;
-       miss:second:line). The line bench is not built yet (vref:spec:line).
+       miss:second:line). The line bench reads 0.255 %/V at ss and 27 °C
+       (``signoff sim``), under the 1 %/V row.
    * - R3-4
      - Review: A1's tail keeps only 0.12 V at ss, -20 °C and 1.08 V, since
        its inputs now sit at VREF.
@@ -275,22 +287,22 @@ signoff/vref.toml.
        the sense MSN is in weak inversion there (doc/startup.rst). tests/sizing.test
        (sizing-refuse-12) refuses 0.2651 nA against a bar of 0.2650 nA and
        passes 0.2649, and sizing-pull-1 and -2 test the choice. The
-       temperature bench at ff is not built yet (vref:spec:tc).
+       temperature bench reads 62.3 ppm/°C at ff with the pull-down in.
    * - R4-3
      - MP2 and M1 fall below the headroom bound as diodes at ff, 80 °C. The
        legs and MP2 run denser; every diode is checked against the bound or
        carries its VDS factor in the equations.
      - Shown: the legs and MP2 are 8 strings of 8 units per I_P, chosen by
        the sizing as the longest strings that keep both MP2 and MN2 15 mV
-       over the bound (MP2 81.8 mV at ff, 80 °C, MN2 21.0 mV at ss, -20 °C,
+       over the bound (MP2 81.8 mV at ff, 80 °C, MN2 24.7 mV at ss, -20 °C,
        both at 1.08 V, in ``make sizes``). The tail references are strings
        of 16 and keep 30.1 mV. M1's factor f1 enters equation 2
        (tests/sizing.test, sizing-eq2-3, worked by hand), as the factors of
        M4, M6 and M7 already entered equation 3; M1 sits 56.7 mV under the
        bound at ff, 80 °C. The sizing refuses a diode
        without its factor 0.1 mV under the bound and passes it 0.1 mV over
-       (sizing-refuse-11, -13). The temperature bench at ff is not built
-       yet (vref:spec:tc).
+       (sizing-refuse-11, -13). The temperature bench reads 62.3 ppm/°C at
+       ff.
    * - R4-4
      - The time-domain checks cannot see A1's loop through VREF alone. The
        pulse is judged on x and on A1's output, VREF for the core's loops.

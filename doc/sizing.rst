@@ -236,9 +236,32 @@ writes equation 2 with η12 = V_R / (VT ln(K2 / (K1 f1))) from the run,
 1.180 at tt, 27 °C (1.0 in the first guess), which shortened MR1 from 33 to
 31 units. f1 is M1's diode factor, below.
 
-The residual of this handling, VREF and the TC with the pair bodies tied to
-their sources, is measured with the temperature bench
-(unbuilt:study:body_effect).
+``tclsh char/body_effect.tcl`` measures what this handling leaves. It runs
+the temperature bench on the netlist and on a simulation-only copy with the
+bodies of every stage of M3 and M6 on s1 and of M5 and M7 on s2, their
+pairs' common sources, without a new solve (char/results/body_effect.tcl,
+2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VREF at 30 °C, bodies on VSS / on the source
+     - tc, bodies on VSS / on the source
+   * - tt
+     - 0.45972 / 0.46301 V
+     - 72.9 / 60.1 ppm/°C
+   * - ss
+     - 0.50614 / 0.50905 V
+     - 58.8 / 64.3 ppm/°C
+   * - ff
+     - 0.41303 / 0.41671 V
+     - 62.3 / 102.5 ppm/°C
+
+The body effect of the pairs is worth 2.9 to 3.7 mV of VREF. The sizes were
+solved with the bodies where they are, so moving them off VSS without a new
+solve makes the TC worse at ff and ss, not better; with the bodies on VSS
+the TC row holds at every corner, so the kit's isolbox is not needed.
 
 Diodes
 ------
@@ -435,14 +458,14 @@ netlist, which ``make sizes`` also writes (line_op in vref/sizes.tcl).
      - M3 and M5, -20 / 27 / 80 °C
      - operating points, -20 / 27 / 80 °C
    * - tt
-     - 0.165 / 0.215 / 0.273 %/V
-     - 0.210 / 0.268 / 0.372 %/V
+     - 0.165 / 0.215 / 0.274 %/V
+     - 0.214 / 0.271 / 0.388 %/V
    * - ss
-     - 0.171 / 0.223 / 0.283 %/V
-     - 0.204 / 0.252 / 0.329 %/V
+     - 0.171 / 0.223 / 0.284 %/V
+     - 0.205 / 0.254 / 0.333 %/V
    * - ff
-     - 0.162 / 0.190 / 0.271 %/V
-     - 0.269 / 0.360 / 0.585 %/V
+     - 0.162 / 0.212 / 0.275 %/V
+     - 0.271 / 0.396 / 0.674 %/V
 
 The two agree at tt and ss and part at ff and 80 °C. What the model leaves
 out is the leakage on pg. Every leg's drain-side stage has its gate on pg
@@ -454,12 +477,59 @@ from 1.08 to 1.32 V moved VREF by 0.25 %/V at ff, 80 °C (0.07 %/V at tt,
 27 °C), and stepping only the cascode drains by 0.34 %/V. The first
 schematic of this topology, with strings of 4 and an MN2 of 128 fingers,
 read 0.98 %/V at ff, 80 °C; strings of 8, A1's pair as strings of 2 and an
-MN2 of 32 fingers brought it to 0.585 %/V. That is under the 1 %/V of the
-line row, which holds at 27 °C, where the operating points give at most
-0.36 %/V, but over the sizing's 0.5 %/V bar at ff, 80 °C.
-``vref/second.tcl`` compares the two figures where the operating points'
-line is greatest and requires the model to hold 0.6 to 1.4 of it. It holds
-0.46 at ff, 80 °C, which stays listed as miss:second:line.
+MN2 of 32 fingers brought it to 0.585 %/V. With the start-up that senses M1
+it reads 0.674 %/V. No run has isolated that rise; one candidate is the
+pull-down's leak into pg, which grows with su and su with the pull-up
+current, which grows with VDD. That is under the 1 %/V of the line row, which
+holds at 27 °C, where the operating points give at most 0.40 %/V and the
+line bench 0.255 to 0.402 %/V, but over the sizing's 0.5 %/V bar at ff,
+80 °C. ``vref/second.tcl`` compares the two figures where the operating
+points' line is greatest and requires the model to hold 0.6 to 1.4 of it.
+It holds 0.41 at ff, 80 °C, which stays listed as miss:second:line.
+
+Temperature, line and tracking
+------------------------------
+
+Three benches measure the rows that say whether the reference does its
+job, on the schematic that ``vref/netlist.tcl`` writes from the committed
+sizes. ``benches/temperature.sp`` sweeps the temperature from -20 to 80 °C
+in 10 °C steps at the corner's supply and prints the box-method tc.
+``benches/line.sp`` sweeps VDD from 1.08 to 1.32 V in 20 mV steps and
+prints the sensitivity from the two end points and VREF at 1.2 V.
+``benches/tracking.tcl``, a command bench that runs at tt, writes ss and ff
+copies of signoff's deck header by replacing its one section line of
+cornerMOSlv.lib, measures VTH0 of sg13_lv_nmos in each with the procedure
+of ``char/vth0.tcl`` (maximum g_m at five temperatures, intercept at 0 K)
+and VREF at 27 °C, and exits 1 unless VTH0(ss) − VTH0(ff) lies between 60
+and 110 mV. ``signoff sim`` on 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tc (150 ppm/°C row)
+     - line (1 %/V row)
+   * - tt
+     - 72.9 ppm/°C
+     - 0.274 %/V
+   * - ss
+     - 58.8 ppm/°C
+     - 0.255 %/V
+   * - ff
+     - 62.3 ppm/°C
+     - 0.402 %/V
+
+The tracking slope is 1.014 (0.8 to 1.2 row), from VTH0 of 0.53727 V at ss
+and 0.44552 V at ff (span 91.8 mV) and VREF of 0.50618 and 0.41314 V.
+vref/second.tcl works tc again from the eleven printed points, the line
+figure as the least-squares slope of the thirteen points, and the slope
+from the printed VREF and VTH0, on the sign-off run in ``make test``.
+
+The fault m4_quarter (tests/faults/m4_quarter.patch) cuts M4 from 8 strings
+to 2 in vref/sizes.tcl, and ``make -B netlist`` rebuilds the netlist from
+it without a new solve. In a patched copy the temperature bench read 384.0,
+382.4 and 360.7 ppm/°C at tt, ss and ff, and signoff's faults check runs it
+against the tc row.
 
 Second numbers
 --------------

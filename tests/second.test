@@ -110,4 +110,97 @@ test second-line-3 {a point without its line or with a garbled one fails} -body 
     list [catch {second_lines {ss 27 {line 0.2}}} one] $one [catch {second_lines {ss 27 {line 0.2 line_op 0.2x5}}} two] $two
 } -result {1 {sizes hold no predicted line_op at ss, 27 C} 1 {predicted line_op at ss, 27 C is '0.2x5'}}
 
+# A run log as the temperature or line bench prints it: the table of
+# "print v(vref)" over SWEEP (temp or v) and then NAME = VALUE
+proc second_log {file sweep xs ys name value} {
+    set lines [list "                   DC transfer characteristic" \
+                   [string repeat - 80] "Index   $sweep-sweep      v(vref)         " [string repeat - 80]]
+    set index 0
+    foreach x $xs y $ys {
+        lappend lines [format "%d\t%.10e\t%.10e\t" $index $x $y]
+        incr index
+    }
+    lappend lines "$name = $value"
+    makeFile [join $lines \n] $file
+}
+
+proc second_temperatures {} {
+    return {-20 -10 0 10 20 30 40 50 60 70 80}
+}
+
+# by hand: 0.400 V everywhere but 0.401 V at one point and 0.399 V at
+# another, mean 0.400 V, so tc = 1e6 x 0.002 / (0.400 x 100) = 50 ppm/C
+test second-tc-1 {the box TC worked by hand, the high point before or after the low one} -body {
+    set first {0.400 0.400 0.400 0.400 0.400 0.401 0.400 0.400 0.400 0.400 0.399}
+    set second {0.400 0.399 0.400 0.400 0.400 0.400 0.400 0.400 0.400 0.401 0.400}
+    list [format %.6f [second::box_tc [second_temperatures] $first]] \
+        [format %.6f [second::box_tc [second_temperatures] $second]] \
+        [lindex [second::tc [second_log tc_hand.log temp [second_temperatures] $first tc 5.0000000000e+01]] 0]
+} -result {50.000000 50.000000 PASS}
+
+test second-tc-2 {a printed tc 0.02 % off the worked one fails, 0.005 % passes} -body {
+    set values {0.400 0.400 0.400 0.400 0.400 0.401 0.400 0.400 0.400 0.400 0.399}
+    list [lindex [second::tc [second_log tc_off.log temp [second_temperatures] $values tc 50.01]] 0] \
+        [lindex [second::tc [second_log tc_near.log temp [second_temperatures] $values tc 50.0025]] 0]
+} -result {FAIL PASS}
+
+test second-tc-3 {ten points, a garbled row, no table or no file fail} -body {
+    set values {0.400 0.400 0.400 0.400 0.400 0.401 0.400 0.400 0.400 0.400 0.399}
+    set short [second_log tc_short.log temp [lrange [second_temperatures] 0 9] [lrange $values 0 9] tc 50]
+    set text [tcltest::viewFile [second_log tc_garbled.log temp [second_temperatures] $values tc 50]]
+    set garbled [makeFile [string map {"4.0100000000e-01" "4.01000x0000e-01"} $text] tc_garbled.log]
+    set none [makeFile "tc = 50" tc_none.log]
+    lmap path [list $short $garbled $none [file join [temporaryDirectory] tc_missing.log]] {
+        expr {[catch {second::tc $path}] ? "error" : "read"}
+    }
+} -result {error error error error}
+
+# by hand: VREF rises 1 mV from 1.08 to 1.32 V in a straight line, 0.4005 V
+# at 1.2 V, so both the end points and the least-squares slope give
+# 100 x 0.001 / (0.24 x 0.4005) = 1.0404 %/V
+proc second_supplies {} {
+    lmap step {0 1 2 3 4 5 6 7 8 9 10 11 12} {expr {1.08 + 0.02 * $step}}
+}
+
+proc second_line_values {} {
+    lmap vdd [second_supplies] {expr {0.400 + 0.001 * ($vdd - 1.08) / 0.24}}
+}
+
+test second-sensitivity-1 {the slope of a straight line agrees with its end points} -body {
+    set result [second::sensitivity [second_log line_hand.log v [second_supplies] [second_line_values] sensitivity 1.0404]]
+    list [lindex $result 0] [regexp {slope of 13 points 1.0404 %/V} [lindex $result 1]]
+} -result {PASS 1}
+
+test second-sensitivity-2 {ratios of 0.81 and 1.19 pass, 0.79 and 1.21 fail} -body {
+    lmap ratio {0.81 1.19 0.79 1.21} {
+        set printed [expr {1.04037 / $ratio}]
+        lindex [second::sensitivity [second_log line_$ratio.log v [second_supplies] [second_line_values] sensitivity $printed]] 0
+    }
+} -result {PASS PASS FAIL FAIL}
+
+test second-sensitivity-3 {twelve points or a sweep over temperature fail} -body {
+    list [catch {second::sensitivity [second_log line_short.log v [lrange [second_supplies] 0 11] [lrange [second_line_values] 0 11] sensitivity 1.04]}] \
+        [catch {second::sensitivity [second_log line_temp.log temp [second_supplies] [second_line_values] sensitivity 1.04]}]
+} -result {1 1}
+
+# the tracking command's log, worked by hand as in tests/tracking.test
+proc second_tracking {file slope {skip {}}} {
+    set lines {}
+    foreach {name value} [list vth0_ss 0.537 vref_ss 0.506 vth0_ff 0.446 vref_ff 0.413 slope $slope] {
+        if {$name ne $skip} {
+            lappend lines "$name = $value"
+        }
+    }
+    makeFile [join $lines \n] $file
+}
+
+test second-tracking-1 {a printed slope of 1.02198 matches the hand figure, 1.0240 (0.2 % off) fails} -body {
+    list [lindex [second::tracking [second_tracking tracking_hand.log 1.02198]] 0] \
+        [lindex [second::tracking [second_tracking tracking_off.log 1.0240]] 0]
+} -result {PASS FAIL}
+
+test second-tracking-2 {a log without vref_ff fails} -body {
+    second::tracking [second_tracking tracking_short.log 1.02198 vref_ff]
+} -returnCodes error -match glob -result {*prints vref_ff 0 times, not once}
+
 cleanupTests

@@ -19,6 +19,12 @@ namespace eval second {
     # point where that line is greatest
     variable line_band {0.6 1.4}
     variable temperatures {-20 27 80}
+
+    # tc worked again from the printed points must match the bench's own
+    # to rounding; the least-squares slope of the 13-point supply sweep
+    # must agree with the bench's end-point sensitivity within 20 %
+    variable tc_tolerance 1e-4
+    variable slope_band 0.2
 }
 
 proc second::predictions {path} {
@@ -134,6 +140,88 @@ proc second::compare {predicted dc sigmas} {
     return $results
 }
 
+# The table that "print v(vref)" writes after a dc sweep of SWEEP (temp
+# or v): {xs ys}, exactly COUNT rows, or an error
+proc second::sweep {path sweep count} {
+    if {![file exists $path]} {
+        error "no run log: $path"
+    }
+    set lines [split [char::slurp $path] \n]
+    set start [lsearch -regexp $lines "^Index\\s+$sweep-sweep\\s+v\\(vref\\)\\s*$"]
+    if {$start < 0} {
+        error "$path prints no table of v(vref) against the $sweep sweep"
+    }
+    set xs {}
+    set ys {}
+    foreach line [lrange $lines [expr {$start + 2}] end] {
+        if {![regexp {^\d+\s} $line]} {
+            break
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 3 || ![string is double -strict [lindex $words 1]]
+                || ![string is double -strict [lindex $words 2]]
+                || [string match -nocase *nan* $line]} {
+            error "$path: cannot read \"$line\""
+        }
+        lappend xs [lindex $words 1]
+        lappend ys [lindex $words 2]
+    }
+    if {[llength $xs] != $count} {
+        error "$path: the $sweep sweep holds [llength $xs] points, not $count"
+    }
+    return [list $xs $ys]
+}
+
+# box-method TC in ppm/C of VREF points YS at temperatures XS
+proc second::box_tc {xs ys} {
+    set mean [expr {[tcl::mathop::+ {*}$ys] / double([llength $ys])}]
+    set span [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
+    return [expr {1e6 * ([tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]) / ($mean * $span)}]
+}
+
+# The temperature bench's tc worked again from its printed points
+proc second::tc {path} {
+    variable tc_tolerance
+    set printed [dict get [printed $path tc] tc]
+    lassign [sweep $path temp 11] xs ys
+    set worked [box_tc $xs $ys]
+    set status [expr {abs($worked / $printed - 1) <= $tc_tolerance ? "PASS" : "FAIL"}]
+    return [list $status [format "second:tc bench %.3f ppm/C, worked from its 11 points %.3f ppm/C at tt, 27 C (within %g)" \
+                              $printed $worked $tc_tolerance]]
+}
+
+# The line bench's sensitivity against the least-squares slope of its
+# sweep, per VREF at 1.2 V, in %/V
+proc second::sensitivity {path} {
+    variable slope_band
+    set printed [dict get [printed $path sensitivity] sensitivity]
+    lassign [sweep $path v 13] xs ys
+    lassign [char::fit_line $xs $ys] slope
+    set worked [expr {100 * abs($slope) / [lindex $ys 6]}]
+    if {!($printed > 0)} {
+        return [list FAIL "second:sensitivity bench prints $printed %/V"]
+    }
+    set ratio [expr {$worked / $printed}]
+    set status [expr {abs($ratio - 1) <= $slope_band ? "PASS" : "FAIL"}]
+    return [list $status [format "second:sensitivity bench %.4f %%/V, least-squares slope of 13 points %.4f %%/V at tt, 27 C, ratio %.3f (within %.1f to %.1f)" \
+                              $printed $worked $ratio [expr {1 - $slope_band}] [expr {1 + $slope_band}]]]
+}
+
+# The tracking bench's slope worked again from its printed VREF and VTH0
+proc second::tracking {path} {
+    set found [printed $path {vth0_ss vth0_ff vref_ss vref_ff slope}]
+    dict with found {
+        if {$vth0_ff == $vth0_ss} {
+            return [list FAIL "second:tracking VTH0 is the same at ss and ff"]
+        }
+        set worked [expr {($vref_ff - $vref_ss) / ($vth0_ff - $vth0_ss)}]
+    }
+    set printed [dict get $found slope]
+    set status [expr {abs($worked - $printed) <= 1e-3 * abs($printed) ? "PASS" : "FAIL"}]
+    return [list $status [format "second:tracking bench slope %.5f, worked from its VREF and VTH0 %.5f (within 0.1 %%)" \
+                              $printed $worked]]
+}
+
 # The sizing's line figure against the line of its operating points at
 # 1.08 and 1.32 V, where the latter is greatest
 proc second::line {predicted} {
@@ -168,7 +256,10 @@ proc second::main {argv} {
     set dc [printed [file join $spec dc tt_temp_27 run.log] {vref current}]
     set sigmas [mismatch [file join $spec values.csv]]
     set failed 0
-    foreach result [list {*}[compare $predicted $dc $sigmas] [line $predicted]] {
+    set tc [tc [file join $spec temperature tt run.log]]
+    set sensitivity [sensitivity [file join $spec line tt run.log]]
+    set tracking [tracking [file join $spec tracking tt command.log]]
+    foreach result [list {*}[compare $predicted $dc $sigmas] [line $predicted] $tc $sensitivity $tracking] {
         lassign $result status text
         puts "$status  $text"
         if {$status ne "PASS"} {

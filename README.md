@@ -27,6 +27,8 @@ sizes (doc/sizing.rst); its layout is not tiled yet.
     make bode     # Bode plot of the study's worst point, after make char
     tclsh char/startup.tcl   # start-up beyond the sign-off rows, run by hand
                              # (doc/startup.rst); "plot" draws its figure
+    tclsh char/body_effect.tcl  # the pairs' body-effect residual, run by hand
+                                # (doc/sizing.rst)
     make sizes    # solves vref/sizes.tcl from char/results (doc/sizing.rst)
     make netlist  # build/spice/vref.spice from the committed vref/sizes.tcl,
                   # parallel fingers folded into one instance (doc/sizing.rst)
@@ -49,7 +51,7 @@ signoff/pending, which holds every unmet row and every part not built yet.
 | prim/ | Tcl package `prim`: placement helper, guard ring, MOS row, MOS array and common-centroid pair, npn grid, netlist writer, geometry checks |
 | prims/ | the list of primitive instances, the Magic script that draws them, the npn GDS step and the picture script |
 | vref/ | the reference: sizing script, generated sizes, netlist writer, second-number and pulse checks |
-| benches/ | ngspice decks that signoff runs (dvbe, stack_r, dc, step, startup) |
+| benches/ | ngspice decks that signoff runs (dvbe, stack_r, dc, step, startup, temperature, line) and the tracking command |
 | char/ | device characterisation and the loop-gain study (`make char`) with their decks and committed results, the plot script for the docs, and studies run by hand |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | tcltest suites, cases/, fixtures/ (excerpts of tool output), faults/, kit_lvs/ (the kit LVS stand-in) |
