@@ -56,7 +56,7 @@ bode:
 # Device characterisation; char/results/*.tcl are committed. A script that
 # exits 1 on a check listed as miss:char:SCRIPT in signoff/pending has
 # written its results and lets the others run; any other failure stops.
-CHAR = vth0 triode subthreshold mismatch noise1f stability
+CHAR = vth0 triode subthreshold mismatch noise1f stability noise psrr
 
 char:
 	@start=$$(date +%s); \

@@ -16,7 +16,8 @@ for the Monte Carlo runs. The five temperatures are -20, 5, 30, 55 and
 ``make char`` runs the five scripts in turn and writes ``char/results/*.tcl``,
 one generated dict per script, for the sizing script to source. It then
 runs the loop-gain study of the reference, ``char/stability.tcl``
-(doc/stability.rst). The files are committed, and a second run reproduces
+(doc/stability.rst), and its noise study and ripple transient,
+``char/noise.tcl`` and ``char/psrr.tcl`` (doc/noise.rst). The files are committed, and a second run reproduces
 them. The run of ``make char`` on 2026-12-25 took 45 s of wall time, 41 s
 of it in the mismatch Monte Carlo, before the study was added; with the
 study it took 211 s. ``make test`` re-runs the VTH0 fit at tt and compares

@@ -95,7 +95,11 @@ signoff/vref.toml.
        as_printed.
      - Shown for dc: benches/dc.sp prints abs(i(vdd)), and current/schematic
        of signoff/vref.toml passes at tt, ss and ff at -20, 27 and 80 °C in
-       ``make test``. The psrr bench is not built yet (unbuilt:bench:psrr).
+       ``make test``. ``benches/psrr.sp`` prints db_1k, listed in the
+       bench's as_printed; ``signoff sim`` reads -56.6, -56.4 and -54.8 dB
+       at tt, ss and ff, and the sign-off run's tt figure is compared with a
+       transient with a 10 mV, 1 kHz ripple on VDD (``char/psrr.tcl``,
+       -56.78 dB) within 3 dB in ``make test``.
    * - DR-8
      - Supply as ``dc {vdd} pwl(...)``, nodesets, final_error = 1 when the
        reference VREF is below 0.3 V or the current below 0.1 µA.
@@ -175,9 +179,11 @@ signoff/vref.toml.
        M7, and each pair has its own reference. The predicted σ/μ (0.54 to
        0.67 %) is compared with mismatch/schematic at tt, ss and ff by
        vref/second.tcl in ``make test`` within the 95 % interval of a
-       40-sample σ. The noise prediction is 31.9 µVrms at worst with the
-       worst-case factor; its comparison with .noise is not done yet
-       (unbuilt:study:noise).
+       40-sample σ. ``char/noise.tcl`` compares the noise prediction with
+       .noise of the whole schematic at tt, 27 °C: 28.3 µVrms before the
+       worst-case factor (31.0 with it) against 31.5 µVrms, a ratio of
+       0.90 within the 30 % that the study requires. The tail groups come
+       within 11 % of .noise, M6 and M7 26 % under it (doc/noise.rst).
    * - DR-15
      - The kit's KLayout LVS deck runs on every instance and on the
        reference as the stand-in; the klayout_lvs rows stay.

@@ -203,4 +203,31 @@ test second-tracking-2 {a log without vref_ff fails} -body {
     second::tracking [second_tracking tracking_short.log 1.02198 vref_ff]
 } -returnCodes error -match glob -result {*prints vref_ff 0 times, not once}
 
+# results files and bench logs for the noise and psrr comparisons
+proc second_result {file name key value} {
+    makeFile "set $name \{\n    $key $value\n\}" $file
+}
+
+test second-noise-1 {a bench vrms 1.9 % over or under the integral passes, 2.1 % fails} -body {
+    set results [second_result noise_results.tcl noise integral 3.0e-05]
+    lmap share {1.019 0.981 1.021 0.979} {
+        lindex [second::noise [makeFile "vrms = [expr {3.0e-05 * $share}]" noise_$share.log] $results] 0
+    }
+} -result {PASS PASS FAIL FAIL}
+
+test second-noise-2 {a results file without the integral fails} -body {
+    second::noise [makeFile "vrms = 3e-05" noise_plain.log] [second_result noise_other.tcl noise total 3e-05]
+} -returnCodes error -match glob -result {*holds no integral*}
+
+test second-psrr-1 {db_1k 2.9 dB above or below the transient passes, 3.1 dB fails} -body {
+    set results [second_result psrr_results.tcl psrr db_1k -56.0]
+    lmap shift {2.9 -2.9 3.1 -3.1} {
+        lindex [second::psrr [makeFile "db_1k = [expr {-56.0 + $shift}]" psrr_$shift.log] $results] 0
+    }
+} -result {PASS PASS FAIL FAIL}
+
+test second-psrr-2 {a missing results file fails} -body {
+    second::psrr [makeFile "db_1k = -56" psrr_plain.log] [file join [temporaryDirectory] psrr_none.tcl]
+} -returnCodes error -match glob -result {no results file: *}
+
 cleanupTests

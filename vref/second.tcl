@@ -25,6 +25,11 @@ namespace eval second {
     # must agree with the bench's end-point sensitivity within 20 %
     variable tc_tolerance 1e-4
     variable slope_band 0.2
+
+    # the noise bench against the integral of char/noise.tcl's spectrum,
+    # and the psrr bench against char/psrr.tcl's transient
+    variable noise_band 0.02
+    variable psrr_limit 3.0
 }
 
 proc second::predictions {path} {
@@ -222,6 +227,48 @@ proc second::tracking {path} {
                               $printed $worked]]
 }
 
+# A value of a committed results file (char/results/NAME.tcl)
+proc second::result {path name key} {
+    if {![file exists $path]} {
+        error "no results file: $path"
+    }
+    set reader [interp create -safe]
+    try {
+        $reader invokehidden source $path
+        set value [$reader eval [list dict get [$reader eval [list set $name]] $key]]
+    } on error message {
+        error "$path holds no $key: $message"
+    } finally {
+        interp delete $reader
+    }
+    if {![string is double -strict $value]} {
+        error "$path: $key is '$value'"
+    }
+    return $value
+}
+
+# The noise bench's vrms at tt against char/noise.tcl's integral
+proc second::noise {path results} {
+    variable noise_band
+    set printed [dict get [printed $path vrms] vrms]
+    set integral [result $results noise integral]
+    set ratio [expr {$printed / $integral}]
+    set status [expr {abs($ratio - 1) <= $noise_band ? "PASS" : "FAIL"}]
+    return [list $status [format "second:noise bench %.2f uVrms, integral of the spectrum in char/noise.tcl %.2f uVrms at tt, 27 C, ratio %.4f (within %g)" \
+                              [expr {1e6 * $printed}] [expr {1e6 * $integral}] $ratio $noise_band]]
+}
+
+# The psrr bench's db_1k at tt against char/psrr.tcl's transient
+proc second::psrr {path results} {
+    variable psrr_limit
+    set printed [dict get [printed $path db_1k] db_1k]
+    set transient [result $results psrr db_1k]
+    set difference [expr {$printed - $transient}]
+    set status [expr {abs($difference) <= $psrr_limit ? "PASS" : "FAIL"}]
+    return [list $status [format "second:psrr bench %.2f dB, 1 kHz ripple in char/psrr.tcl %.2f dB at tt, 27 C, %+.2f dB (within %.0f dB)" \
+                              $printed $transient $difference $psrr_limit]]
+}
+
 # The sizing's line figure against the line of its operating points at
 # 1.08 and 1.32 V, where the latter is greatest
 proc second::line {predicted} {
@@ -259,7 +306,9 @@ proc second::main {argv} {
     set tc [tc [file join $spec temperature tt run.log]]
     set sensitivity [sensitivity [file join $spec line tt run.log]]
     set tracking [tracking [file join $spec tracking tt command.log]]
-    foreach result [list {*}[compare $predicted $dc $sigmas] [line $predicted] $tc $sensitivity $tracking] {
+    set noise [noise [file join $spec noise tt run.log] char/results/noise.tcl]
+    set psrr [psrr [file join $spec psrr tt run.log] char/results/psrr.tcl]
+    foreach result [list {*}[compare $predicted $dc $sigmas] [line $predicted] $tc $sensitivity $tracking $noise $psrr] {
         lassign $result status text
         puts "$status  $text"
         if {$status ne "PASS"} {

@@ -22,8 +22,9 @@ sizes (doc/sizing.rst); its layout is not tiled yet.
                   # signoff/pending; the last line is "N passed, N failed"
     make kit_lvs  # the kit's KLayout LVS deck alone (doc/kit_lvs.rst)
     make pictures # PNGs of the primitive layouts for doc/primitives.rst
-    make char     # device characterisation and the loop-gain study of the reference
-                  # into char/results (doc/characterisation.rst, doc/stability.rst)
+    make char     # device characterisation, the loop-gain study, the noise study and
+                  # the psrr transient into char/results (doc/characterisation.rst,
+                  # doc/stability.rst, doc/noise.rst)
     make bode     # Bode plot of the study's worst point, after make char
     tclsh char/startup.tcl   # start-up beyond the sign-off rows, run by hand
                              # (doc/startup.rst); "plot" draws its figure
@@ -51,7 +52,7 @@ signoff/pending, which holds every unmet row and every part not built yet.
 | prim/ | Tcl package `prim`: placement helper, guard ring, MOS row, MOS array and common-centroid pair, npn grid, netlist writer, geometry checks |
 | prims/ | the list of primitive instances, the Magic script that draws them, the npn GDS step and the picture script |
 | vref/ | the reference: sizing script, generated sizes, netlist writer, second-number and pulse checks |
-| benches/ | ngspice decks that signoff runs (dvbe, stack_r, dc, step, startup, temperature, line) and the tracking command |
+| benches/ | ngspice decks that signoff runs (dvbe, stack_r, dc, step, startup, temperature, line, psrr, noise) and the tracking command |
 | char/ | device characterisation and the loop-gain study (`make char`) with their decks and committed results, the plot script for the docs, and studies run by hand |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | tcltest suites, cases/, fixtures/ (excerpts of tool output), faults/, kit_lvs/ (the kit LVS stand-in) |
