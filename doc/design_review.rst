@@ -204,9 +204,11 @@ signoff/vref.toml.
        saturation shows as a VREF change; the sizing script checks headroom
        at 1.08 V. Read from the plan, not simulated: the dc bench carries no
        VREF limit, and neither the line nor the tc row visits that corner.
-     - Partly shown: the sizing checks headroom at 1.08 V at every corner and
-       temperature (doc/sizing.rst). The crossing runs are not built yet
-       (unbuilt:study:crossings).
+     - Shown: the sizing checks headroom at 1.08 V at every corner and
+       temperature (doc/sizing.rst), and ``tclsh char/crossings.tcl`` runs
+       the line bench with its 1 %/V limit at ss and ff, -20 and 80 °C,
+       1.08 V, with the dc and startup benches and the pulse: the line
+       reads 0.20 to 0.69 %/V, the most at ff, 80 °C (doc/crossings.rst).
    * - R2-2
      - The reference's arrays come from vref/sizes.tcl, and the centroid,
        dummy and ring checks run on every array that the floorplan places.

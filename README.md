@@ -30,6 +30,8 @@ sizes (doc/sizing.rst); its layout is not tiled yet.
                              # (doc/startup.rst); "plot" draws its figure
     tclsh char/body_effect.tcl  # the pairs' body-effect residual, run by hand
                                 # (doc/sizing.rst)
+    tclsh char/crossings.tcl    # benches and pulse at the range crossings, run
+                                # by hand (doc/crossings.rst)
     make sizes    # solves vref/sizes.tcl from char/results (doc/sizing.rst)
     make netlist  # build/spice/vref.spice from the committed vref/sizes.tcl,
                   # parallel fingers folded into one instance (doc/sizing.rst)
