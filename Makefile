@@ -41,7 +41,8 @@ test: layout netlist
 
 # layout pictures for doc/primitives.rst
 PICTURES = pair_abba_nmos pair_abba_pmos pair_2d_nmos pair_1to16_nmos pair_1to4_nmos \
-    mirror_1to4_nmos mirror_legs_pmos stack_16_nmos stack_64_nmos
+    mirror_1to4_nmos mirror_legs_pmos stack_16_nmos stack_64_nmos \
+    pair_3to12_strings_nmos pair_96to3_centre_nmos mirror_1to2_strings_nmos stack_48_narrow_pmos
 
 pictures: layout
 	@mkdir -p doc/pictures

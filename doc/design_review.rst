@@ -6,7 +6,9 @@ review, each finding of the review of the reference's departures from
 the plan (R3, one reviewer given the specification and the changed parts
 only, who worked the cases on a netlist drawn from that description with
 sizes of its own), and each finding of the review of the changed current
-source and line regulation (R4), with the test or run that shows its fix. "Shown" names the run;
+source and line regulation (R4), and each finding of the review of the
+release-3 plan that has been built (R5, last table), with the test or run
+that shows its fix. "Shown" names the run;
 "not built yet" names the part that will carry it and its row on
 signoff/pending. The runs named here are ``make test`` on 2026-12-25, which
 runs the tcltest suites and ``signoff run`` on signoff/prims.toml and
@@ -395,3 +397,45 @@ ff, -20 °C, tt, 27 °C and ss, -20 °C (restart within 2 µs, settled in
 26.5 to 30.9 µs), and the load that MSN puts on d1 (VREF moved by 3 µV
 or less, no peaking at pg or VREF, PSRR at 1 kHz changed by 0.6 dB or
 less, noise unchanged).
+
+Review of the release-3 plan
+----------------------------
+
+Before release 3, one reviewer read the plan's layout, extraction and
+verification parts against the specification, signoff's help and the
+generators of release 1. Its findings are numbered R5-1 to R5-5 in the
+plan's review. They share their numbers with the start-up review above
+but are separate findings, and each row is added here as the part it
+concerns is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - #
+     - fix
+     - status
+   * - R5-2
+     - The centroid check follows each series string from its drain-end
+       finger through the bare-diffusion nodes of the string and weighs
+       every stage by its gate area. A mirror form holds each output's
+       centroid to the reference diode's within the same 1 nm.
+     - Shown for the primitives. ``signoff run signoff/prims.toml`` passes
+       drc, lvs and pex on pair_3to12_strings_nmos (the shape of M1 and
+       M2), pair_96to3_centre_nmos (M3 with M6), mirror_1to2_strings_nmos
+       (the tail mirrors) and stack_48_narrow_pmos (the start-up pull-up).
+       Both pairs pass the centroid check at 0.0 nm, where the release-1
+       check read 3.6 µm, and the mirror passes the mirror form at
+       0.0 nm. The dummy and ring checks pass on all four. tests/centroid.test
+       holds the hand-worked string cases (a 3:8 pair of strings of 4,
+       passing, and with its middle A string moved, failing by 4.4 µm; a
+       1:2 mirror of strings of 16, passing, and with the diode string at
+       the edge, failing by 57.6 µm) and the mirror form's cases just past
+       and just inside 1 nm and with a missing, truncated or garbled file.
+       The mirror_centroid fault is caught by the mirror form. The kit's
+       KLayout deck matches pair_96to3_centre_nmos and
+       stack_48_narrow_pmos. On the other two it fails to resolve the
+       symmetric strings, and netgen on the deck's own extraction matches
+       in its place (miss:kit_lvs rows, doc/kit_lvs.rst). The check on
+       every array of the reference is not built yet
+       (unbuilt:vref:layout).

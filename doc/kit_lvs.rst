@@ -79,6 +79,17 @@ npn_single       one npn13G2, Nx = 1, m = 1                    match
 npn_1to8         npn13G2 with m = 1 (Q1) and m = 8 (Q8)        match
 ===============  ============================================  =======================================================
 
+The instances at the reference's string shapes gave:
+
+========================  ======================================  ====================================================
+cell                      extracted by the deck                   result
+========================  ======================================  ====================================================
+pair_3to12_strings_nmos   60 sg13_lv_nmos, W = 1 µm, L = 2 µm     Netlists don't match (ambiguous nets), netgen: match
+pair_96to3_centre_nmos    A merged to W = 96 µm, B as 12 units    match
+mirror_1to2_strings_nmos  96 sg13_lv_nmos in 6 strings of 16      Netlists don't match (ambiguous nets), netgen: match
+stack_48_narrow_pmos      48 sg13_lv_pmos, W = 0.15 µm, L = 2 µm  match
+========================  ======================================  ====================================================
+
 In pmos_unit_ring the VSS port of the p-tap ring reaches no device, and the
 deck drops it on both sides, so that port is not compared.
 
@@ -89,6 +100,47 @@ run-time copy of the deck with that purge taken out and ``--no_simplify``
 given, the same cell matched, with the warning that the layout circuit has
 no pins. The ring check and a Magic extraction of one VSS net stand in for
 it, as they do for signoff's lvs.
+
+Second compare with netgen
+--------------------------
+
+Two cells are built from parallel strings of series units.
+pair_3to12_strings_nmos has 3 strings of 4 units against 12 strings of 4,
+and mirror_1to2_strings_nmos has 2 against 4 strings of 16. The deck reports
+"Netlists don't match" on both, with messages such as "Matching nets $41
+vs. A_1_2 from an ambiguous group of nets". Its own extracted netlist
+(``CELL_extracted.cir`` in the run folder) is nevertheless topologically
+identical to the CDL copy. A graph-isomorphism check finds them identical,
+and KLayout's NetlistComparer passes or fails the same pair depending only
+on the net names and the device order. The fault lies in how KLayout
+resolves ambiguous nets in symmetric series strings, reported as KLayout
+issue 1921, "unexpected LVS fail (with ambiguous matching warnings)", which
+is still open.
+
+Both cells are listed on signoff/pending with a reason starting with
+"tool:", but the deck's word alone is not taken for them. For a listed
+mismatch where the deck compared the top circuit, we run netgen on the
+deck's extraction against the CDL copy, with the kit's netgen setup::
+
+    netgen -batch lvs "RUNDIR/CELL_extracted.cir CELL" "RUNDIR/CELL.cdl CELL" \
+        $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl RUNDIR/netgen.out
+
+The listed miss stands only when netgen's report ``netgen.out`` gives the
+final result "Circuits match uniquely." and does not say "Property errors
+were found.". The setup merges no series MOS devices and compares W and L
+within 1 %, so every unit of a string is matched on its own. The cell is
+then printed as MISS, with "netgen on the deck's extraction: circuits match
+uniquely" after the row's reason. Anything else fails the cell, including a
+missing netgen or setup file, a non-zero exit, a report without a final
+result, "Netlists do not match", a failed pin match and property errors.
+Note that netgen exits with 0 when it cannot find the cell in a netlist,
+and then writes no report.
+
+The second compare never runs for an unlisted mismatch, which fails as
+before. It does not run for ring_odd either, because there the deck
+compared no circuit and the row stands as described above. On
+signoff/prims.toml netgen matched both string cells uniquely, with 60 and 96
+devices on each side.
 
 Why the simulation netlist does not match
 -----------------------------------------

@@ -36,23 +36,49 @@ fingers is contact, gate, contact, ... contact, so every other finger is
 turned round and the sources sit on the even contacts. The contact piece is
 also the contact end of the row.
 
-===============  ==============  ==========================================
-leaf             frame (µm)      content
-===============  ==============  ==========================================
-nmos_unit        2.0 × 2.0       channel 1 × 2 µm, poly contact and metal1 pad above
-nmos_cont        0.4 × 2.0       diffusion with 3 contacts, metal1 column to the bottom edge
-nmos_dummy       2.8 × 2.0       a whole finger on its own diffusion, gate, source and drain tied on metal1
-pmos_*           as nmos_*       the same in p+ diffusion, with n-well over the frame
-strap            0.4 × 0.4       metal1, via1 and metal2; a terminal onto its metal2 bus
-ptap_seg         1.2 × 0.6       p-tap with 3 contacts, metal1 over the whole frame
-ptap_corner      0.6 × 0.6       L-shaped p-tap with one contact, drawn for the lower left
-ntap_seg         1.2 × 0.8       n-tap with 3 contacts in n-well over the whole frame
-ntap_corner      0.8 × 0.8       L-shaped n-tap, drawn for the lower left
-npn_unit         6.3 × 6.7       one npn13G2 (emitter 0.07 × 0.9 µm) in its own p-tap, terminals on metal2
-===============  ==============  ==========================================
+=================  ==============  ==========================================
+leaf               frame (µm)      content
+=================  ==============  ==========================================
+nmos_unit          2.0 × 2.0       channel 1 × 2 µm, poly contact and metal1 pad above
+nmos_cont          0.4 × 2.0       diffusion with 3 contacts, metal1 column to the bottom edge
+nmos_dummy         2.8 × 2.0       a whole finger on its own diffusion, gate, source and drain tied on metal1
+pmos_*             as nmos_*       the same in p+ diffusion, with n-well over the frame
+pmos_narrow_unit   2.0 × 2.0       channel 0.15 × 2 µm of sg13_lv_pmos, poly contact and metal1 pad above
+pmos_narrow_cont   0.4 × 2.0       one contact in diffusion widened to 0.3 µm, on the side away from its unit
+pmos_narrow_dummy  2.8 × 2.0       a narrow finger between two such ends, gate, source and drain tied on metal1
+strap              0.4 × 0.4       metal1, via1 and metal2; a terminal onto its metal2 bus
+ptap_seg           1.2 × 0.6       p-tap with 3 contacts, metal1 over the whole frame
+ptap_corner        0.6 × 0.6       L-shaped p-tap with one contact, drawn for the lower left
+ntap_seg           1.2 × 0.8       n-tap with 3 contacts in n-well over the whole frame
+ntap_corner        0.8 × 0.8       L-shaped n-tap, drawn for the lower left
+npn_unit           6.3 × 6.7       one npn13G2 (emitter 0.07 × 0.9 µm) in its own p-tap, terminals on metal2
+=================  ==============  ==========================================
 
 A dummy has its own diffusion, because its source and drain are tied to the
 rail and cannot be shared with a device terminal. It sits 0.4 µm from the row.
+
+Narrow pMOS finger
+------------------
+
+The start-up pull-up is a stack of pMOS fingers 0.15 µm wide and 2 µm long
+(vref/netlist.tcl), so it has leaves of its own. A contact needs 0.3 µm of
+diffusion (0.16 µm with 0.07 µm all round), twice the channel's width, and
+the widened diffusion must keep 0.07 µm from the gate poly, whose end caps
+reach 0.18 µm past the channel. The diffusion therefore runs 0.07 µm at the
+channel's width out of the gate before it widens, and in the 0.4 µm
+contact piece that leaves room for the contact only on the side away from
+the unit. The contact piece is drawn for a unit on its right and placed
+mirrored for one on its left, so two narrow fingers never share a contact.
+Between the fingers of a stack the diffusion stays 0.15 µm wide and
+carries no contact. The metal1 column of the contact piece is 0.2 µm wide
+and centred in the piece, so that it meets the drop to its track without
+a jog in either orientation. The channel sits at y = 1.25 to 1.40 µm, so
+the poly, its contact and the metal1 pad above are placed as in the unit
+finger.
+
+The narrow leaves keep the 2.0 µm frame of the unit fingers, so a row of
+them takes the same dummies, ties and ring segments. The narrow dummy is a
+narrow finger between two contact ends, and the dummy check knows it.
 
 Guard rings
 -----------

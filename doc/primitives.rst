@@ -36,14 +36,42 @@ The netlist comes from the same description, one X line per finger
 the bare name for a device of one unit) and one per dummy (XD1, ...), with
 every terminal of a dummy on the rail.
 
+Besides the two unit fingers there is a narrow pMOS family (W = 0.15 µm,
+L = 2 µm) for the start-up pull-up. Its contact end widens the diffusion
+for the contact on one side only, so it faces its unit and a contact is
+never shared by two narrow units. The array refuses such a row, and in
+practice the family is used for stacks, whose inner nodes carry no
+contact.
+
+Strings
+-------
+
+The reference draws most devices as strings of units in series, which
+raises their density without a longer unit. The pair and mirror
+generators take a series length (``-series N``). Each unit of the
+arrangement then becomes a string of N slots next to each other in one
+row, joined by bare diffusion 0.4 µm long, with contacts only at its two
+ends. The string's stages are named from the drain end, NAME_J_1 to
+NAME_J_N for string J, counted from the bottom row, and the node between
+stages K and K + 1 is the net name_J_K (lower case). Each string is turned
+so that it shares an end contact with its neighbour where their nets
+allow it, and a break of the diffusion never falls inside a string.
+
+The middle nodes of parallel strings stay apart. No strap joins them,
+and the generated netlist writes every string with nodes of its own, as
+drawn, so LVS compares every stage. The reference's netlist must do the
+same for each array drawn this way. Its folded form joins the middle nodes
+of parallel strings (one instance of COUNT fingers per stage), so an array
+whose strings are drawn apart has to be written unfolded there.
+
 Common-centroid pairs
 ---------------------
 
-``prim::pair NAME TYPE A B ?-rows 1|2? ?-gates shared|separate?
-?-sources shared|separate?`` draws A units of device A against B units of
-device B. The drains are always separate. The defaults are one row,
-separate gates and a shared source, which is the shape of a differential
-pair.
+``prim::pair NAME TYPE A B ?-rows ROWS? ?-gates shared|separate?
+?-sources shared|separate? ?-series N | {NA NB}?`` draws A units (or
+strings) of device A against B of device B. The drains are always
+separate. The defaults are one row, separate gates, a shared source and
+single units, which is the shape of a differential pair.
 
 ============  ========================  =============================
 option        ports                     use
@@ -60,12 +88,20 @@ the device with an odd count takes the middle slot. When both counts are
 odd, no mirror-symmetric row exists, and the generator refuses the pair
 (a 3:3 row, for example).
 
-In two rows each row holds half of A and half of B, so both counts must be
-even. Each row is then arranged as above, and with equal counts the upper
-row swaps A and B (ABBA over BAAB). When both halves are odd, as in 2:2,
-the lower row is spread and the upper row is the lower one turned through
-180 degrees, which is the familiar cross-coupled quad. A refused pair
-stops ``make layout`` before any file is written.
+In more rows each row holds the same share of A and of B, so both counts
+must divide by the number of rows. Each row is then arranged as above, and
+with equal shares every other row swaps A and B (ABBA over BAAB). When
+both shares are odd, as in 2:2 in two rows, the lower row is spread and
+the next row is the lower one turned through 180 degrees, which is the
+familiar cross-coupled quad. Such rows pair off, so their number must be
+even. A refused pair stops ``make layout`` before any file is written.
+
+With strings the counts are strings, and A and B may have lengths of
+their own (``-series {1 4}``: single units of A, strings of four of B).
+Strings of unequal length cannot swap places from row to row or turn
+through 180 degrees without their ends falling out of line, so such a
+pair keeps every row alike and is refused where its rows would have to
+turn.
 
 ==================  ====  ======  ====  ========  ========  ===================================
 cell                type  A:B     rows  gates     sources   arrangement (bottom row first)
@@ -82,12 +118,28 @@ a source and come out near 1:16. pair_1to4_nmos is the shape of M1 and M2,
 which share a gate but not a source, so every A unit stands on its own
 diffusion between two breaks.
 
+The string pairs are drawn at the shapes of the reference's sizes:
+
+=========================  ====  ===================  ====  ========  ========  ===========================
+cell                       type  A:B                  rows  gates     sources   arrangement of each row
+=========================  ====  ===================  ====  ========  ========  ===========================
+pair_3to12_strings_nmos    nmos  3:12, strings of 4   3     shared    separate  B B A B B
+pair_96to3_centre_nmos     nmos  96 units : 3 of 4    3     separate  shared    16 A, one B string, 16 A
+=========================  ====  ===================  ====  ========  ========  ===========================
+
+pair_3to12_strings_nmos is the shape of M1 and M2 (3 strings of 4 against
+12), with one A string in the middle of each row. pair_96to3_centre_nmos
+is the shape of M3 with M6: a large single-finger device with the small
+one in strings of 4 at its centre, one string in the middle of each row,
+so the B strings form a column at the centre of the array.
+
 Mirrors
 -------
 
-``prim::mirror NAME TYPE RATIOS ?-reference UNITS? ?-rows ROWS?`` draws a
-diode-connected reference of UNITS units (one by default) and one output
-per entry of RATIOS, each with its ratio times the reference's units. All
+``prim::mirror NAME TYPE RATIOS ?-reference UNITS? ?-rows ROWS?
+?-series N?`` draws a diode-connected reference of UNITS units (one by
+default) and one output per entry of RATIOS, each with its ratio times the
+reference's units. With a series length every unit is a string of N. All
 devices share the source S and the gate G, the reference's drain is G, and
 output k drives Dk. A ratio that is not a positive whole number, an empty
 list, or a unit total that does not fill the rows evenly is refused before
@@ -100,16 +152,21 @@ the middle (M1 M1 R M1 M1). In more than one row the sequence fills the
 rows in turn. The reference's drain contact reaches the gate track through
 a metal3 column, which is the diode.
 
-=================  ====  ============  ====  ==================================
-cell               type  outputs       rows  slots (bottom row first)
-=================  ====  ============  ====  ==================================
-mirror_1to4_nmos   nmos  4             1     M1 M1 R M1 M1
-mirror_legs_pmos   pmos  1, 1, 2, 3    2     M4 M3 R M1, M4 M2 M3 M4
-=================  ====  ============  ====  ==================================
+=========================  ====  ===================  ====  ==================================
+cell                       type  outputs              rows  slots (bottom row first)
+=========================  ====  ===================  ====  ==================================
+mirror_1to4_nmos           nmos  4                    1     M1 M1 R M1 M1
+mirror_legs_pmos           pmos  1, 1, 2, 3           2     M4 M3 R M1, M4 M2 M3 M4
+mirror_1to2_strings_nmos   nmos  2, strings of 16     2     M1 R M1, M1 R M1 (strings)
+=========================  ====  ===================  ====  ==================================
 
 mirror_legs_pmos is the shape of the reference's pMOS legs. Its lower row
 has D3 beside G, which cannot share a contact, so both rows break in the
-middle.
+middle. Its single units cannot put every output on the reference's
+centroid, so the mirror form of the centroid check (below) is not run on
+it. mirror_1to2_strings_nmos is the shape of the tail mirrors, MTR1 of 2
+strings of 16 against MT1 of 4, with the diode string in the middle of
+each row.
 
 Long-L stack
 ------------
@@ -120,6 +177,12 @@ from port A to port B. Neighbouring units are joined by bare diffusion
 the netlist holds N devices with inner nodes N1 to N(N−1). LVS therefore
 compares every finger that is drawn. stack_16_nmos and stack_64_nmos are
 the two lengths that MR1 is expected to need.
+
+stack_48_narrow_pmos is the start-up pull-up's stack, 48 units of the
+narrow pMOS in series (the count of vref/sizes.tcl), in an n-well ring tied
+to VDD with the p-tap ring around it. The narrow leaves keep the 2 µm
+frame of the unit fingers, so the rows, rings and ties of the array are
+the same as for any other pMOS stack.
 
 The stack stands in for a resistor, so we measure it as one. The stack_r
 bench of signoff/prims.toml drives the extracted stack_16_nmos and the
@@ -147,15 +210,28 @@ Centroid check
 ``tclsh prim/geometry.tcl centroid FILE.mag`` reads the generated layout and
 the leaves it places, and nothing of the generator. It flattens the cells,
 joins the conductors into nets through contacts and vias, and names the nets
-from the port labels of the top cell. Every channel (the nmos or pmos layer
-of a finger) whose source or drain reaches the net labelled DA belongs to A,
-and one that reaches DB belongs to B. A channel that reaches neither is a
-dummy and is left out, and one that reaches both is a miss. The check
-prints the area-weighted centroid of the A channels and of the B channels
-and passes when they coincide within 1 nm, the kit's GDS grid, in x and in
-y. It exits with 1 on a miss and with 2 when it cannot read the layout (a
-missing or truncated file, an unparsed line, a missing leaf, or no DA or DB
-label).
+from the port labels of the top cell. From the net labelled DA the check
+walks through every channel (the nmos or pmos layer of a finger) whose
+source or drain lies on that net to the net on the channel's other side,
+and on through the next channel, as long as that net is bare diffusion with
+no label and no contact. That is the inner node of a series string, so a
+string counts with every stage and not only with the finger at its drain
+end. A net with a contact is a terminal, labelled or not, and the walk
+stops there. Every channel that the walk from DA reaches belongs to A, and
+every one from DB to B. A channel that neither reaches is a dummy and is
+left out, and one that both reach is a miss. The check weighs every
+channel by its gate area, prints the centroid of A and of B and passes
+when they coincide within 1 nm, the kit's GDS grid, in x and in y. It
+exits with 1 on a miss and with 2 when it cannot read the layout (a
+missing or truncated file, an unparsed line, a missing leaf, or no DA or
+DB label).
+
+The walk matters for the reference's string pairs, where one string of
+the odd device sits on the centre with its drain-end finger 1.5 slots
+aside. The check of release 1 weighed only the fingers on DA and DB, and
+on pair_3to12_strings_nmos and pair_96to3_centre_nmos it read 3.6 µm
+apart (run of that version on the layouts of this page); the check above
+reads 0.0 nm.
 
 Because A and B are found from the wiring, a unit that is drawn in the
 right place but wired to the wrong drain moves the centroid as well. The
@@ -165,22 +241,65 @@ must fail on pair_2d_nmos.
 
 Results of ``tclsh prim/geometry.tcl centroid build/mag/CELL.mag`` after
 ``make layout``, and the cell areas from ``signoff run
-signoff/prims.toml``:
+signoff/prims.toml`` on 2026-12-25 (SIGNOFF OPEN, open only on the listed lvs item of ring_odd):
 
-==================  =========================  ===================  ===========
-cell                A and B centroid (µm)      offset x, y (nm)     area (µm²)
-==================  =========================  ===================  ===========
-pair_abba_nmos      8.200, 0.900               0.0, 0.0             161.28
-pair_abba_pmos      8.200, 0.900               0.0, 0.0             233.28
-pair_2d_nmos        8.200, 3.900               0.0, 0.0             276.48
-pair_1to16_nmos     24.600, 3.900              0.0, 0.0             743.04
-pair_1to4_nmos      17.000, 0.900              0.0, 0.0             312.48
-==================  =========================  ===================  ===========
+=========================  =========================  ===================  ===========
+cell                       A and B centroid (µm)      offset x, y (nm)     area (µm²)
+=========================  =========================  ===================  ===========
+pair_abba_nmos             8.200, 0.900               0.0, 0.0             161.28
+pair_abba_pmos             8.200, 0.900               0.0, 0.0             233.28
+pair_2d_nmos               8.200, 3.900               0.0, 0.0             276.48
+pair_1to16_nmos            24.600, 3.900              0.0, 0.0             743.04
+pair_1to4_nmos             17.000, 0.900              0.0, 0.0             312.48
+pair_3to12_strings_nmos    28.200, 6.900              0.0, 0.0             1199.5
+pair_96to3_centre_nmos     47.400, 6.900              0.0, 0.0             1982.9
+=========================  =========================  ===================  ===========
 
 For pair_2d_nmos the test works the centroid out by hand. The channel
 centres lie at x = 4.6, 7.0, 9.4 and 11.8 µm in both rows and at y = 0.9 µm
 and 6.9 µm, so A (slots 1 and 4 below, 2 and 3 above) and B (the other
 four) both average to (8.2, 3.9) µm.
+
+tests/centroid.test works two string cases by hand as well, drawn from
+tests/cases/centroid_strings_instances.tcl. A 3:8 pair of strings of 4 in
+one row (B B A B B A B B A B B, the shape of M7 against M5) breaks its
+diffusion on both sides of every A string. Unit k of the 44 is centred at
+4.6 + 2.4 k + 0.8 b µm, b being the number of breaks to its left, and the
+symmetric row puts A and B at 58.6 µm. With the middle A string moved one
+string slot to the right (it trades places with the B string beside it)
+the generator breaks the diffusion before units 12, 16, 28 and 32, A comes
+to 732.0 / 12 = 61.0 µm and B to (2543.2 − 732.0) / 32 = 56.6 µm, and the
+check fails with A 4400 nm right of B.
+
+Mirror form
+~~~~~~~~~~~
+
+``tclsh prim/geometry.tcl mirror FILE.mag`` is the same check for a
+mirror. The walk starts from the gate net G, which the diode's drain
+shares, and from every output drain D1, D2, ... The channels that G reaches
+are the reference diode, and the centroid of each output must lie within
+1 nm of the diode's in x and in y. A layout without a G label or without
+an output label exits with 2, and one where two of these nets are one net
+is a miss.
+
+========================  =======================  ======================  ============  ===========
+cell                      reference centroid (µm)  output centroid (µm)    offset (nm)   area (µm²)
+========================  =======================  ======================  ============  ===========
+mirror_1to4_nmos          10.200, 0.900            D1 10.200, 0.900        0.0, 0.0      191.52
+mirror_1to2_strings_nmos  61.800, 3.500            D1 61.800, 3.500        0.0, 0.0      1663.2
+========================  =======================  ======================  ============  ===========
+
+The hand-worked mirror cases are a 1:2 mirror of strings of 16 in one row,
+M1 R M1, where the diode string holds units 16 to 31 after one break and
+sits at (16 × 5.4 + 2.4 × 376) / 16 = 61.8 µm, the middle of the row, and
+the same with the diode string swapped toward the left edge (R M1 M1, no
+break). There the diode comes to 22.6 µm and the output to 80.2 µm, and
+the check fails by 57.6 µm. The hand-written ABBABAAB row read as a mirror
+(A on G, B on D1) gives the cases just past and just inside the 1 nm bar.
+
+The mirror_centroid fault of signoff/prims.toml swaps the first string of
+output 1 with the diode string in the lower row of every mirror. LVS still
+matches, and the mirror form must fail on mirror_1to2_strings_nmos.
 
 Dummy check
 -----------
@@ -240,3 +359,31 @@ writes.
 .. figure:: pictures/stack_64_nmos.png
 
    stack_64_nmos
+
+The instances at the reference's string shapes, with their areas from the
+same sign-off run of 2026-12-25:
+
+=========================  =====  ===========  ==========================
+cell                       units  area (µm²)   shape of
+=========================  =====  ===========  ==========================
+pair_3to12_strings_nmos    60     1199.5       M1 and M2
+pair_96to3_centre_nmos     108    1982.9       M3 with M6
+mirror_1to2_strings_nmos   96     1663.2       MT1 with MTR1, MT2 with MTR2
+stack_48_narrow_pmos       48     1221.1       the start-up pull-up MSU
+=========================  =====  ===========  ==========================
+
+.. figure:: pictures/pair_3to12_strings_nmos.png
+
+   pair_3to12_strings_nmos
+
+.. figure:: pictures/pair_96to3_centre_nmos.png
+
+   pair_96to3_centre_nmos
+
+.. figure:: pictures/mirror_1to2_strings_nmos.png
+
+   mirror_1to2_strings_nmos
+
+.. figure:: pictures/stack_48_narrow_pmos.png
+
+   stack_48_narrow_pmos

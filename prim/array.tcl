@@ -15,9 +15,12 @@ namespace eval prim {
 }
 
 # Orientation of every slot of one row, fewest breaks first. A slot is
-# {left right} of its device's two diffusion nets. Returns the orientation
-# flags (1 = drain on the right) and, per gap, 1 where the diffusion breaks.
-proc prim::row_orient {pairs} {
+# {left right} of its device's two diffusion nets. A break at an inner net
+# (one with no contact, inside a string) costs more than any number of
+# other breaks. Returns the orientation flags (1 = drain on the right) and,
+# per gap, 1 where the diffusion breaks.
+proc prim::row_orient {pairs {inner {}}} {
+    set barred [expr {[llength $pairs] + 1}]
     set count [llength $pairs]
     set costs [list [list 0 0]]
     set back {}
@@ -29,7 +32,10 @@ proc prim::row_orient {pairs} {
             set best {}
             foreach before {0 1} {
                 set right [lindex $pairs [expr {$i - 1}] [expr {1 - $before}]]
-                set cost [expr {[lindex $costs end $before] + ($right ne $left)}]
+                set cost [lindex $costs end $before]
+                if {$right ne $left} {
+                    incr cost [expr {$right in $inner || $left in $inner ? $barred : 1}]
+                }
                 if {$best eq "" || $cost < $best} {
                     set best $cost
                     set choice $before
@@ -58,6 +64,49 @@ proc prim::row_orient {pairs} {
     return [list $turns $breaks]
 }
 
+# Rows of strings expanded to rows of slots. rows: device names, one per
+# string; terminals: device -> {drain gate source}; lengths: device ->
+# units per string. A string of more than one unit becomes the stages
+# NAME_J_1 (drain end) to NAME_J_LENGTH, string J counted from the bottom
+# row, joined by inner nets that no other string shares. Each string is
+# turned so that it shares a contact with its neighbours where it can.
+# Returns {slot_rows devices}.
+proc prim::string_rows {rows terminals lengths} {
+    set devices [dict create]
+    set slot_rows {}
+    set counts [dict create]
+    foreach row $rows {
+        set pairs [lmap device $row {
+            lassign [dict get $terminals $device] drain - source
+            list $drain $source
+        }]
+        lassign [row_orient $pairs] turns
+        set slots {}
+        foreach device $row turn $turns {
+            lassign [dict get $terminals $device] drain gate source
+            set length [dict get $lengths $device]
+            if {$length == 1} {
+                dict set devices $device [list $drain $gate $source]
+                lappend slots $device
+                continue
+            }
+            dict incr counts $device
+            set j [dict get $counts $device]
+            set stages {}
+            set upper $drain
+            for {set k 1} {$k <= $length} {incr k} {
+                set lower [expr {$k == $length ? $source : "[string tolower $device]_${j}_$k"}]
+                dict set devices ${device}_${j}_$k [list $upper $gate $lower]
+                lappend stages ${device}_${j}_$k
+                set upper $lower
+            }
+            lappend slots {*}[expr {$turn ? [lreverse $stages] : $stages}]
+        }
+        lappend slot_rows $slots
+    }
+    return [list $slot_rows $devices]
+}
+
 # name type ports: as for any description
 # rows: slot lists, bottom row first, each slot a device name
 # devices: device -> {drain gate source}
@@ -67,12 +116,16 @@ proc prim::mos_array {name type ports rows devices tracks} {
     variable unit_um
     variable track_pitch
     variable row_clearance
+    variable families
 
-    if {$type ni {nmos pmos}} {
-        error "device type must be nmos or pmos, got \"$type\""
+    if {![dict exists $families $type]} {
+        error "device type must be one of [join [dict keys $families] {, }], got \"$type\""
     }
-    set rail [expr {$type eq "nmos" ? "VSS" : "VDD"}]
-    set diffusion [expr {$type eq "nmos" ? "ndiff" : "pdiff"}]
+    set family [dict get $families $type]
+    set kind [dict get $family kind]
+    lassign [dict get $family channel] channel_bottom channel_top
+    set rail [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
+    set diffusion [expr {$kind eq "nmos" ? "ndiff" : "pdiff"}]
     set columns [llength [lindex $rows 0]]
     foreach row $rows {
         if {[llength $row] != $columns || !$columns} {
@@ -94,7 +147,11 @@ proc prim::mos_array {name type ports rows devices tracks} {
             lassign [dict get $devices $device] drain - source
             list $drain $source
         }]
-        lassign [row_orient $pairs] row_turns row_breaks
+        set inner [lmap net [lsort -unique [concat {*}$pairs]] {
+            if {$net in $ports} continue
+            set net
+        }]
+        lassign [row_orient $pairs $inner] row_turns row_breaks
         lappend turns $row_turns
         set gaps [expr {$columns - 1}]
         for {set i 0} {$i < $gaps} {incr i} {
@@ -137,8 +194,8 @@ proc prim::mos_array {name type ports rows devices tracks} {
         set row [lindex $rows $r]
         set row_turns [lindex $turns $r]
 
-        place desc ${type}_dummy 0 $y
-        place desc ${type}_dummy $row_end $y
+        place desc [dict get $family dummy] 0 $y
+        place desc [dict get $family dummy] $row_end $y
 
         # contacts, each dropped to its net's track below; a net inside a
         # series chain gets bare diffusion instead
@@ -151,15 +208,22 @@ proc prim::mos_array {name type ports rows devices tracks} {
                 if {$side eq "left" || $slot == $columns - 1 || [lindex $breaks $slot]} {
                     error "$name: inner net $net needs a contact at the end of a diffusion"
                 }
-                paint desc $diffusion $cx [expr {$y + 40}] [expr {$cx + 40}] [expr {$y + 140}]
+                paint desc $diffusion $cx [expr {$y + $channel_bottom}] [expr {$cx + 40}] [expr {$y + $channel_top}]
                 continue
+            }
+            set orient 0
+            if {![dict get $family shared] && $side eq "right"} {
+                if {$slot < $columns - 1 && ![lindex $breaks $slot]} {
+                    error "$name: $type units cannot share the contact of net $net"
+                }
+                set orient h
             }
             set k [lsearch -exact $below $net]
             if {$k < 0} {
                 error "$name: net $net has no track below the row"
             }
             set ty [expr {$y - 40 - $track_pitch * $k}]
-            place desc ${type}_cont $cx $y
+            place desc [dict get $family cont] $cx $y $orient
             if {$k > 0} {
                 paint desc metal1 [expr {$cx + 12}] [expr {$ty + 40}] [expr {$cx + 28}] $y
             }
@@ -176,7 +240,7 @@ proc prim::mos_array {name type ports rows devices tracks} {
                 error "$name: net $gate has no track above the row"
             }
             set ty [expr {$y + 200 + $track_pitch * $k}]
-            place desc ${type}_unit $ux $y
+            place desc [dict get $family unit] $ux $y
             if {$k > 0} {
                 paint desc metal1 [expr {$ux + 92}] [expr {$y + 200}] [expr {$ux + 108}] $ty
             }
@@ -225,13 +289,13 @@ proc prim::mos_array {name type ports rows devices tracks} {
     lassign $row_clearance side gap
     set box [list [expr {($x1 - $side) * $unit_um}] [expr {($y1 - $gap) * $unit_um}] \
                   [expr {($x2 + $side) * $unit_um}] [expr {($y2 + $gap) * $unit_um}]]
-    lassign [guard_ring desc [expr {$type eq "nmos" ? "ptap" : "ntap"}] $box $rail] inner outer
+    lassign [guard_ring desc [expr {$kind eq "nmos" ? "ptap" : "ntap"}] $box $rail] inner outer
     lassign $inner left - right -
     foreach y $row_y {
         paint desc metal1 $left $y 28 [expr {$y + 40}]
         paint desc metal1 [expr {$row_end + 252}] $y $right [expr {$y + 40}]
     }
-    if {$type eq "pmos"} {
+    if {$kind eq "pmos"} {
         lassign $outer a b c d
         guard_ring desc ptap [list [expr {($a - 40) * $unit_um}] [expr {($b - 40) * $unit_um}] \
                                    [expr {($c + 40) * $unit_um}] [expr {($d + 40) * $unit_um}]] VSS

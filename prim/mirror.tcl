@@ -26,14 +26,15 @@ proc prim::interleave {counts} {
     return $order
 }
 
-# prim::mirror NAME TYPE RATIOS ?-reference UNITS? ?-rows ROWS?
+# prim::mirror NAME TYPE RATIOS ?-reference UNITS? ?-rows ROWS? ?-series N?
 # Output k has its ratio times the reference's units and drives Dk. The
-# reference's drain is the gate net G.
+# reference's drain is the gate net G. With a series length every unit is
+# a string of N units.
 proc prim::mirror {name type ratios args} {
     if {[llength $args] % 2} {
         error "mirror options come in pairs, got \"$args\""
     }
-    set options [dict create -reference 1 -rows 1]
+    set options [dict create -reference 1 -rows 1 -series 1]
     foreach {key value} $args {
         if {![dict exists $options $key]} {
             error "unknown mirror option \"$key\""
@@ -53,28 +54,33 @@ proc prim::mirror {name type ratios args} {
     }
     set reference [dict get $options -reference]
     set rows [dict get $options -rows]
+    set series [dict get $options -series]
 
     set counts [dict create R $reference]
-    set devices [dict create R {G G S}]
+    set terminals [dict create R {G G S}]
+    set lengths [dict create R $series]
     set drains {}
     set k 0
     foreach ratio $ratios {
         incr k
         dict set counts M$k [expr {$ratio * $reference}]
-        dict set devices M$k [list D$k G S]
+        dict set terminals M$k [list D$k G S]
+        dict set lengths M$k $series
         lappend drains D$k
     }
     set order [interleave $counts]
     set total [llength $order]
+    set what [expr {$series == 1 ? "units" : "strings"}]
     if {$total % $rows} {
-        error "$total units do not fill $rows rows evenly"
+        error "$total $what do not fill $rows rows evenly"
     }
     set length [expr {$total / $rows}]
-    set slots {}
+    set strings {}
     for {set r 0} {$r < $rows} {incr r} {
-        lappend slots [lrange $order [expr {$r * $length}] [expr {($r + 1) * $length - 1}]]
+        lappend strings [lrange $order [expr {$r * $length}] [expr {($r + 1) * $length - 1}]]
     }
+    lassign [string_rows $strings $terminals $lengths] slots devices
 
-    set ports [concat G $drains S [expr {$type eq "pmos" ? {VDD VSS} : {VSS}}]]
+    set ports [concat G $drains S [rails $type]]
     return [mos_array $name $type $ports $slots $devices [list [concat S G $drains] G]]
 }

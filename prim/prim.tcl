@@ -11,6 +11,7 @@ namespace eval prim {
         nmos_unit {200 200} pmos_unit {200 200} \
         nmos_cont {40 200}  pmos_cont {40 200} \
         nmos_dummy {280 200} pmos_dummy {280 200} \
+        pmos_narrow_unit {200 200} pmos_narrow_cont {40 200} pmos_narrow_dummy {280 200} \
         strap {40 40} npn_unit {630 670} \
         ptap_seg {120 60} ptap_corner {60 60} \
         ntap_seg {120 80} ntap_corner {80 80}]
@@ -19,7 +20,17 @@ namespace eval prim {
     variable unit_device [dict create \
         nmos {model sg13_lv_nmos params {w=1u l=2u ng=1}} \
         pmos {model sg13_lv_pmos params {w=1u l=2u ng=1}} \
+        pmos_narrow {model sg13_lv_pmos params {w=0.15u l=2u ng=1}} \
         npn  {model npn13G2 params {Nx=1}}]
+
+    # Leaves of each MOS family and the channel's extent in y. The narrow
+    # contact end widens its diffusion for the contact on one side only, so
+    # it is turned to face its unit and cannot be shared by two units.
+    variable families [dict create \
+        nmos {kind nmos unit nmos_unit cont nmos_cont dummy nmos_dummy channel {40 140} shared 1} \
+        pmos {kind pmos unit pmos_unit cont pmos_cont dummy pmos_dummy channel {40 140} shared 1} \
+        pmos_narrow {kind pmos unit pmos_narrow_unit cont pmos_narrow_cont dummy pmos_narrow_dummy \
+                     channel {125 140} shared 0}]
 }
 
 proc prim::new {name ports} {
@@ -101,4 +112,13 @@ proc prim::extent {desc} {
         set y2 [expr {max($y2, $d)}]
     }
     return [list $x1 $y1 $x2 $y2]
+}
+
+# rail ports of a MOS family: nMOS sits on VSS, pMOS on VDD with VSS outside
+proc prim::rails {type} {
+    variable families
+    if {![dict exists $families $type]} {
+        error "device type must be one of [join [dict keys $families] {, }], got \"$type\""
+    }
+    return [expr {[dict get $families $type kind] eq "pmos" ? {VDD VSS} : {VSS}}]
 }

@@ -13,6 +13,6 @@ proc prim::stack {name type units} {
         dict set devices M$k [list $drain G $source]
         lappend slots M$k
     }
-    set ports [concat A B G [expr {$type eq "pmos" ? {VDD VSS} : {VSS}}]]
+    set ports [concat A B G [rails $type]]
     return [mos_array $name $type $ports [list $slots] $devices {{A B} G}]
 }

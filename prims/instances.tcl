@@ -15,4 +15,10 @@ set instances [dict create \
     mirror_1to4_nmos {prim::mirror mirror_1to4_nmos nmos 4} \
     mirror_legs_pmos {prim::mirror mirror_legs_pmos pmos {1 1 2 3} -rows 2} \
     stack_16_nmos   {prim::stack stack_16_nmos nmos 16} \
-    stack_64_nmos   {prim::stack stack_64_nmos nmos 64}]
+    stack_64_nmos   {prim::stack stack_64_nmos nmos 64} \
+    pair_3to12_strings_nmos {prim::pair pair_3to12_strings_nmos nmos 3 12 -rows 3 \
+        -gates shared -sources separate -series 4} \
+    pair_96to3_centre_nmos {prim::pair pair_96to3_centre_nmos nmos 96 3 -rows 3 -series {1 4}} \
+    mirror_1to2_strings_nmos {prim::mirror mirror_1to2_strings_nmos nmos 2 -reference 2 -rows 2 \
+        -series 16} \
+    stack_48_narrow_pmos {prim::stack stack_48_narrow_pmos pmos_narrow 48}]

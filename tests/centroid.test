@@ -110,7 +110,8 @@ offset 0.0 0.0 nm
 
 test centroid-pass-4 {every pair instance of prims/instances.tcl passes} -body {
     set missed {}
-    foreach cell {pair_abba_nmos pair_abba_pmos pair_2d_nmos pair_1to16_nmos pair_1to4_nmos} {
+    foreach cell {pair_abba_nmos pair_abba_pmos pair_2d_nmos pair_1to16_nmos pair_1to4_nmos
+                  pair_3to12_strings_nmos pair_96to3_centre_nmos} {
         lassign [centroid_cli [file join $built $cell.mag]] code output
         if {$code != 0} {
             lappend missed $cell $output
@@ -344,5 +345,156 @@ test centroid-file-11 {overlapping channels fail} -body {
         "use nmos_unit  unit_9\ntransform 1 0 100 0 1 0\nbox 0 22 200 200\nuse nmos_dummy  dummy_0"]
     centroid_cli [spill overlap.mag $text]
 } -match glob -result {2 {*nmos channels overlap at*}}
+
+# string pairs and mirrors
+
+# the mirror form as the command line runs it
+proc mirror_cli {path} {
+    global root
+    set status [catch {exec tclsh [file join $root prim geometry.tcl] mirror $path 2>@1} output options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output "" output
+    }
+    return [list $code $output]
+}
+
+# the cases of tests/cases/centroid_strings_instances.tcl, drawn by Magic
+# into scratch on first use
+proc strings_case {name} {
+    global root scratch
+    set out [file join $scratch strings]
+    if {![file exists [file join $out mag $name.mag]]} {
+        set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+        exec env PDK=ihp-sg13g2 \
+            PRIMS_INSTANCES=[file join $root tests cases centroid_strings_instances.tcl] \
+            PRIMS_BUILD=$out magic -dnull -noconsole -rcfile $magicrc \
+            [file join $root prims build.tcl] < /dev/null >& [file join $scratch strings.log]
+    }
+    return [file join $out mag $name.mag]
+}
+
+# One row of 11 strings of 4 units, B B A B B A B B A B B, with a break of
+# the diffusion on both sides of each A string. Units start at 3.6 um with
+# a pitch of 2.4 um, each break adds 0.8 um, and a channel centre lies
+# 1 um into its unit, so unit k (0 to 43) with b breaks before it is
+# centred at 4.6 + 2.4 k + 0.8 b um. The row is mirror-symmetric about
+# its middle, (4.6 + 4.6 + 2.4 * 43 + 0.8 * 6) / 2 = 58.6 um, and every
+# channel spans y 0.4 to 1.4 um. Each of the 12 A and 32 B stages counts.
+test centroid-strings-1 {a 3:8 pair of strings of 4 passes at the centroid worked by hand} -body {
+    centroid_cli [strings_case pair_3to8]
+} -result {0 {A centroid 58.600 0.900 um, 12 devices
+B centroid 58.600 0.900 um, 32 devices
+offset 0.0 0.0 nm
+2 devices reach neither drain and are left out}}
+
+# The middle A string trades places with the B string to its right:
+# B B A B B B A B A B B. The generator then breaks the diffusion before
+# units 12, 16, 28 and 32. A holds units 8-11 (no break before them),
+# 24-27 (two) and 32-35 (four):
+#   4 * 4.6 + 2.4 * 38 = 109.6, 4 * 6.2 + 2.4 * 102 = 269.6,
+#   4 * 7.8 + 2.4 * 134 = 352.8, so A = 732.0 / 12 = 61.0 um.
+# All 44 centres add up to 44 * 4.6 + 2.4 * 946 + 0.8 * 88 = 2543.2 um, so
+# B = (2543.2 - 732.0) / 32 = 56.6 um, and A lies 4.4 um right of B.
+test centroid-strings-2 {the odd string moved one string slot fails by the offset worked by hand} -body {
+    centroid_cli [strings_case pair_3to8_moved]
+} -result {1 {A centroid 61.000 0.900 um, 12 devices
+B centroid 56.600 0.900 um, 32 devices
+offset 4400.0 0.0 nm
+2 devices reach neither drain and are left out
+centroid miss: in x, A lies 4400.000 nm right of B (limit 1 nm)}}
+
+# M1 R M1 in strings of 16, the diffusion broken on both sides of R, so R
+# holds units 16-31 with one break before them:
+# (16 * 5.4 + 2.4 * 376) / 16 = 61.8 um, the middle of the symmetric row.
+test centroid-mirror-1 {a 1:2 mirror of strings of 16 passes at the centroid worked by hand} -body {
+    mirror_cli [strings_case mirror_1to2]
+} -result {0 {reference centroid 61.800 0.900 um, 16 devices
+D1 centroid 61.800 0.900 um, 32 devices
+D1 offset 0.0 0.0 nm
+2 devices reach no labelled drain and are left out}}
+
+# R M1 M1 shares every contact, so there is no break: R holds units 0-15,
+# (16 * 4.6 + 2.4 * 120) / 16 = 22.6 um, and D1 units 16-47,
+# (32 * 4.6 + 2.4 * 1008) / 32 = 80.2 um, 57.6 um to the right.
+test centroid-mirror-2 {the reference string swapped toward an edge fails by the offset worked by hand} -body {
+    mirror_cli [strings_case mirror_1to2_swapped]
+} -result {1 {reference centroid 22.600 0.900 um, 16 devices
+D1 centroid 80.200 0.900 um, 32 devices
+D1 offset 57600.0 0.0 nm
+2 devices reach no labelled drain and are left out
+centroid miss: in x, D1 lies 57600.000 nm right of the reference (limit 1 nm)}}
+
+test centroid-mirror-3 {the mirror instances drawn for a common centroid pass} -body {
+    set missed {}
+    foreach cell {mirror_1to4_nmos mirror_1to2_strings_nmos} {
+        lassign [mirror_cli [file join $built $cell.mag]] code output
+        if {$code != 0} {
+            lappend missed $cell $output
+        }
+    }
+    set missed
+} -result {}
+
+# The hand-written row read as a mirror: A drains to the reference net G
+# and B to D1, so groups 0 3 5 6 are the reference and 1 2 4 7 output D1.
+proc as_mirror {text} {
+    set text [replaced $text "rlabel metal2 0 2000 400 2400 0 G" "rlabel metal2 0 2000 400 2400 0 GATE"]
+    set text [replaced $text "rlabel metal2 0 -1200 400 -800 0 DA" "rlabel metal2 0 -1200 400 -800 0 G"]
+    return [replaced $text "rlabel metal2 0 -2000 400 -1600 0 DB" "rlabel metal2 0 -2000 400 -1600 0 D1"]
+}
+
+test centroid-mirror-4 {one output 1.25 nm off fails, reference moved right or output moved right} -body {
+    list [mirror_cli [spill m_ref_right.mag [shifted [as_mirror [case centroid_row8.mag]] [group 0] 5 0]]] \
+        [mirror_cli [spill m_out_right.mag [shifted [as_mirror [case centroid_row8.mag]] [group 7] 5 0]]]
+} -result {{1 {reference centroid 12.601 0.900 um, 4 devices
+D1 centroid 12.600 0.900 um, 4 devices
+D1 offset -1.3 0.0 nm
+0 devices reach no labelled drain and are left out
+centroid miss: in x, D1 lies 1.250 nm left of the reference (limit 1 nm)}} {1 {reference centroid 12.600 0.900 um, 4 devices
+D1 centroid 12.601 0.900 um, 4 devices
+D1 offset 1.3 0.0 nm
+0 devices reach no labelled drain and are left out
+centroid miss: in x, D1 lies 1.250 nm right of the reference (limit 1 nm)}}}
+
+test centroid-mirror-5 {an output exactly 1.0 nm off passes} -body {
+    mirror_cli [spill m_one.mag [shifted [as_mirror [case centroid_row8.mag]] [group 5] 0 4]]
+} -result {0 {reference centroid 12.600 0.901 um, 4 devices
+D1 centroid 12.600 0.900 um, 4 devices
+D1 offset 0.0 -1.0 nm
+0 devices reach no labelled drain and are left out}}
+
+test centroid-mirror-6 {a layout without G or without an output label fails} -body {
+    list [mirror_cli [file join $built pair_abba_nmos.mag]] [mirror_cli [file join $built pair_1to4_nmos.mag]]
+} -match glob -result {{2 {*pair_abba_nmos.mag has no G label, so it is not a mirror instance}} {2 {*pair_1to4_nmos.mag has no output label D1, D2, ..., so it is not a mirror instance}}}
+
+test centroid-mirror-7 {a missing, truncated or garbled file fails} -body {
+    set text [as_mirror [case centroid_row8.mag]]
+    list [mirror_cli [file join $scratch nothing_here.mag]] \
+        [mirror_cli [spill m_cut.mag [string range $text 0 [string first "<< end >>" $text]-1]]] \
+        [mirror_cli [spill m_garbled.mag [replaced $text "rect 120 -800 280 200" "rect 120 -800 28O 200"]]]
+} -match glob -result {{2 {*no such file*}} {2 {*truncated, no end marker*}} {2 {*"28O" is not a whole number*}}}
+
+test centroid-mirror-8 {a reference and an output on one net fail} -body {
+    set text [replaced [as_mirror [case centroid_row8.mag]] "rlabel metal2 0 -2000 400 -1600 0 D1" "rlabel metal2 0 -1200 400 -800 0 D1"]
+    mirror_cli [spill m_one_net.mag $text]
+} -match glob -result {1 {*centroid miss: G and D1 are one net*}}
+
+# A string's inner nodes are bare diffusion; a net with a contact stops
+# the walk, so a source left unlabelled joins no drain to another.
+test centroid-walk-1 {the walk follows bare diffusion and stops at a contact} -body {
+    set layout [dict create named {DA 1 DB 2} bare {3 4} \
+        reach {{1 3} {3 4} {4 5} {5 6} {6 2}} \
+        devices {{nmos {{0 0 10 10}}} {nmos {{20 0 30 10}}} {nmos {{40 0 50 10}}} {nmos {{60 0 70 10}}} {nmos {{80 0 90 10}}}}]
+    lassign [prim::geometry::drain_groups $layout {DA DB}] groups left misses
+    list [llength [dict get $groups DA]] [llength [dict get $groups DB]] $left $misses
+} -result {3 1 1 {}}
+
+test centroid-walk-2 {a bare net that two drains reach is a miss for its devices} -body {
+    set layout [dict create named {DA 1 DB 2} bare {3} reach {{1 3} {3 2}} \
+        devices {{nmos {{0 0 10 10}}} {nmos {{20 0 30 10}}}}]
+    lindex [prim::geometry::drain_groups $layout {DA DB}] 2
+} -result {{centroid miss: device at 0.000 0.000 0.010 0.010 um reaches both DA and DB} {centroid miss: device at 0.020 0.000 0.030 0.010 um reaches both DA and DB}}
 
 cleanupTests

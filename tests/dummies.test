@@ -12,6 +12,7 @@ set mos_cells {
     nmos_unit_ring pmos_unit_ring nmos_four_ring
     pair_abba_nmos pair_abba_pmos pair_2d_nmos pair_1to16_nmos pair_1to4_nmos
     mirror_1to4_nmos mirror_legs_pmos stack_16_nmos stack_64_nmos
+    pair_3to12_strings_nmos pair_96to3_centre_nmos mirror_1to2_strings_nmos stack_48_narrow_pmos
 }
 
 proc slurp {path} {
@@ -162,6 +163,10 @@ test dummies-pass-8 {each outer dummy passes whether it comes first or last in t
 test dummies-left-1 {a row with its left dummy removed fails} -body {
     dummies_cli [spill no_left.mag [without_use [built nmos_four_ring] nmos_dummy_0]]
 } -result {1 {dummy missing: row 1 at y 0.000 to 2.000 um starts on the left with nmos_cont nmos_cont_0}}
+
+test dummies-narrow-1 {the narrow stack with its right dummy removed fails} -body {
+    dummies_cli [spill no_narrow_right.mag [without_use [built stack_48_narrow_pmos] pmos_narrow_dummy_1]]
+} -result {1 {dummy missing: row 1 at y 0.000 to 2.000 um ends on the right with pmos_narrow_cont pmos_narrow_cont_1}}
 
 test dummies-left-2 {the leftmost leaf is named whether it comes first or last in the file} -body {
     set text [without_use [case dummies_row.mag] dummy_left]

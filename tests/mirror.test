@@ -186,4 +186,61 @@ test array-1 {an inner net at the end of a diffusion is refused} -body {
     prim::mos_array array_test nmos {A G VSS} {{M1 M2}} {M1 {N1 G A} M2 {N2 G N1}} {{A} G}
 } -returnCodes error -result {array_test: inner net N2 needs a contact at the end of a diffusion}
 
+# strings
+
+test mirror-15 {a 1:2 mirror of strings of 2: stages from the drain, the diode string on G} -body {
+    prim::netlist_text [prim::mirror mirror_test nmos 2 -series 2]
+} -result {* mirror_test, written by prim::netlist from its layout description
+.subckt mirror_test G D1 S VSS
+XM1_1_1 D1 G m1_1_1 VSS sg13_lv_nmos w=1u l=2u ng=1
+XM1_1_2 m1_1_1 G S VSS sg13_lv_nmos w=1u l=2u ng=1
+XR_1_2 r_1_1 G S VSS sg13_lv_nmos w=1u l=2u ng=1
+XR_1_1 G G r_1_1 VSS sg13_lv_nmos w=1u l=2u ng=1
+XM1_2_1 D1 G m1_2_1 VSS sg13_lv_nmos w=1u l=2u ng=1
+XM1_2_2 m1_2_1 G S VSS sg13_lv_nmos w=1u l=2u ng=1
+XD1 VSS VSS VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+XD2 VSS VSS VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+.ends mirror_test
+}
+
+test mirror-16 {the tail mirror shape: strings of 16, two rows of output, diode, output} -body {
+    set desc [prim::mirror mirror_test nmos 2 -reference 2 -rows 2 -series 16]
+    set counts [unit_counts [prim::netlist_text $desc]]
+    list [dict get $counts G] [dict get $counts D1] [llength [lsearch -all -index 0 [dict get $desc places] nmos_unit]] \
+        [lmap row [row_leaves $desc] {llength $row}]
+} -result {2 4 96 {56 56}}
+
+test mirror-17 {strings that do not fill the rows evenly and a bad series length are refused} -body {
+    list [catch {prim::mirror m nmos 2 -rows 2 -series 4} one] $one [catch {prim::mirror m nmos 2 -series 0} two] $two
+} -result {1 {3 strings do not fill 2 rows evenly} 1 {-series must be a positive whole number, got "0"}}
+
+# narrow pull-up
+
+test stack-6 {a narrow pMOS stack: 0.15 um units, contact ends turned to face their unit} -body {
+    set desc [prim::stack stack_test pmos_narrow 3]
+    set places [lmap place [dict get $desc places] {
+        if {![string match pmos_narrow* [lindex $place 0]]} continue
+        set place
+    }]
+    list $places [lindex [split [prim::netlist_text $desc] \n] 2]
+} -result {{{pmos_narrow_dummy 0 0 0} {pmos_narrow_dummy 1120 0 0} {pmos_narrow_cont 320 0 0} {pmos_narrow_cont 1040 0 h} {pmos_narrow_unit 360 0 0} {pmos_narrow_unit 600 0 0} {pmos_narrow_unit 840 0 0}} {XM1 N1 G A VDD sg13_lv_pmos w=0.15u l=2u ng=1}}
+
+test stack-7 {narrow inner nodes are bare diffusion 0.15 um wide, level with the channel} -body {
+    lmap shape [lsearch -all -inline -index 0 [dict get [prim::stack stack_test pmos_narrow 3] paint] pdiff] {
+        lrange $shape 1 end
+    }
+} -result {{560 125 600 140} {800 125 840 140}}
+
+test array-2 {narrow units that would share a contact are refused} -body {
+    prim::mos_array array_test pmos_narrow {A B G VDD VSS} {{M1 M2}} {M1 {A G B} M2 {A G B}} {{A B} G}
+} -returnCodes error -result {array_test: pmos_narrow units cannot share the contact of net A}
+
+test array-3 {a break never falls at an inner net, even where it costs no more} -body {
+    list [prim::row_orient {{A n1} {B C} {n1 D}}] [prim::row_orient {{A n1} {B C} {n1 D}} {n1}]
+} -result {{{0 0 0} {1 1}} {{1 0 1} {1 1}}}
+
+test array-4 {an unknown device family is refused} -body {
+    prim::mos_array array_test nfet {A G VSS} {{M1}} {M1 {A G A}} {{A} G}
+} -returnCodes error -result {device type must be one of nmos, pmos, pmos_narrow, got "nfet"}
+
 cleanupTests

@@ -66,11 +66,16 @@ test pair-6 {halves of odd size turn the upper row through 180 degrees} -body {
 
 test pair-7 {every accepted count has coinciding index centroids, every refused one has none} -body {
     set bad {}
-    foreach rows {1 2} {
+    foreach rows {1 2 3 4} {
         for {set a 1} {$a <= 12} {incr a} {
             for {set b 1} {$b <= 12} {incr b} {
                 set refused [catch {prim::pair_rows $a $b $rows} arrangement]
-                set possible [expr {$rows == 1 ? !($a % 2 && $b % 2) : !($a % 2 || $b % 2)}]
+                if {$rows == 1} {
+                    set possible [expr {!($a % 2 && $b % 2)}]
+                } else {
+                    set possible [expr {$a % $rows == 0 && $b % $rows == 0
+                        && !(($a / $rows) % 2 && ($b / $rows) % 2 && $rows % 2)}]
+                }
                 if {$refused == $possible} {
                     lappend bad "$a:$b/$rows refused $refused"
                     continue
@@ -97,9 +102,10 @@ test pair-9 {an odd count has no two-row arrangement, in either place} -body {
     list [catch {prim::pair_rows 3 4 2} one] $one [catch {prim::pair_rows 4 3 2} two] $two
 } -result {1 {3:4 has no common centroid in two rows: each row needs half of A and half of B, so both counts must be even} 1 {4:3 has no common centroid in two rows: each row needs half of A and half of B, so both counts must be even}}
 
-test pair-10 {three rows are refused} -body {
-    prim::pair_rows 2 2 3
-} -returnCodes error -result {a pair has one or two rows, got "3"}
+test pair-10 {rows that do not share out the counts evenly are refused} -body {
+    list [catch {prim::pair_rows 2 2 3} one] $one [catch {prim::pair_rows 3 3 3} two] $two \
+        [catch {prim::pair_rows 2 2 0} three] $three
+} -result {1 {2:2 has no common centroid in 3 rows: each row needs the same share of A and of B, so both counts must divide by 3} 1 {3:3 has no common centroid in 3 rows: rows with an odd share of both A and B must pair off, so their number must be even} 1 {a pair has a whole number of rows, at least one, got "0"}}
 
 test pair-11 {a count that is not a positive whole number is refused} -body {
     list [catch {prim::pair_rows 0 2 1} one] $one [catch {prim::pair_rows 2 1.5 1} two] $two
@@ -189,5 +195,80 @@ test pair-21 {every port is labelled once} -body {
     set desc [prim::pair pair_test pmos 2 2]
     lsort [lmap label [dict get $desc labels] {lindex $label 0}]
 } -result {DA DB GA GB S VDD VSS}
+
+# strings
+
+test pair-22 {3:12 in three rows puts one A string in the middle of each row} -body {
+    rows_text [prim::pair_rows 3 12 3]
+} -result {BBABB BBABB BBABB}
+
+test pair-23 {96:3 in three rows puts the B string in the middle of each row, between 16 A each side} -body {
+    lmap row [prim::pair_rows 96 3 3] {
+        list [lsearch -all $row B] [llength $row]
+    }
+} -result {{16 33} {16 33} {16 33}}
+
+test pair-24 {strings of three: stages from the drain, inner nets of their own} -body {
+    prim::netlist_text [prim::pair pair_test nmos 1 2 -series 3]
+} -result {* pair_test, written by prim::netlist from its layout description
+.subckt pair_test DA DB GA GB S VSS
+XB_1_1 DB GB b_1_1 VSS sg13_lv_nmos w=1u l=2u ng=1
+XB_1_2 b_1_1 GB b_1_2 VSS sg13_lv_nmos w=1u l=2u ng=1
+XB_1_3 b_1_2 GB S VSS sg13_lv_nmos w=1u l=2u ng=1
+XA_1_3 a_1_2 GA S VSS sg13_lv_nmos w=1u l=2u ng=1
+XA_1_2 a_1_1 GA a_1_2 VSS sg13_lv_nmos w=1u l=2u ng=1
+XA_1_1 DA GA a_1_1 VSS sg13_lv_nmos w=1u l=2u ng=1
+XB_2_1 DB GB b_2_1 VSS sg13_lv_nmos w=1u l=2u ng=1
+XB_2_2 b_2_1 GB b_2_2 VSS sg13_lv_nmos w=1u l=2u ng=1
+XB_2_3 b_2_2 GB S VSS sg13_lv_nmos w=1u l=2u ng=1
+XD1 VSS VSS VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+XD2 VSS VSS VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+.ends pair_test
+}
+
+# middle nodes stay apart: each joins one stage to the next of its string
+test pair-25 {every inner net of the 3:12 pair of strings of 4 joins exactly two units} -body {
+    set desc [prim::pair pair_test nmos 3 12 -rows 3 -gates shared -sources separate -series 4]
+    set nets {}
+    foreach device [dict get $desc devices] {
+        lassign [lindex $device 2] drain gate source
+        if {$gate eq "G"} {
+            dict incr nets $drain
+            dict incr nets $source
+        }
+    }
+    set inner [dict filter $nets key {[ab]_*}]
+    list [dict size $inner] [lsort -unique [dict values $inner]] [dict get $nets DA] [dict get $nets DB] \
+        [dict get $nets SA] [dict get $nets SB]
+} -result {45 2 3 12 3 12}
+
+test pair-26 {units of string pairs sit mirror-symmetrically and line up from row to row} -body {
+    set bad {}
+    foreach {a b rows options} {3 12 3 {-gates shared -sources separate -series 4}
+                                96 3 3 {-series {1 4}} 3 8 1 {-series 4}} {
+        set units [unit_rows [prim::pair pair_test nmos $a $b -rows $rows {*}$options]]
+        set first [lindex $units 0]
+        set span [expr {[lindex $first 0] + [lindex $first end]}]
+        foreach row $units {
+            if {$row ne $first || [lmap x [lreverse $row] {expr {$span - $x}}] ne $row} {
+                lappend bad "$a:$b/$rows"
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test pair-27 {strings of unequal length in rows turned through 180 degrees are refused} -body {
+    prim::pair pair_test nmos 2 2 -rows 2 -series {1 4}
+} -returnCodes error -result {2:2 in 2 rows turns rows through 180 degrees, where strings of unequal length would not line up}
+
+test pair-28 {a series length that is not one or two positive whole numbers is refused} -body {
+    list [catch {prim::pair p nmos 2 2 -series 0} one] $one [catch {prim::pair p nmos 2 2 -series {1 2 3}} two] $two \
+        [catch {prim::pair p nmos 2 2 -series four} three] $three
+} -result {1 {-series must be one or two positive whole numbers, got "0"} 1 {-series must be one or two positive whole numbers, got "1 2 3"} 1 {-series must be one or two positive whole numbers, got "four"}}
+
+test pair-29 {equal strings swap A and B from row to row, unequal ones keep every row alike} -body {
+    list [rows_text [prim::pair_rows 4 4 2 1]] [rows_text [prim::pair_rows 4 4 2 0]]
+} -result {{ABBA BAAB} {ABBA ABBA}}
 
 cleanupTests

@@ -5,6 +5,7 @@ package require json
 namespace eval kit_lvs {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable workers 3
+    variable netgen netgen
     variable mos_models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?(meg|[afpnumkgt])?$}
 }
@@ -357,7 +358,8 @@ proc kit_lvs::write_cdl {spice cdl} {
 }
 
 # What the deck decided, from its own log and report. Returns the outcome
-# (match, mismatch or error) and what the deck said.
+# (match, mismatch or error) and what the deck said, and for a mismatch
+# whether the deck compared the top circuit at all.
 proc kit_lvs::decide {rundir base cell status} {
     set log [file join $rundir $base.log]
     set report [file join $rundir $base.lvsdb]
@@ -416,7 +418,7 @@ proc kit_lvs::decide {rundir base cell status} {
     if {[llength $messages]} {
         append said ": [join [lrange $messages 0 2] {; }]"
     }
-    return [list mismatch $said]
+    return [list mismatch $said $found]
 }
 
 # The cross-reference entry of the top cell in a .lvsdb report (long form):
@@ -517,7 +519,12 @@ proc kit_lvs::pending_rows {text} {
 
 # Only a mismatch that the deck decided can be a listed miss. A deck that
 # did not reach a verdict fails whatever the pending list says.
-proc kit_lvs::judge {cell outcome said rows} {
+#
+# second is the command of the netgen compare, given for every mismatch
+# where the deck compared the top circuit. A listed row then stands only
+# when netgen matches. It is empty only where the deck compared no circuit
+# (ring_odd), and there the row stands on the deck's word.
+proc kit_lvs::judge {cell outcome said rows {second {}}} {
     set listed [dict exists $rows $cell]
     switch -- $outcome {
         match {
@@ -527,10 +534,18 @@ proc kit_lvs::judge {cell outcome said rows} {
             return [list $cell pass $said]
         }
         mismatch {
-            if {$listed} {
-                return [list $cell miss "$said \[listed: [dict get $rows $cell]\]"]
+            if {!$listed} {
+                return [list $cell fail $said]
             }
-            return [list $cell fail $said]
+            set listing "$said \[listed: [dict get $rows $cell]\]"
+            if {$second eq ""} {
+                return [list $cell miss $listing]
+            }
+            lassign [{*}$second] verdict text
+            if {$verdict eq "match"} {
+                return [list $cell miss "$listing, netgen on the deck's extraction: $text"]
+            }
+            return [list $cell fail "$listing, but netgen on the deck's extraction does not match ($text)"]
         }
         error {
             if {$listed} {
@@ -540,6 +555,74 @@ proc kit_lvs::judge {cell outcome said rows} {
         }
     }
     error "unknown outcome $outcome of $cell"
+}
+
+# netgen's report as match or fail
+proc kit_lvs::netgen_verdict {path} {
+    if {![file exists $path]} {
+        return [list fail "no netgen report $path"]
+    }
+    set text [slurp $path]
+    if {[string trim $text] eq ""} {
+        return [list fail "the netgen report is empty"]
+    }
+    set finals [regexp -all -inline -line {^Final result: (.*)$} $text]
+    if {![llength $finals]} {
+        return [list fail "the netgen report has no final result"]
+    }
+    if {[llength $finals] > 2} {
+        return [list fail "the netgen report has [expr {[llength $finals] / 2}] final results"]
+    }
+    set final [string trim [lindex $finals 1]]
+    if {$final ne "Circuits match uniquely."} {
+        return [list fail "netgen: $final"]
+    }
+    if {[regexp -line {^Property errors were found\.} $text]} {
+        return [list fail "netgen: circuits match uniquely, but property errors were found"]
+    }
+    if {[regexp -line {^Netlists do not match\.} $text]} {
+        return [list fail "netgen: a match in the final result, but \"Netlists do not match.\" before it"]
+    }
+    return [list match "circuits match uniquely"]
+}
+
+# netgen on the deck's own extraction against the CDL copy. The deck
+# matches symmetric series strings by net names and device order (KLayout
+# issue 1921), so a listed mismatch of a compared circuit must pass here too.
+proc kit_lvs::netgen_compare {kit rundir base cell} {
+    variable netgen
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        return [list fail "PDK_ROOT is not set"]
+    }
+    set setup [file join $::env(PDK_ROOT) $kit libs.tech netgen ${kit}_setup.tcl]
+    if {![file exists $setup]} {
+        return [list fail "no netgen setup for kit $kit: $setup is missing"]
+    }
+    set program [auto_execok $netgen]
+    if {$program eq ""} {
+        return [list fail "no netgen program $netgen"]
+    }
+
+    set report [file join $rundir netgen.out]
+    set log [file join $rundir netgen.log]
+    file delete $report $log
+    set layout "[file join $rundir ${base}_extracted.cir] $cell"
+    set schematic "[file join $rundir $cell.cdl] $cell"
+    if {[catch {exec {*}$program -batch lvs $layout $schematic $setup $report >& $log} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {return [list fail "netgen ended with exit code [lindex $code 2]"]}
+            CHILDKILLED {return [list fail "netgen ended on signal [lindex $code 2]"]}
+            default {return [list fail "netgen could not start ($message)"]}
+        }
+    }
+
+    # netgen exits with 0 when it cannot read a cell, and writes no report
+    if {![file exists $report] && [file exists $log]} {
+        set lines [lsearch -all -inline -not -exact [split [string trim [slurp $log]] \n] ""]
+        return [list fail "no netgen report, netgen said \"[lindex $lines end]\""]
+    }
+    return [netgen_verdict $report]
 }
 
 # Rows for cells that no configuration lists
@@ -688,18 +771,24 @@ proc kit_lvs::check {configs pending out} {
                 dict set outcomes $name [list error $problem]
                 continue
             }
-            lappend jobs [dict create cell $name script $script gds $gds cdl $cdl rundir $rundir]
+            lappend jobs [dict create cell $name kit [dict get $description kit] \
+                script $script gds $gds cdl $cdl rundir $rundir]
         }
     }
     if {![llength $cells]} {
         error "no configuration lists a cell"
     }
 
+    set seconds {}
     foreach job [run_jobs $jobs] {
         dict with job {}
         # run_lvs.py names its log and report after the GDS, up to the first dot
         set base [lindex [split [file tail $gds] .] 0]
-        dict set outcomes $cell [decide $rundir $base $cell $status]
+        lassign [decide $rundir $base $cell $status] outcome said compared
+        dict set outcomes $cell [list $outcome $said]
+        if {$outcome eq "mismatch" && $compared} {
+            dict set seconds $cell [list kit_lvs::netgen_compare $kit $rundir $base $cell]
+        }
     }
     set unbuilt [regexp -line {^unbuilt:check:kit_lvs\s+\S} [slurp [project_path $pending]]]
     foreach cell $cells {
@@ -710,7 +799,11 @@ proc kit_lvs::check {configs pending out} {
                 : [list $cell fail "$said, and signoff/pending has no unbuilt:check:kit_lvs row"]}]
             continue
         }
-        lappend results [judge $cell $outcome $said $rows]
+        set second {}
+        if {[dict exists $seconds $cell]} {
+            set second [dict get $seconds $cell]
+        }
+        lappend results [judge $cell $outcome $said $rows $second]
     }
     return [concat $results [stale_rows $rows $cells] $notes]
 }
