@@ -20,8 +20,8 @@ namespace eval prim {
 # other breaks. Returns the orientation flags (1 = drain on the right) and,
 # per gap, 1 where the diffusion breaks.
 proc prim::row_orient {pairs {inner {}}} {
-    set barred [expr {[llength $pairs] + 1}]
     set count [llength $pairs]
+    set barred [expr {$count + 1}]
     set costs [list [list 0 0]]
     set back {}
     for {set i 1} {$i < $count} {incr i} {

@@ -137,17 +137,22 @@ proc prim::geometry::channel_nets {path mag} {
 # that net is bare diffusion with no label, the inner node of a series
 # string, so a string counts with every stage. A net with a contact is a
 # terminal, labelled or not, and the walk stops there.
-# Returns {groups both left misses}: groups maps each drain to its
-# devices' rects, both lists the outlines of devices that two drains
-# reach, left counts the devices that none reaches.
+# Returns {groups left misses}: groups maps each drain to its devices'
+# rects, left counts the devices that no drain reaches, and misses holds
+# the drains that share a net and the devices that two drains reach.
 proc prim::geometry::drain_groups {layout drains} {
     set named [dict get $layout named]
     set reach [dict get $layout reach]
     set devices [dict get $layout devices]
     set misses {}
 
-    set labelled [lsort -unique [concat {*}[dict values $named]]]
-    set bare [dict get $layout bare]
+    set inner [dict create]
+    foreach net [dict get $layout bare] {
+        dict set inner $net 1
+    }
+    foreach net [concat {*}[dict values $named]] {
+        dict unset inner $net
+    }
     set start [dict create]
     foreach name $drains {
         dict set start $name [lsort -unique [dict get $named $name]]
@@ -194,7 +199,7 @@ proc prim::geometry::drain_groups {layout drains} {
                 }
                 dict lappend owners $device $name
                 foreach other [lindex $reach $device] {
-                    if {$other ni $bare || $other in $labelled || [dict exists $seen $other]} {
+                    if {![dict exists $inner $other] || [dict exists $seen $other]} {
                         continue
                     }
                     dict set seen $other 1
