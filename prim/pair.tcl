@@ -108,13 +108,17 @@ proc prim::pair {name type a b args} {
         dict set options $key $value
     }
     set series [dict get $options -series]
+    set bad [expr {[llength $series] ni {1 2}}]
+    foreach length $series {
+        if {![string is integer -strict $length] || $length < 1} {
+            set bad 1
+        }
+    }
+    if {$bad} {
+        error "-series must be one or two positive whole numbers, got \"$series\""
+    }
     if {[llength $series] == 1} {
         lappend series $series
-    }
-    foreach length $series {
-        if {[llength $series] != 2 || ![string is integer -strict $length] || $length < 1} {
-            error "-series must be one or two positive whole numbers, got \"[dict get $options -series]\""
-        }
     }
 
     # strings of unequal length would not line up if rows swapped A and B

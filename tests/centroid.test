@@ -26,17 +26,25 @@ proc spill {name text} {
     return $path
 }
 
-# the centroid check as the command line runs it: exit code and output,
+# a geometry check as the command line runs it: exit code and output,
 # without the line exec adds on a nonzero exit
-proc centroid_cli {path} {
+proc geometry_cli {check path} {
     global root
-    set status [catch {exec tclsh [file join $root prim geometry.tcl] centroid $path 2>@1} output options]
+    set status [catch {exec tclsh [file join $root prim geometry.tcl] $check $path 2>@1} output options]
     set code 0
     if {$status} {
         set code [lindex [dict get $options -errorcode] 2]
         regsub {\nchild process exited abnormally$} $output "" output
     }
     return [list $code $output]
+}
+
+proc centroid_cli {path} {
+    geometry_cli centroid $path
+}
+
+proc mirror_cli {path} {
+    geometry_cli mirror $path
 }
 
 proc case {name} {
@@ -347,18 +355,6 @@ test centroid-file-11 {overlapping channels fail} -body {
 } -match glob -result {2 {*nmos channels overlap at*}}
 
 # string pairs and mirrors
-
-# the mirror form as the command line runs it
-proc mirror_cli {path} {
-    global root
-    set status [catch {exec tclsh [file join $root prim geometry.tcl] mirror $path 2>@1} output options]
-    set code 0
-    if {$status} {
-        set code [lindex [dict get $options -errorcode] 2]
-        regsub {\nchild process exited abnormally$} $output "" output
-    }
-    return [list $code $output]
-}
 
 # the cases of tests/cases/centroid_strings_instances.tcl, drawn by Magic
 # into scratch on first use

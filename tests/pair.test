@@ -264,8 +264,8 @@ test pair-27 {strings of unequal length in rows turned through 180 degrees are r
 
 test pair-28 {a series length that is not one or two positive whole numbers is refused} -body {
     list [catch {prim::pair p nmos 2 2 -series 0} one] $one [catch {prim::pair p nmos 2 2 -series {1 2 3}} two] $two \
-        [catch {prim::pair p nmos 2 2 -series four} three] $three
-} -result {1 {-series must be one or two positive whole numbers, got "0"} 1 {-series must be one or two positive whole numbers, got "1 2 3"} 1 {-series must be one or two positive whole numbers, got "four"}}
+        [catch {prim::pair p nmos 2 2 -series four} three] $three [catch {prim::pair p nmos 2 2 -series {}} four] $four
+} -result {1 {-series must be one or two positive whole numbers, got "0"} 1 {-series must be one or two positive whole numbers, got "1 2 3"} 1 {-series must be one or two positive whole numbers, got "four"} 1 {-series must be one or two positive whole numbers, got ""}}
 
 test pair-29 {equal strings swap A and B from row to row, unequal ones keep every row alike} -body {
     list [rows_text [prim::pair_rows 4 4 2 1]] [rows_text [prim::pair_rows 4 4 2 0]]

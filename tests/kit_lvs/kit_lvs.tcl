@@ -609,12 +609,7 @@ proc kit_lvs::netgen_compare {kit rundir base cell} {
     set layout "[file join $rundir ${base}_extracted.cir] $cell"
     set schematic "[file join $rundir $cell.cdl] $cell"
     if {[catch {exec {*}$program -batch lvs $layout $schematic $setup $report >& $log} message options]} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS {return [list fail "netgen ended with exit code [lindex $code 2]"]}
-            CHILDKILLED {return [list fail "netgen ended on signal [lindex $code 2]"]}
-            default {return [list fail "netgen could not start ($message)"]}
-        }
+        return [list fail "netgen [ended $message $options]"]
     }
 
     # netgen exits with 0 when it cannot read a cell, and writes no report
@@ -697,6 +692,16 @@ proc kit_lvs::start_job {job} {
     incr running
 }
 
+# how a child process that failed came to its end
+proc kit_lvs::ended {message options} {
+    set code [dict get $options -errorcode]
+    switch -- [lindex $code 0] {
+        CHILDSTATUS {return "ended with exit code [lindex $code 2]"}
+        CHILDKILLED {return "ended on signal [lindex $code 2]"}
+    }
+    return "ended with an error ($message)"
+}
+
 proc kit_lvs::collect {job channel console} {
     variable running
     variable finished
@@ -709,12 +714,7 @@ proc kit_lvs::collect {job channel console} {
     fconfigure $channel -blocking 1
     set status 0
     if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS {set status "ended with exit code [lindex $code 2]"}
-            CHILDKILLED {set status "ended on signal [lindex $code 2]"}
-            default {set status "ended with an error ($message)"}
-        }
+        set status [ended $message $options]
     }
     close $console
     dict set job status $status
