@@ -194,6 +194,10 @@ signoff/vref.toml.
        each netlist. nmos_unit_ring, pmos_unit_ring, nmos_four_ring,
        npn_single and npn_1to8 match. ring_odd holds no device, which the
        deck cannot compare, and is listed as miss:kit_lvs:ring_odd (tool:).
+       The deck runs in deep mode, and the string cells of the pairs and
+       mirrors are compared as subcircuits; a string instance with its
+       gate on another net and a string subcircuit one unit short are
+       still mismatches (kit_lvs-strings-2 and -3).
        The simulation netlist's X lines were the cause of the first probe's
        mismatch, because the deck reads them as no device. The reference has
        no layout yet, so the stand-in prints it as a miss under
@@ -433,9 +437,8 @@ concerns is built.
        the edge, failing by 57.6 µm) and the mirror form's cases just past
        and just inside 1 nm and with a missing, truncated or garbled file.
        The mirror_centroid fault is caught by the mirror form. The kit's
-       KLayout deck matches pair_96to3_centre_nmos and
-       stack_48_narrow_pmos. On the other two it fails to resolve the
-       symmetric strings, and netgen on the deck's own extraction matches
-       in its place (miss:kit_lvs rows, doc/kit_lvs.rst). The check on
-       every array of the reference is not built yet
-       (unbuilt:vref:layout).
+       KLayout deck matches all four, with each string drawn as a cell of
+       its own and compared as a subcircuit (doc/kit_lvs.rst); the
+       centroid and mirror figures and the areas stayed as they were
+       (tests/string.test, string-10). The check on every array of the
+       reference is not built yet (unbuilt:vref:layout).

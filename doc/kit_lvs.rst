@@ -11,7 +11,11 @@ The runner is ``tests/kit_lvs/run.tcl``, and it can also be run alone::
 The cells and their files come from the configuration's ``[library]`` and
 ``[[cell]]`` entries, and the kit from its ``kit`` key. Each cell gets its own
 run folder ``build/kit_lvs/CELL``, which is emptied first, and at most three
-deck runs go at once.
+deck runs go at once. The deck runs in its deep mode (``--run_mode=deep``),
+which keeps the cell hierarchy of the layout, so that a string of units
+drawn as a cell of its own is compared once, as a subcircuit (see Strings
+below). In its default flat mode the layout is flattened before the
+compare, whatever its cells.
 
 What the deck is given
 ----------------------
@@ -22,27 +26,33 @@ CELL. This is Magic's GDS after ``prims/npn_layers.py``. Magic's own GDS in
 no npn13G2 in it.
 
 The netlist is a CDL copy of ``build/spice/CELL.spice``, written into the
-run folder as ``CELL.cdl``. The simulation netlist keeps its X lines and its
-dummies. The deck's reader takes no X line for a kit device (it reads a
-schematic without a single device), so the copy turns them into M and Q
-elements:
+run folder as ``CELL.cdl``. The simulation netlist keeps its X lines. The
+deck's reader takes no X line for a kit device (it reads a schematic
+without a single device), so the copy turns them into M and Q elements and
+keeps the instances of subcircuits, the string cells among them, as X
+lines:
 
 ========================================================  ====================================================================
 simulation netlist                                        CDL copy
 ========================================================  ====================================================================
 ``XM1 D G S VSS sg13_lv_nmos w=1u l=2u ng=1``             ``M1 D G S VSS sg13_lv_nmos W=1u L=2u``
-``XMD1 VSS VSS VSS VSS sg13_lv_nmos w=1u l=2u ng=1``      left out
+``XMD1 VSS VSS VSS VSS sg13_lv_nmos w=1u l=2u ng=1``      ``MD1 VSS VSS VSS VSS sg13_lv_nmos W=1u L=2u``
 ``XQ1_1 C1 B1 E1 VSS npn13G2 Nx=1``                       ``Q1_1 C1 B1 E1 VSS npn13G2 le=900e-9 we=70.0n Nx=1 m=1``
+``XA_2 DA G SA VSS nmos_string4``                         ``XA_2 DA G SA VSS nmos_string4``
 ========================================================  ====================================================================
 
-A device whose terminals all sit on one net is left out, because the deck
-purges such devices from the extracted netlist only (``purge_devices`` in its
-``rfmos_model_mapping.lvs``). The npn13G2 emitter is fixed at 0.07 µm ×
+The dummies stay in the copy. The deck purges a device whose terminals all
+sit on one net from the extracted netlist only (``purge_devices`` in its
+``rfmos_model_mapping.lvs``), but in deep mode it extracts a dummy inside
+its leaf, where the body is a pin of its own, so the dummy is not seen as
+shorted and reaches the compare. In flat mode the same dummies were purged,
+and the copy left them out. The npn13G2 emitter is fixed at 0.07 µm ×
 0.9 µm, and the deck compares ``le`` and ``we``, so both are written. Any
 other device, parameter or line is refused with its line number, and the
 cell fails.
 
-The deck runs with its default options, which compare the ports strictly.
+The deck runs with its default options otherwise, which compare the ports
+strictly.
 
 Results
 -------
@@ -52,7 +62,10 @@ The verdict is read from KLayout's own log (``CELL.log``) and report
 exits with 0, the log holds exactly one verdict, "Congratulations! Netlists
 match.", followed by its closing run time line, and the report's
 cross-reference marks the top cell as matched. The log's "Netlists don't
-match" with a report that agrees is a mismatch. Anything else fails: a deck
+match" with a report that agrees is a mismatch. The report is read for
+every circuit that the deck compared, so a string cell that does not match
+makes the cell a mismatch even where the top circuit itself is paired, and
+the subcircuit is named with what did not match in it. Anything else fails: a deck
 that cannot start or exits non-zero, a missing log or report, a log or
 report that is cut short or cannot be read, or a log and report that
 disagree. Note that ``run_lvs.py`` exits with 0 on a mismatch, and its
@@ -81,14 +94,17 @@ npn_1to8         npn13G2 with m = 1 (Q1) and m = 8 (Q8)        match
 
 The instances at the reference's string shapes gave:
 
-========================  ======================================  ====================================================
-cell                      extracted by the deck                   result
-========================  ======================================  ====================================================
-pair_3to12_strings_nmos   60 sg13_lv_nmos, W = 1 µm, L = 2 µm     Netlists don't match (ambiguous nets), netgen: match
-pair_96to3_centre_nmos    A merged to W = 96 µm, B as 12 units    match
-mirror_1to2_strings_nmos  96 sg13_lv_nmos in 6 strings of 16      Netlists don't match (ambiguous nets), netgen: match
-stack_48_narrow_pmos      48 sg13_lv_pmos, W = 0.15 µm, L = 2 µm  match
-========================  ======================================  ====================================================
+========================  ===================================================  =======
+cell                      extracted by the deck                                result
+========================  ===================================================  =======
+pair_3to12_strings_nmos   3 nmos_string4 (A), 6 nmos_strings_4_4 (B)           match
+pair_96to3_centre_nmos    A merged to W = 96 µm, B as 3 nmos_string4           match
+mirror_1to2_strings_nmos  6 nmos_string16                                      match
+stack_48_narrow_pmos      48 sg13_lv_pmos, W = 0.15 µm, L = 2 µm               match
+========================  ===================================================  =======
+
+Both tables come from ``make kit_lvs`` at this page's last change, run on
+2026-12-25.
 
 In pmos_unit_ring the VSS port of the p-tap ring reaches no device, and the
 deck drops it on both sides, so that port is not compared.
@@ -101,26 +117,59 @@ given, the same cell matched, with the warning that the layout circuit has
 no pins. The ring check and a Magic extraction of one VSS net stand in for
 it, as they do for signoff's lvs.
 
+Strings
+-------
+
+Until the strings were drawn as cells, pair_3to12_strings_nmos (3 strings
+of 4 units against 12) and mirror_1to2_strings_nmos (2 strings of 16
+against 4) failed in the deck with "Netlists don't match" and messages
+such as "Matching nets $41 vs. A_1_2 from an ambiguous group of nets". The
+deck's flat extraction was topologically the CDL copy, and KLayout resolves
+the middle nodes of symmetric parallel strings by their names and order
+(KLayout issue 1921, "unexpected LVS fail (with ambiguous matching
+warnings)", still open). Both cells were listed with 'tool:' rows and
+netgen stood in.
+
+Each string is now a cell of its own (see the note on primitives), written
+as a subcircuit of the same name, and the deck compares the string once and
+the array by hierarchy, where no middle node is left. Three things had to
+hold for that, each found by a run of the deck on pair_3to12_strings_nmos:
+
+* Deep mode. In flat mode the string cells are flattened with everything
+  else and the compare fails as before.
+* Strings that share a contact are one cell. With every string in a cell of
+  its own, two neighbours that share a contact both hold it, and the deck
+  built all 60 devices in the top circuit, the strings that shared nothing
+  as well. The run of strings that share contacts is therefore one cell
+  (nmos_strings_4_4 for the B strings on both sides of each A string).
+* One gate inside the cell. Without the metal1 bar over the gate pads each
+  unit's gate is joined only by the metal2 track in the array, and the deck
+  gave nmos_string4 a pin for every gate.
+
+The labels inside a string cell name its contacts and gate in the
+extraction (D, G and S, or C0 to Ck and G1 to Gk), the ports of the
+subcircuit. A string is symmetric end to end, and the names keep the deck
+from pairing its D with the schematic's S.
+
+The hierarchical compare still catches a wrong netlist. tests/kit_lvs.test
+runs the deck on pair_3to12_strings_nmos as built against two cases.
+tests/cases/kit_lvs_strings_gate.spice puts the gate of string A_2 on DA,
+and the deck reports "Netlists don't match (paired, not matching: 2 nets, 1
+subcircuit)". In tests/cases/kit_lvs_strings_short.spice the string
+subcircuit nmos_string4 holds 3 units against the 4 drawn, and the deck
+pairs the top circuit but not the string, which the stand-in reports as
+"Netlists don't match; in subcircuit nmos_string4 (layout only: 1 net, 1
+device; paired, not matching: 2 nets, 1 device)". Both fail, and both still
+fail with a miss:kit_lvs row for the cell, because netgen on the deck's
+extraction does not match them either. A test holds each case to the built
+netlist but for its faulty lines, so that it cannot go stale unnoticed.
+
 Second compare with netgen
 --------------------------
 
-Two cells are built from parallel strings of series units.
-pair_3to12_strings_nmos has 3 strings of 4 units against 12 strings of 4,
-and mirror_1to2_strings_nmos has 2 against 4 strings of 16. The deck reports
-"Netlists don't match" on both, with messages such as "Matching nets $41
-vs. A_1_2 from an ambiguous group of nets". Its own extracted netlist
-(``CELL_extracted.cir`` in the run folder) is nevertheless topologically
-identical to the CDL copy. A graph-isomorphism check finds them identical,
-and KLayout's NetlistComparer passes or fails the same pair depending only
-on the net names and the device order. The fault lies in how KLayout
-resolves ambiguous nets in symmetric series strings, reported as KLayout
-issue 1921, "unexpected LVS fail (with ambiguous matching warnings)", which
-is still open.
-
-Both cells are listed on signoff/pending with a reason starting with
-"tool:", but the deck's word alone is not taken for them. For a listed
-mismatch where the deck compared the top circuit, we run netgen on the
-deck's extraction against the CDL copy, with the kit's netgen setup::
+For a listed mismatch where the deck compared the top circuit, we run
+netgen on the deck's own extraction (``CELL_extracted.cir`` in the run
+folder) against the CDL copy, with the kit's netgen setup::
 
     netgen -batch lvs "RUNDIR/CELL_extracted.cir CELL" "RUNDIR/CELL.cdl CELL" \
         $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl RUNDIR/netgen.out
@@ -138,15 +187,16 @@ and then writes no report.
 
 The second compare never runs for an unlisted mismatch, which fails as
 before. It does not run for ring_odd either, because there the deck
-compared no circuit and the row stands as described above. On
-signoff/prims.toml netgen matched both string cells uniquely, with 60 and 96
-devices on each side.
+compared no circuit and the row stands as described above. No cell of
+signoff/prims.toml is listed for it now. It stays for any cell whose
+string shape the deck cannot compare, which the reference's arrays may
+bring.
 
 Why the simulation netlist does not match
 -----------------------------------------
 
-A first probe handed the deck the same GDS and netlist that signoff's lvs
-passes, and the deck reported a mismatch. The cause is the netlist form.
+A first probe, in flat mode, handed the deck the same GDS and netlist that
+signoff's lvs passes, and the deck reported a mismatch. The cause is the netlist form.
 This run shows it::
 
     $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py \

@@ -34,7 +34,8 @@ nMOS, and for pMOS an n-well ring on VDD with a p-tap ring around it.
 The netlist comes from the same description, one X line per finger
 (XA1, XA2, ... for device A, XM1_1, ... where the name ends in a digit, and
 the bare name for a device of one unit) and one per dummy (XD1, ...), with
-every terminal of a dummy on the rail.
+every terminal of a dummy on the rail. A string of units is one instance
+of its own cell (see Strings below).
 
 Besides the two unit fingers there is a narrow pMOS family (W = 0.15 µm,
 L = 2 µm) for the start-up pull-up. Its contact end widens the diffusion
@@ -51,18 +52,55 @@ raises their density without a longer unit. The pair and mirror
 generators take a series length (``-series N``). Each unit of the
 arrangement then becomes a string of N slots next to each other in one
 row, joined by bare diffusion 0.4 µm long, with contacts only at its two
-ends. The string's stages are named from the drain end, NAME_J_1 to
-NAME_J_N for string J, counted from the bottom row, and the node between
-stages K and K + 1 is the net name_J_K (lower case). Each string is turned
-so that it shares an end contact with its neighbour where their nets
-allow it, and a break of the diffusion never falls inside a string.
+ends. Each string is turned so that it shares an end contact with its
+neighbour where their nets allow it, and a break of the diffusion never
+falls inside a string.
+
+A string is drawn as a cell of its own, ``prim::string_cell``. The cell
+nmos_string4, for example, holds a contact, four units with bare diffusion
+between them and the closing contact, so every diffusion of its four
+devices lies inside it. One metal1 bar over the four gate pads joins the
+gates inside the cell, and the labels D, G and S name its contacts and its
+gate. A string placed the other way round is the same cell mirrored, which
+draws the same shapes because the cell is symmetric about its middle. The cell is written
+as a subcircuit of its own name, with the ports D G S B and its stages M1
+to MN from the drain::
+
+    .subckt nmos_string4 D G S B
+    XM1 D G n1 B sg13_lv_nmos w=1u l=2u ng=1
+    ...
+    XM4 n3 G S B sg13_lv_nmos w=1u l=2u ng=1
+    .ends nmos_string4
+
+and the array holds one instance per string, named after its device and
+its number J, counted from the bottom row (``XA_2 DA G SA VSS
+nmos_string4``). Strings that share a contact in a row are drawn as one
+cell instead, because the kit's KLayout deck builds each device in the
+lowest cell that holds all of its diffusion (see the note on the kit LVS
+stand-in). Two strings of 4 with a contact between them are the cell
+nmos_strings_4_4, whose ports are the contacts C0, C1 and C2 from the
+left, the gates G1 and G2 and the body B, and whose instance is named after
+both strings (``XB_1_B_2 SB DB SB G G VSS nmos_strings_4_4``). Single units,
+dummies and the long-L stacks stay flat in the array. Within a row the
+array checks that every string sits in consecutive slots in order from one
+end and has one gate, and refuses it otherwise.
+
+Apart from the gate bars, the cells draw exactly the shapes of the flat
+arrays they replaced. Flattened and compared shape by shape with the
+layouts of 6907ee6, pair_3to12_strings_nmos,
+mirror_1to2_strings_nmos and pair_96to3_centre_nmos differ only by their
+15, 6 and 3 gate bars, and pair_2d_nmos and stack_48_narrow_pmos not at
+all. ``signoff run signoff/prims.toml`` gave the same areas as before for
+every instance (tables below), and the centroid and mirror figures are
+unchanged. tests/string.test holds the areas and centroids of the four
+string instances to those figures.
 
 The middle nodes of parallel strings stay apart. No strap joins them,
-and the generated netlist writes every string with nodes of its own, as
-drawn, so LVS compares every stage. The reference's netlist must do the
-same for each array drawn this way. Its folded form joins the middle nodes
-of parallel strings (one instance of COUNT fingers per stage), so an array
-whose strings are drawn apart has to be written unfolded there.
+and every string has nodes of its own inside its cell, as drawn, so LVS
+compares every stage. The reference's netlist must do the same for each
+array drawn this way. Its folded form joins the middle nodes of parallel
+strings (one instance of COUNT fingers per stage), so an array whose
+strings are drawn apart has to be written unfolded there.
 
 Common-centroid pairs
 ---------------------
@@ -305,14 +343,18 @@ Dummy check
 -----------
 
 ``tclsh prim/geometry.tcl dummies FILE.mag`` reads the placements of the
-generated layout. Every use of a unit, contact or dummy leaf belongs to a
-device row, and leaves whose boxes overlap in y form one row. A row passes
+generated layout, and opens every string cell down to the leaves it places,
+so a string's units and contacts count in their row as if drawn flat. Every
+use of a unit, contact or dummy leaf belongs to a device row, and leaves
+whose boxes overlap in y form one row. A row passes
 when its leftmost and its rightmost leaf are dummy leaves, and every leaf
 that shares such an edge must be a dummy as well. A miss prints a line that
 starts with ``dummy missing`` and names the row and the leaf at its end.
-The check exits with 2 on a layout that has no MOS row, on a cell it does
-not know and on a file it cannot read, because a check that judges nothing
-must not pass.
+The check exits with 2 on a layout that has no MOS row, on a cell that
+places no cells and is no leaf it knows, and on a file it cannot read, a
+string cell's among them, because a check that judges nothing must not
+pass. The ring check opens the string cells the same way, so every unit
+inside one must lie within the ring.
 
 We need it because neither sign-off check sees a lost dummy. signoff's LVS
 drops shorted dummies from both netlists, and the kit's DRC asks for no

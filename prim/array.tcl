@@ -70,9 +70,11 @@ proc prim::row_orient {pairs {inner {}}} {
 # NAME_J_1 (drain end) to NAME_J_LENGTH, string J counted from the bottom
 # row, joined by inner nets that no other string shares. Each string is
 # turned so that it shares a contact with its neighbours where it can.
-# Returns {slot_rows devices}.
+# Returns {slot_rows devices strings}, strings giving each stage as
+# {string stage length} with the string named NAME_J.
 proc prim::string_rows {rows terminals lengths} {
     set devices [dict create]
+    set strings [dict create]
     set slot_rows {}
     set counts [dict create]
     foreach row $rows {
@@ -97,6 +99,7 @@ proc prim::string_rows {rows terminals lengths} {
             for {set k 1} {$k <= $length} {incr k} {
                 set lower [expr {$k == $length ? $source : "[string tolower $device]_${j}_$k"}]
                 dict set devices ${device}_${j}_$k [list $upper $gate $lower]
+                dict set strings ${device}_${j}_$k [list ${device}_$j $k $length]
                 lappend stages ${device}_${j}_$k
                 set upper $lower
             }
@@ -104,7 +107,92 @@ proc prim::string_rows {rows terminals lengths} {
         }
         lappend slot_rows $slots
     }
-    return [list $slot_rows $devices]
+    return [list $slot_rows $devices $strings]
+}
+
+# The strings of one row as {first last string orient}, slots counted from
+# 0 at the left. Every stage of a string must sit in one run of slots, in
+# order from either end, turned the way the string's cell is placed.
+proc prim::row_strings {name row turns strings} {
+    set out {}
+    set i 0
+    set count [llength $row]
+    while {$i < $count} {
+        set device [lindex $row $i]
+        if {![dict exists $strings $device]} {
+            incr i
+            continue
+        }
+        lassign [dict get $strings $device] string - length
+        set last [expr {$i + $length - 1}]
+        set stages [lmap slot [lrange $row $i $last] {
+            if {![dict exists $strings $slot] || [lindex [dict get $strings $slot] 0] ne $string} {
+                break
+            }
+            lindex [dict get $strings $slot] 1
+        }]
+        set rising {}
+        for {set k 1} {$k <= $length} {incr k} {
+            lappend rising $k
+        }
+        if {$stages eq $rising} {
+            set orient 0
+        } elseif {$stages eq [lreverse $rising]} {
+            set orient h
+        } else {
+            error "$name: string $string does not sit in $length slots side by side, in order"
+        }
+        set want [expr {$orient eq "h"}]
+        foreach turn [lrange $turns $i $last] {
+            if {$turn != $want} {
+                error "$name: a stage of string $string is turned against its string"
+            }
+        }
+        lappend out [list $i $last $string $orient]
+        set i [expr {$last + 1}]
+    }
+    return $out
+}
+
+# One instance of the cell of a run of strings, with its nets from the
+# stages' terminals; a run is {first last string orient} for every string.
+proc prim::string_instance {descVar type rail row devices run} {
+    upvar 1 $descVar desc
+    set name [dict get $desc name]
+    set lengths {}
+    set ends {}
+    set gates {}
+    set names {}
+    foreach group $run {
+        lassign $group first last string orient
+        set stages [lrange $row $first $last]
+        if {$orient eq "h"} {
+            set stages [lreverse $stages]
+        }
+        set gate [lsort -unique [lmap stage $stages {lindex [dict get $devices $stage] 1}]]
+        if {[llength $gate] != 1} {
+            error "$name: the stages of string $string have the gates $gate"
+        }
+        set drain [lindex [dict get $devices [lindex $stages 0]] 0]
+        set source [lindex [dict get $devices [lindex $stages end]] 2]
+        lappend ends [expr {$orient eq "h" ? [list $source $drain] : [list $drain $source]}]
+        lappend gates $gate
+        lappend lengths [llength $stages]
+        lappend names $string
+    }
+    set cell [string_cell $type $lengths]
+    if {[llength $run] == 1} {
+        instance desc $string $cell [list $drain $gate $source $rail]
+        return
+    }
+    set contacts [list [lindex $ends 0 0]]
+    foreach end $ends next [lrange $ends 1 end] {
+        if {$next ne "" && [lindex $end 1] ne [lindex $next 0]} {
+            error "$name: strings [join $names {, }] share a contact of two nets"
+        }
+        lappend contacts [lindex $end 1]
+    }
+    instance desc [join $names _] $cell [concat $contacts $gates $rail]
 }
 
 # name type ports: as for any description
@@ -112,7 +200,9 @@ proc prim::string_rows {rows terminals lengths} {
 # devices: device -> {drain gate source}
 # tracks: {below above}, the net lists of the tracks under and over a row,
 # nearest the row first
-proc prim::mos_array {name type ports rows devices tracks} {
+# strings: stage -> {string stage length}, as string_rows gives it; the
+# stages of each string are placed as one string cell
+proc prim::mos_array {name type ports rows devices tracks {strings {}}} {
     variable unit_um
     variable track_pitch
     variable row_clearance
@@ -187,6 +277,7 @@ proc prim::mos_array {name type ports rows devices tracks} {
     set desc [new $name $ports]
     set track_y [dict create]
     set row_y {}
+    set row_runs {}
     set y 0
     for {set r 0} {$r < [llength $rows]} {incr r} {
         set y [expr {$r * $row_height}]
@@ -197,6 +288,34 @@ proc prim::mos_array {name type ports rows devices tracks} {
         place desc [dict get $family dummy] 0 $y
         place desc [dict get $family dummy] $row_end $y
 
+        # string cells, each from its first contact to its last; strings
+        # that share a contact go into one cell
+        set runs {}
+        foreach group [row_strings $name $row $row_turns $strings] {
+            set first [lindex $group 0]
+            set before [lindex $runs end end 1]
+            if {[llength $runs] && $first == $before + 1 && ![lindex $breaks $before]} {
+                lset runs end [linsert [lindex $runs end] end $group]
+            } else {
+                lappend runs [list $group]
+            }
+        }
+        lappend row_runs $runs
+        set spans {}
+        set in_string [dict create]
+        foreach run $runs {
+            set lengths [lmap group $run {expr {[lindex $group 1] - [lindex $group 0] + 1}}]
+            set cell [string_cell $type $lengths]
+            set x1 [expr {[lindex $unit_x [lindex $run 0 0]] - 40}]
+            set orient [expr {[llength $run] == 1 ? [lindex $run 0 3] : 0}]
+            place desc [dict get $cell name] $x1 $y $orient
+            dict set desc cells [dict get $cell name] $cell
+            lappend spans [list $x1 [expr {[lindex $unit_x [lindex $run end 1]] + 240}]]
+            for {set i [lindex $run 0 0]} {$i <= [lindex $run end 1]} {incr i} {
+                dict set in_string $i 1
+            }
+        }
+
         # contacts, each dropped to its net's track below; a net inside a
         # series chain gets bare diffusion instead
         foreach contact $contacts {
@@ -204,11 +323,20 @@ proc prim::mos_array {name type ports rows devices tracks} {
             set turn [lindex $row_turns $slot]
             lassign [dict get $devices [lindex $row $slot]] drain - source
             set net [expr {($side eq "right") == $turn ? $drain : $source}]
+            set covered 0
+            foreach span $spans {
+                lassign $span x1 x2
+                if {$cx >= $x1 && $cx + 40 <= $x2} {
+                    set covered 1
+                }
+            }
             if {$net ni $ports} {
                 if {$side eq "left" || $slot == $columns - 1 || [lindex $breaks $slot]} {
                     error "$name: inner net $net needs a contact at the end of a diffusion"
                 }
-                paint desc $diffusion $cx [expr {$y + $channel_bottom}] [expr {$cx + 40}] [expr {$y + $channel_top}]
+                if {!$covered} {
+                    paint desc $diffusion $cx [expr {$y + $channel_bottom}] [expr {$cx + 40}] [expr {$y + $channel_top}]
+                }
                 continue
             }
             set orient 0
@@ -223,7 +351,9 @@ proc prim::mos_array {name type ports rows devices tracks} {
                 error "$name: net $net has no track below the row"
             }
             set ty [expr {$y - 40 - $track_pitch * $k}]
-            place desc [dict get $family cont] $cx $y $orient
+            if {!$covered} {
+                place desc [dict get $family cont] $cx $y $orient
+            }
             if {$k > 0} {
                 paint desc metal1 [expr {$cx + 12}] [expr {$ty + 40}] [expr {$cx + 28}] $y
             }
@@ -240,7 +370,9 @@ proc prim::mos_array {name type ports rows devices tracks} {
                 error "$name: net $gate has no track above the row"
             }
             set ty [expr {$y + 200 + $track_pitch * $k}]
-            place desc [dict get $family unit] $ux $y
+            if {![dict exists $in_string $i]} {
+                place desc [dict get $family unit] $ux $y
+            }
             if {$k > 0} {
                 paint desc metal1 [expr {$ux + 92}] [expr {$y + 200}] [expr {$ux + 108}] $ty
             }
@@ -307,8 +439,20 @@ proc prim::mos_array {name type ports rows devices tracks} {
         dict incr units $device
     }
     set counts [dict create]
-    foreach row $rows {
+    foreach row $rows runs $row_runs {
+        set firsts [dict create]
+        foreach run $runs {
+            dict set firsts [lindex $run 0 0] $run
+        }
+        set i -1
         foreach device $row {
+            incr i
+            if {[dict exists $firsts $i]} {
+                string_instance desc $type $rail $row $devices [dict get $firsts $i]
+            }
+            if {[dict exists $strings $device]} {
+                continue
+            }
             dict incr counts $device
             set instance $device
             if {[dict get $units $device] > 1} {

@@ -43,12 +43,13 @@ proc prim::geometry::dummies {path} {
     variable other_leaves
     set mag [read_mag $path]
 
-    # A cell that is no leaf may hold rows of its own that this check
-    # cannot see, so it stops the check rather than being stepped over.
+    # Generated cells are opened down to their leaves. A leaf the check
+    # does not know may hold a row of its own, so it stops the check rather
+    # than being stepped over.
     set leaves {}
-    foreach use [dict get $mag uses] {
+    foreach use [leaf_uses $path $mag] {
         set cell [dict get $use cell]
-        set where "$path:[dict get $use line]"
+        set where [dict get $use where]
         if {$cell in $row_leaves} {
             lassign [dict get $use parent] x1 y1 x2 y2
             if {$x1 == $x2 || $y1 == $y2} {

@@ -18,6 +18,13 @@ namespace eval prim::geometry {
 
     # side of the square buckets that rects are sorted into, in nm
     variable bucket 2000
+
+    # the hand-drawn leaves, which leaf_uses takes by name without reading
+    variable leaf_cells {
+        nmos_unit nmos_cont nmos_dummy pmos_unit pmos_cont pmos_dummy
+        pmos_narrow_unit pmos_narrow_cont pmos_narrow_dummy
+        strap npn_unit ptap_seg ptap_corner ntap_seg ntap_corner
+    }
 }
 
 # One .mag file as a dict: scale (nm per file unit), rects (layer -> boxes),
@@ -241,31 +248,84 @@ proc prim::geometry::place {path mag matrix trail cellsName filesName shapesName
 
     set folder [file dirname $path]
     foreach use [dict get $mag uses] {
+        set where "$path:[dict get $use line]"
+        lassign [child_mag $use $folder $where $trail cells files] file child
+        set inner [combined $matrix [use_matrix $use [dict get $mag scale] $where]]
+        place $file $child $inner [linsert $trail end $file] cells files shapes
+    }
+}
+
+# The uses of a .mag with every generated cell opened up, down to the
+# leaves, each with its box in the top file's nm and "where" naming the file
+# and line that place it. A hand-drawn leaf is taken by its name. Any other
+# cell is read, and opened when it places cells of its own. An opened use's
+# instance becomes INSTANCE/CHILD.
+proc prim::geometry::leaf_uses {path mag} {
+    set cells [dict create]
+    set files [dict create [file normalize $path] $mag]
+    set out {}
+    open_uses $path $mag {1 0 0 0 1 0} "" [list [file normalize $path]] cells files out
+    return $out
+}
+
+proc prim::geometry::open_uses {path mag matrix prefix trail cellsName filesName outName} {
+    upvar 1 $cellsName cells $filesName files $outName out
+    variable leaf_cells
+    set folder [file dirname $path]
+    foreach use [dict get $mag uses] {
         set cell [dict get $use cell]
         set where "$path:[dict get $use line]"
-        if {[dict get $use path] ne ""} {
-            set file [file normalize [file join $folder [dict get $use path] $cell.mag]]
-        } elseif {[dict exists $cells $cell]} {
-            set file [dict get $cells $cell]
-        } else {
-            set file [file normalize [file join $folder $cell.mag]]
-        }
-        if {[dict exists $cells $cell] && [dict get $cells $cell] ne $file} {
-            error "$where: cell $cell is read from both [dict get $cells $cell] and $file"
-        }
-        dict set cells $cell $file
-        if {$file in $trail} {
-            error "$where: cell $cell places itself"
-        }
-        if {![dict exists $files $file]} {
-            if {[catch {read_mag $file} child]} {
-                error "$where: cell $cell of [dict get $use instance]: $child"
-            }
-            dict set files $file $child
-        }
         set inner [combined $matrix [use_matrix $use [dict get $mag scale] $where]]
-        place $file [dict get $files $file] $inner [linsert $trail end $file] cells files shapes
+        set instance $prefix[dict get $use instance]
+        if {$cell ni $leaf_cells} {
+            lassign [child_mag $use $folder $where $trail cells files] file child
+            if {[llength [dict get $child uses]]} {
+                open_uses $file $child $inner $instance/ [linsert $trail end $file] cells files out
+                continue
+            }
+        }
+        set box [lmap value [dict get $use box] {expr {round($value * [dict get $mag scale])}}]
+        dict set use parent [moved_box $inner $box]
+        dict set use instance $instance
+        dict set use where $where
+        lappend out $use
     }
+}
+
+# the file of a use's cell and the cell as read_mag gives it, read once
+proc prim::geometry::child_mag {use folder where trail cellsName filesName} {
+    upvar 1 $cellsName cells $filesName files
+    set cell [dict get $use cell]
+    set file [use_file $use $folder $where cells]
+    if {$file in $trail} {
+        error "$where: cell $cell places itself"
+    }
+    if {![dict exists $files $file]} {
+        if {[catch {read_mag $file} child]} {
+            error "$where: cell $cell of [dict get $use instance]: $child"
+        }
+        dict set files $file $child
+    }
+    return [list $file [dict get $files $file]]
+}
+
+# the file of a use's cell: its own path, else the file of the cell's
+# earlier uses, else the cell beside the file that places it
+proc prim::geometry::use_file {use folder where cellsName} {
+    upvar 1 $cellsName cells
+    set cell [dict get $use cell]
+    if {[dict get $use path] ne ""} {
+        set file [file normalize [file join $folder [dict get $use path] $cell.mag]]
+    } elseif {[dict exists $cells $cell]} {
+        set file [dict get $cells $cell]
+    } else {
+        set file [file normalize [file join $folder $cell.mag]]
+    }
+    if {[dict exists $cells $cell] && [dict get $cells $cell] ne $file} {
+        error "$where: cell $cell is read from both [dict get $cells $cell] and $file"
+    }
+    dict set cells $cell $file
+    return $file
 }
 
 # a use's transform with its offset in nm; only the eight Manhattan

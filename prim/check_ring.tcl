@@ -106,7 +106,7 @@ proc prim::geometry::ring {path} {
     set mag [read_mag $path]
     set kinds [dict create]
     set devices {}
-    foreach use [dict get $mag uses] {
+    foreach use [leaf_uses $path $mag] {
         set cell [dict get $use cell]
         if {[dict exists $ring_pieces $cell]} {
             dict lappend kinds [dict get $ring_pieces $cell] [dict get $use parent]

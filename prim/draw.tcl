@@ -29,8 +29,28 @@ proc prim::origin {leaf x y orient} {
                  [expr {$y - min(0, [tcl::mathfunc::min {*}$ys])}]]
 }
 
+# Generated cells are drawn first, beside the parent, and only once in a
+# Magic session, because drawing into a loaded cell again would add to it.
 proc prim::draw {desc path} {
+    variable drawn
+    if {![info exists drawn]} {
+        set drawn [dict create]
+    }
+    dict for {cell child} [dict get $desc cells] {
+        if {[dict exists $drawn $cell]} {
+            if {[dict get $drawn $cell] ne $child} {
+                error "cell $cell is drawn twice with different contents"
+            }
+            continue
+        }
+        draw $child [file join [file dirname $path] $cell.mag]
+    }
+
     set name [dict get $desc name]
+    if {[dict exists $drawn $name]} {
+        error "cell $name is drawn twice"
+    }
+    dict set drawn $name $desc
     file delete -force $path
     ::magic::load $name -force
 

@@ -79,8 +79,8 @@ proc prim::mirror {name type ratios args} {
     for {set r 0} {$r < $rows} {incr r} {
         lappend strings [lrange $order [expr {$r * $length}] [expr {($r + 1) * $length - 1}]]
     }
-    lassign [string_rows $strings $terminals $lengths] slots devices
+    lassign [string_rows $strings $terminals $lengths] slots devices stages
 
     set ports [concat G $drains S [rails $type]]
-    return [mos_array $name $type $ports $slots $devices [list [concat S G $drains] G]]
+    return [mos_array $name $type $ports $slots $devices [list [concat S G $drains] G] $stages]
 }

@@ -138,9 +138,9 @@ proc prim::pair {name type a b args} {
         A [list DA [lindex $gates 0] [lindex $sources 0]] \
         B [list DB [lindex $gates 1] [lindex $sources 1]]]
     lassign [string_rows $rows $terminals [dict create A [lindex $series 0] B [lindex $series 1]]] \
-        slots devices
+        slots devices strings
     set below [concat [lsort -unique $sources] DA DB]
     set above [lsort -unique $gates]
     set ports [concat DA DB $above [lsort -unique $sources] [rails $type]]
-    return [mos_array $name $type $ports $slots $devices [list $below $above]]
+    return [mos_array $name $type $ports $slots $devices [list $below $above] $strings]
 }

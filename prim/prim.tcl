@@ -34,7 +34,7 @@ namespace eval prim {
 }
 
 proc prim::new {name ports} {
-    return [dict create name $name ports $ports places {} paint {} labels {} devices {}]
+    return [dict create name $name ports $ports places {} paint {} labels {} devices {} cells {}]
 }
 
 proc prim::on_grid {args} {

@@ -168,6 +168,33 @@ test dummies-narrow-1 {the narrow stack with its right dummy removed fails} -bod
     dummies_cli [spill no_narrow_right.mag [without_use [built stack_48_narrow_pmos] pmos_narrow_dummy_1]]
 } -result {1 {dummy missing: row 1 at y 0.000 to 2.000 um ends on the right with pmos_narrow_cont pmos_narrow_cont_1}}
 
+# rows drawn through string cells, which the check opens
+proc with_strings {name text} {
+    global built scratch
+    foreach path [glob -directory $built *_string*.mag] {
+        file copy -force $path $scratch
+    }
+    spill $name $text
+}
+
+test dummies-strings-1 {string rows: a dummy removed is found, the leaf at the edge named inside its string cell} -body {
+    dummies_cli [with_strings no_left_strings.mag [without_use [built mirror_1to2_strings_nmos] nmos_dummy_0]]
+} -result {1 {dummy missing: row 1 at y 0.000 to 2.000 um starts on the left with nmos_cont nmos_string16_0/nmos_cont_0
+row 2 at y 5.200 to 7.200 um: 56 leaves, dummy at both ends}}
+
+test dummies-strings-2 {string rows: the two strings that share a contact are one cell, read leaf by leaf} -body {
+    lassign [dummies_cli [with_strings strings_right.mag [without_use [built pair_3to12_strings_nmos] nmos_dummy_5]]] code output
+    list $code [lindex [split $output \n] end]
+} -result {1 {dummy missing: row 3 at y 12.000 to 14.000 um ends on the right with nmos_cont nmos_strings_4_4_5/nmos_cont_2}}
+
+test dummies-strings-3 {a string cell that cannot be read fails, named with the use that places it} -body {
+    set text [built mirror_1to2_strings_nmos]
+    with_strings garbled_strings.mag $text
+    set path [file join $scratch nmos_string16.mag]
+    spill nmos_string16.mag [string map {"rect 240 40 280 140" "rect 240 40 28O 140"} [slurp $path]]
+    dummies_cli [file join $scratch garbled_strings.mag]
+} -match glob -result {2 {*garbled_strings.mag:*: cell nmos_string16 of nmos_string16_0: *nmos_string16.mag:*: "28O" is not a whole number}}
+
 test dummies-left-2 {the leftmost leaf is named whether it comes first or last in the file} -body {
     set text [without_use [case dummies_row.mag] dummy_left]
     lmap where {first last} {
@@ -261,10 +288,16 @@ test dummies-file-4 {layouts with no MOS row fail} -body {
     }
 } -match glob -result {{2 {*ring_odd.mag places no MOS row, so the dummy check has nothing to judge}} {2 {*npn_1to8.mag places no MOS row, so the dummy check has nothing to judge}}}
 
-test dummies-file-5 {a placed cell that is not a leaf fails} -body {
-    set text [placed [case dummies_row.mag] [new_use centroid_abba pair_0 0 400 {-320 -280 1320 240}] last]
+test dummies-file-5 {a placed cell that places no cells and is no known leaf fails} -body {
+    spill odd_leaf.mag "magic\ntech ihp-sg13g2\n<< metal1 >>\nrect 0 0 40 40\n<< end >>\n"
+    set text [placed [case dummies_row.mag] [new_use odd_leaf odd_0 0 400 {0 0 40 40}] last]
     dummies_cli [spill not_leaf.mag $text]
-} -match glob -result {2 {*cell centroid_abba of pair_0 is no leaf the dummy check knows}}
+} -match glob -result {2 {*cell odd_leaf of odd_0 is no leaf the dummy check knows}}
+
+test dummies-file-8 {a placed cell whose file is missing fails} -body {
+    set text [placed [case dummies_row.mag] [new_use no_such_cell gone_0 0 400 {0 0 40 40}] last]
+    dummies_cli [spill gone_cell.mag $text]
+} -match glob -result {2 {*cell no_such_cell of gone_0: no such file: *no_such_cell.mag}}
 
 test dummies-file-6 {a row leaf of no area fails} -body {
     set text [placed [case dummies_row.mag] [new_use nmos_dummy flat_0 0 400 {0 0 280 0}] last]

@@ -41,7 +41,7 @@ proc without_use {text instance} {
 # move one instance by dx dy file units
 proc moved {text instance dx dy} {
     set lines [split $text \n]
-    set at [lsearch -regexp $lines "^use \[a-z_]+ +$instance\\M"]
+    set at [lsearch -regexp $lines "^use \[a-z0-9_]+ +$instance\\M"]
     set index [lsearch -start $at $lines "transform *"]
     lassign [lrange [lindex $lines $index] 1 end] a b c d e f
     lset lines $index "transform $a $b [expr {$c + $dx}] $d $e [expr {$f + $dy}]"
@@ -49,7 +49,8 @@ proc moved {text instance dx dy} {
 }
 
 test ring-closed-1 {every generated instance has closed rings} -body {
-    set files [glob -directory $built *.mag]
+    source [file join $root prims instances.tcl]
+    set files [lmap name [dict keys $instances] {file join $built $name.mag}]
     set missed {}
     foreach path $files {
         lassign [ring_cli $path] code output
@@ -106,6 +107,15 @@ test ring-open-4 {a device leaf outside the ring fails} -body {
     lassign [ring_cli $path] code output
     list $code [string match "*outside_0 lies outside the ptap ring*" $output]
 } -result {1 1}
+
+test ring-open-7 {a unit inside a string cell outside the ring fails} -body {
+    foreach path [glob -directory $built *_string*.mag] {
+        file copy -force $path $scratch
+    }
+    set path [spill [file join $scratch strings_outside.mag] [moved [slurp [file join $built pair_96to3_centre_nmos.mag]] nmos_string4_0 0 -2000]]
+    lassign [ring_cli $path] code output
+    list $code [lsort -unique [regexp -all -inline {nmos_string4_0/\S+ lies outside} $output]]
+} -result {1 {{nmos_string4_0/nmos_cont_0 lies outside} {nmos_string4_0/nmos_cont_1 lies outside} {nmos_string4_0/nmos_unit_0 lies outside} {nmos_string4_0/nmos_unit_1 lies outside} {nmos_string4_0/nmos_unit_2 lies outside} {nmos_string4_0/nmos_unit_3 lies outside}}}
 
 test ring-open-5 {a file with no ring fails} -body {
     set path [spill [file join $scratch empty.mag] "magic\ntech ihp-sg13g2\n<< end >>\n"]

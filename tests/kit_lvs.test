@@ -46,13 +46,13 @@ test kit_lvs-cdl-1 {a MOS device becomes an M element with its W and L} -body {
         {.ends cell}
 } -result {{.SUBCKT cell D G S VSS} {M1 D G S VSS sg13_lv_nmos W=1u L=2u} {.ENDS cell}}
 
-test kit_lvs-cdl-2 {shorted dummies are left out, nMOS and pMOS} -body {
+test kit_lvs-cdl-2 {shorted dummies stay, nMOS and pMOS, because the deck keeps them in deep mode} -body {
     cdl_lines {.subckt cell D G S VDD VSS} \
         {XMD1 VSS VSS VSS VSS sg13_lv_nmos w=1u l=2u ng=1} \
         {XM1 D G S VDD sg13_lv_pmos w=1u l=2u ng=1} \
         {XMD2 VDD VDD VDD VDD sg13_lv_pmos w=1u l=2u ng=1} \
         {.ends cell}
-} -result {{.SUBCKT cell D G S VDD VSS} {M1 D G S VDD sg13_lv_pmos W=1u L=2u} {.ENDS cell}}
+} -result {{.SUBCKT cell D G S VDD VSS} {MD1 VSS VSS VSS VSS sg13_lv_nmos W=1u L=2u} {M1 D G S VDD sg13_lv_pmos W=1u L=2u} {MD2 VDD VDD VDD VDD sg13_lv_pmos W=1u L=2u} {.ENDS cell}}
 
 test kit_lvs-cdl-3 {a dummy with its body on another net stays} -body {
     cdl_lines {.subckt cell VDD VSS} \
@@ -83,9 +83,11 @@ test kit_lvs-cdl-6 {the netlist of prim::netlist as a whole, continuation lines 
         {XMD2 VSS VSS VSS VSS sg13_lv_nmos w=1u l=2u ng=1}
         {.ends nmos_unit_ring}
     } \n]
-} -result {* kit LVS copy: CDL elements, shorted devices left out
+} -result {* kit LVS copy: CDL elements
 .SUBCKT nmos_unit_ring D G S VSS
 M1 D G S VSS sg13_lv_nmos W=1u L=2u
+MD1 VSS VSS VSS VSS sg13_lv_nmos W=1u L=2u
+MD2 VSS VSS VSS VSS sg13_lv_nmos W=1u L=2u
 .ENDS nmos_unit_ring
 }
 
@@ -242,6 +244,14 @@ test kit_lvs-decide-12 {a file that is no report is an error} -body {
 
 test kit_lvs-decide-13 {a matching log with a report of no match is an error} -body {
     kit_lvs::decide [run_folder disagree [fixture kit_lvs_match_log.txt] [fixture kit_lvs_mismatch.lvsdb]] cell nmos_unit_ring 0
+} -result {error {the log says match, the report does not}}
+
+test kit_lvs-decide-15 {a matched top cell over a subcircuit that did not match is a mismatch naming the subcircuit} -body {
+    kit_lvs::decide [run_folder subcircuit [fixture kit_lvs_subcircuit_log.txt] [fixture kit_lvs_subcircuit.lvsdb]] cell pair_3to12_strings_nmos 0
+} -result {mismatch {Netlists don't match; in subcircuit nmos_string4 (layout only: 1 net, 1 device; paired, not matching: 2 nets, 1 device): Net $7 is not matching any net from reference netlist; Net G is not matching any net from reference netlist; Net $2 is not matching any net from reference netlist} 1}
+
+test kit_lvs-decide-16 {a log that says match over a report with a subcircuit that did not match is an error} -body {
+    kit_lvs::decide [run_folder subcircuit_match [fixture kit_lvs_match_log.txt] [fixture kit_lvs_subcircuit.lvsdb]] cell pair_3to12_strings_nmos 0
 } -result {error {the log says match, the report does not}}
 
 test kit_lvs-decide-14 {a deck that ended with an error is an error, whatever its files say} -body {
@@ -451,7 +461,7 @@ test kit_lvs-deck-2 {a Python that cannot start fails the whole check} -setup {
 test kit_lvs-deck-3 {the kit deck on a match, a wider device and a missing top cell} -body {
     set out [makeDirectory kit_lvs_deck]
     kit_lvs::check tests/cases/kit_lvs_deck.toml [pending_file deck.pending ""] $out
-} -match glob -result {{nmos_unit_ring pass {netlists match}} {pmos_unit_ring fail {Netlists don't match (*1 device*): Net * is not matching any net from reference netlist*}} {nmos_four_ring fail {run_lvs.py ended with exit code 1: *nmos_four_ring not found in input layout*}}}
+} -match glob -result {{nmos_unit_ring pass {netlists match}} {pmos_unit_ring fail {Netlists don't match (*device*): Net * is not matching any net from reference netlist*}} {nmos_four_ring fail {run_lvs.py ended with exit code 1: *nmos_four_ring not found in input layout*}}}
 
 test kit_lvs-deck-4 {a configuration without cells is a note} -body {
     set path [makeFile "kit = \"ihp-sg13g2\"\n" nocells.toml]
@@ -482,6 +492,8 @@ test kit_lvs-deck-8 {netgen takes a listed mismatch with a compared circuit, not
         {* nmos_unit_ring at twice the drawn width}
         {.subckt nmos_unit_ring D G S VSS}
         {XM1 D G S VSS sg13_lv_nmos w=2u l=2u ng=1}
+        {XMD1 VSS VSS VSS VSS sg13_lv_nmos w=1u l=2u ng=1}
+        {XMD2 VSS VSS VSS VSS sg13_lv_nmos w=1u l=2u ng=1}
         {.ends nmos_unit_ring}
     } \n] wide_nmos.spice]
     set path [makeFile [join [list {kit = "ihp-sg13g2"} {[library]} \
@@ -495,6 +507,49 @@ test kit_lvs-deck-8 {netgen takes a listed mismatch with a compared circuit, not
     set out [makeDirectory kit_lvs_second]
     list [kit_lvs::check [list $path] $pending $out] [file exists [file join $out ring_odd netgen.log]]
 } -match glob -result {{{nmos_unit_ring fail {Netlists don't match (*\[listed: tool: said to be the deck's fault\], but netgen on the deck's extraction does not match (netgen: circuits match uniquely, but property errors were found)}} {ring_odd miss {Netlists don't match, and no circuit was compared \[listed: tool: no circuit\]}}} 0}
+
+# strings compared by hierarchy: a wrong netlist must still fail, listed or not
+
+proc line_changes {ours theirs} {
+    set ours [lrange [split [string trim $ours] \n] 1 end]
+    set theirs [lrange [split [string trim $theirs] \n] 1 end]
+    list [lmap line $ours {if {$line in $theirs} continue; set line}] \
+        [lmap line $theirs {if {$line in $ours} continue; set line}]
+}
+
+test kit_lvs-strings-1 {the string cases are the built netlist but for their faulty lines} -body {
+    set built [kit_lvs::slurp build/spice/pair_3to12_strings_nmos.spice]
+    list [line_changes $built [kit_lvs::slurp tests/cases/kit_lvs_strings_gate.spice]] \
+        [line_changes $built [kit_lvs::slurp tests/cases/kit_lvs_strings_short.spice]]
+} -result {{{{XA_2 DA G SA VSS nmos_string4}} {{XA_2 DA DA SA VSS nmos_string4}}} {{{XM3 n2 G n3 B sg13_lv_nmos w=1u l=2u ng=1} {XM4 n3 G S B sg13_lv_nmos w=1u l=2u ng=1}} {{XM3 n2 G S B sg13_lv_nmos w=1u l=2u ng=1}}}}
+
+test kit_lvs-strings-2 {a string instance with its gate on another net is a mismatch, and a row does not cover it} -body {
+    set out [makeDirectory kit_lvs_strings_gate]
+    set row "miss:kit_lvs:pair_3to12_strings_nmos  tool: said to be the deck's fault\n"
+    list [kit_lvs::check tests/cases/kit_lvs_strings_gate.toml [pending_file gate.pending ""] $out] \
+        [kit_lvs::check tests/cases/kit_lvs_strings_gate.toml [pending_file gate_row.pending $row] $out]
+} -match glob -result {{{pair_3to12_strings_nmos fail {Netlists don't match (*)*}}} {{pair_3to12_strings_nmos fail {Netlists don't match * but netgen on the deck's extraction does not match (netgen: *)}}}}
+
+test kit_lvs-strings-3 {a string subcircuit of 3 units against a string of 4 drawn is a mismatch, and a row does not cover it} -body {
+    set out [makeDirectory kit_lvs_strings_short]
+    set row "miss:kit_lvs:pair_3to12_strings_nmos  tool: said to be the deck's fault\n"
+    list [kit_lvs::check tests/cases/kit_lvs_strings_short.toml [pending_file short.pending ""] $out] \
+        [kit_lvs::check tests/cases/kit_lvs_strings_short.toml [pending_file short_row.pending $row] $out]
+} -match glob -result {{{pair_3to12_strings_nmos fail {Netlists don't match; in subcircuit nmos_string4 (*)*}}} {{pair_3to12_strings_nmos fail {Netlists don't match; in subcircuit nmos_string4 * but netgen on the deck's extraction does not match (netgen: *)}}}}
+
+test kit_lvs-strings-4 {the deck extracts the string instances as subcircuits of their cells} -body {
+    set out [makeDirectory kit_lvs_strings_built]
+    set path [makeFile [join {{kit = "ihp-sg13g2"} {[library]}
+        {cells = ["pair_3to12_strings_nmos", "mirror_1to2_strings_nmos"]}
+        {layout = "build/gds/{cell}.gds"} {schematic = "build/spice/{cell}.spice"}} \n] strings.toml]
+    set results [kit_lvs::check [list $path] [pending_file none.pending ""] $out]
+    set instances {}
+    foreach cell {pair_3to12_strings_nmos mirror_1to2_strings_nmos} {
+        set text [kit_lvs::slurp [file join $out $cell ${cell}_extracted.cir]]
+        lappend instances [lsort [lmap {- model} [regexp -all -inline -line {^X\S+ .* (\S+)$} $text] {set model}]]
+    }
+    list $results [lmap list $instances {lsort -unique $list}] [lmap list $instances {llength $list}]
+} -result {{{pair_3to12_strings_nmos pass {netlists match}} {mirror_1to2_strings_nmos pass {netlists match}}} {{nmos_string4 nmos_strings_4_4} nmos_string16} {9 6}}
 
 test kit_lvs-line-1 {one printed line for each verdict} -body {
     lmap result {{a pass {netlists match}} {b miss {x [listed: y]}} {c fail z}} {kit_lvs::line $result}

@@ -7,7 +7,7 @@ package require prim
 
 proc leaf_counts {desc} {
     set counts {}
-    foreach place [dict get $desc places] {
+    foreach place [prim::leaf_places $desc] {
         dict incr counts [lindex $place 0]
     }
     return $counts
@@ -16,7 +16,7 @@ proc leaf_counts {desc} {
 # leaves of every row of the description, left to right
 proc row_leaves {desc} {
     set rows [dict create]
-    foreach place [lsort -integer -index 1 [dict get $desc places]] {
+    foreach place [lsort -integer -index 1 [prim::leaf_places $desc]] {
         lassign $place leaf x y
         if {[regexp {^[np]mos_(unit|cont|dummy)$} $leaf]} {
             dict lappend rows $y $leaf
@@ -188,16 +188,17 @@ test array-1 {an inner net at the end of a diffusion is refused} -body {
 
 # strings
 
-test mirror-15 {a 1:2 mirror of strings of 2: stages from the drain, the diode string on G} -body {
+test mirror-15 {a 1:2 mirror of strings of 2: an instance of the string cell each, the diode string on G} -body {
     prim::netlist_text [prim::mirror mirror_test nmos 2 -series 2]
 } -result {* mirror_test, written by prim::netlist from its layout description
+.subckt nmos_string2 D G S B
+XM1 D G n1 B sg13_lv_nmos w=1u l=2u ng=1
+XM2 n1 G S B sg13_lv_nmos w=1u l=2u ng=1
+.ends nmos_string2
 .subckt mirror_test G D1 S VSS
-XM1_1_1 D1 G m1_1_1 VSS sg13_lv_nmos w=1u l=2u ng=1
-XM1_1_2 m1_1_1 G S VSS sg13_lv_nmos w=1u l=2u ng=1
-XR_1_2 r_1_1 G S VSS sg13_lv_nmos w=1u l=2u ng=1
-XR_1_1 G G r_1_1 VSS sg13_lv_nmos w=1u l=2u ng=1
-XM1_2_1 D1 G m1_2_1 VSS sg13_lv_nmos w=1u l=2u ng=1
-XM1_2_2 m1_2_1 G S VSS sg13_lv_nmos w=1u l=2u ng=1
+XM1_1 D1 G S VSS nmos_string2
+XR_1 G G S VSS nmos_string2
+XM1_2 D1 G S VSS nmos_string2
 XD1 VSS VSS VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XD2 VSS VSS VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 .ends mirror_test
@@ -206,7 +207,7 @@ XD2 VSS VSS VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 test mirror-16 {the tail mirror shape: strings of 16, two rows of output, diode, output} -body {
     set desc [prim::mirror mirror_test nmos 2 -reference 2 -rows 2 -series 16]
     set counts [unit_counts [prim::netlist_text $desc]]
-    list [dict get $counts G] [dict get $counts D1] [llength [lsearch -all -index 0 [dict get $desc places] nmos_unit]] \
+    list [dict get $counts G] [dict get $counts D1] [llength [lsearch -all -index 0 [prim::leaf_places $desc] nmos_unit]] \
         [lmap row [row_leaves $desc] {llength $row}]
 } -result {2 4 96 {56 56}}
 

@@ -28,13 +28,36 @@ proc index_centroid {rows device} {
 # x of every unit leaf of the description, one list per row
 proc unit_rows {desc} {
     set rows [dict create]
-    foreach place [dict get $desc places] {
+    foreach place [prim::leaf_places $desc] {
         lassign $place leaf x y
         if {[string match *_unit $leaf]} {
             dict lappend rows $y $x
         }
     }
     return [lmap y [lsort -integer [dict keys $rows]] {lsort -integer [dict get $rows $y]}]
+}
+
+# Unit devices of a description with its generated cells opened up, as
+# {name model terminals}; a net inside a cell becomes INSTANCE/NET
+proc flat_devices {desc {prefix ""} {nets {}}} {
+    set out {}
+    foreach device [dict get $desc devices] {
+        lassign $device name model terminals
+        set terminals [lmap net $terminals {
+            expr {[dict exists $nets $net] ? [dict get $nets $net] : "$prefix$net"}
+        }]
+        if {[dict exists $desc cells $model]} {
+            set cell [dict get $desc cells $model]
+            set inner [dict create]
+            foreach port [dict get $cell ports] net $terminals {
+                dict set inner $port $net
+            }
+            lappend out {*}[flat_devices $cell $prefix$name/ $inner]
+        } else {
+            lappend out [list $prefix$name $model $terminals]
+        }
+    }
+    return $out
 }
 
 # arrangements
@@ -208,19 +231,18 @@ test pair-23 {96:3 in three rows puts the B string in the middle of each row, be
     }
 } -result {{16 33} {16 33} {16 33}}
 
-test pair-24 {strings of three: stages from the drain, inner nets of their own} -body {
+test pair-24 {strings of three: one cell of the string, an instance of it for each string} -body {
     prim::netlist_text [prim::pair pair_test nmos 1 2 -series 3]
 } -result {* pair_test, written by prim::netlist from its layout description
+.subckt nmos_string3 D G S B
+XM1 D G n1 B sg13_lv_nmos w=1u l=2u ng=1
+XM2 n1 G n2 B sg13_lv_nmos w=1u l=2u ng=1
+XM3 n2 G S B sg13_lv_nmos w=1u l=2u ng=1
+.ends nmos_string3
 .subckt pair_test DA DB GA GB S VSS
-XB_1_1 DB GB b_1_1 VSS sg13_lv_nmos w=1u l=2u ng=1
-XB_1_2 b_1_1 GB b_1_2 VSS sg13_lv_nmos w=1u l=2u ng=1
-XB_1_3 b_1_2 GB S VSS sg13_lv_nmos w=1u l=2u ng=1
-XA_1_3 a_1_2 GA S VSS sg13_lv_nmos w=1u l=2u ng=1
-XA_1_2 a_1_1 GA a_1_2 VSS sg13_lv_nmos w=1u l=2u ng=1
-XA_1_1 DA GA a_1_1 VSS sg13_lv_nmos w=1u l=2u ng=1
-XB_2_1 DB GB b_2_1 VSS sg13_lv_nmos w=1u l=2u ng=1
-XB_2_2 b_2_1 GB b_2_2 VSS sg13_lv_nmos w=1u l=2u ng=1
-XB_2_3 b_2_2 GB S VSS sg13_lv_nmos w=1u l=2u ng=1
+XB_1 DB GB S VSS nmos_string3
+XA_1 DA GA S VSS nmos_string3
+XB_2 DB GB S VSS nmos_string3
 XD1 VSS VSS VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XD2 VSS VSS VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 .ends pair_test
@@ -230,14 +252,14 @@ XD2 VSS VSS VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 test pair-25 {every inner net of the 3:12 pair of strings of 4 joins exactly two units} -body {
     set desc [prim::pair pair_test nmos 3 12 -rows 3 -gates shared -sources separate -series 4]
     set nets {}
-    foreach device [dict get $desc devices] {
+    foreach device [flat_devices $desc] {
         lassign [lindex $device 2] drain gate source
         if {$gate eq "G"} {
             dict incr nets $drain
             dict incr nets $source
         }
     }
-    set inner [dict filter $nets key {[ab]_*}]
+    set inner [dict filter $nets key */*]
     list [dict size $inner] [lsort -unique [dict values $inner]] [dict get $nets DA] [dict get $nets DB] \
         [dict get $nets SA] [dict get $nets SB]
 } -result {45 2 3 12 3 12}

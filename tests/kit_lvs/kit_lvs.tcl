@@ -149,8 +149,9 @@ proc kit_lvs::read_config {path} {
 }
 
 # The deck reads MOS devices as CDL M elements and the npn as a Q element
-# with its fixed emitter. It purges every device whose terminals are all on
-# one net from the layout side only, so such dummies are left out here too.
+# with its fixed emitter. In deep mode it extracts a dummy inside its leaf,
+# where the body is a pin of its own, so the dummy is not purged as shorted
+# and stays in the copy too.
 proc kit_lvs::cdl_text {spice} {
     set lines {}
     set number 0
@@ -187,7 +188,7 @@ proc kit_lvs::cdl_text {spice} {
         error "no .subckt in the netlist"
     }
 
-    set out [list "* kit LVS copy: CDL elements, shorted devices left out"]
+    set out [list "* kit LVS copy: CDL elements"]
     set current ""
     set ended 0
     foreach entry $lines {
@@ -229,9 +230,7 @@ proc kit_lvs::cdl_text {spice} {
                 error "line $number: $instance is named twice in $current"
             }
             dict set names $instance 1
-            if {$element ne ""} {
-                lappend out $element
-            }
+            lappend out $element
         } else {
             error "line $number: unread line \"$line\""
         }
@@ -269,7 +268,6 @@ proc kit_lvs::cdl_element {number words ports} {
         dict set params $key $value
     }
 
-    set shorted [expr {[llength [lsort -unique $nets]] == 1}]
     set name [string range $instance 1 end]
 
     if {$model in $mos_models} {
@@ -278,9 +276,6 @@ proc kit_lvs::cdl_element {number words ports} {
             if {[dict exists $params $key] && ![string is integer -strict [dict get $params $key]]} {
                 error "line $number: $key of $instance must be a whole number"
             }
-        }
-        if {$shorted} {
-            return ""
         }
         if {![string match -nocase m* $name]} {
             set name M$name
@@ -308,9 +303,6 @@ proc kit_lvs::cdl_element {number words ports} {
         }
         if {![string is integer -strict $emitters] || ![string is integer -strict $multiplier]} {
             error "line $number: Nx and m of $instance must be whole numbers"
-        }
-        if {$shorted} {
-            return ""
         }
         if {![string match -nocase q* $name]} {
             set name Q$name
@@ -397,32 +389,45 @@ proc kit_lvs::decide {rundir base cell status} {
     if {[catch {read_report [slurp $report] $cell} top]} {
         return [list error "report $report: $top"]
     }
-    lassign $top found state unmatched messages
+    lassign $top found state unmatched messages below
 
     if {$matches} {
-        if {!$found || $state ne "1"} {
+        if {!$found || $state ne "1" || [llength $below]} {
             return [list error "the log says match, the report does not"]
         }
         return [list match "netlists match"]
     }
-    if {$found && $state eq "1"} {
+    if {$found && $state eq "1" && ![llength $below]} {
         return [list error "the log says mismatch, the report says match"]
     }
     set said "Netlists don't match"
     if {!$found} {
         append said ", and no circuit was compared"
     }
-    if {[llength $unmatched]} {
-        append said " ([join $unmatched {; }])"
+    if {$state ne "1"} {
+        append said [details $unmatched $messages]
     }
-    if {[llength $messages]} {
-        append said ": [join [lrange $messages 0 2] {; }]"
+    foreach circuit $below {
+        lassign $circuit name unmatched messages
+        append said "; in subcircuit $name[details $unmatched $messages]"
     }
     return [list mismatch $said $found]
 }
 
-# The cross-reference entry of the top cell in a .lvsdb report (long form):
-# whether there is one, its status, counts of unmatched items, messages.
+proc kit_lvs::details {unmatched messages} {
+    set text ""
+    if {[llength $unmatched]} {
+        append text " ([join $unmatched {; }])"
+    }
+    if {[llength $messages]} {
+        append text ": [join [lrange $messages 0 2] {; }]"
+    }
+    return $text
+}
+
+# The cross-reference of a .lvsdb report (long form): whether the top cell
+# has an entry, its status, counts of unmatched items and messages, and the
+# same counts and messages of every circuit below it that did not match.
 proc kit_lvs::read_report {text cell} {
     set lines [split [string trimright $text] \n]
     set header 0
@@ -453,18 +458,13 @@ proc kit_lvs::read_report {text cell} {
     if {$start < 0} {
         error "no cross-reference section"
     }
-    set found 0
-    set state ""
-    set counts {}
-    set messages {}
+    set circuits [dict create]
+    set current ""
     foreach line [lrange $lines $start+1 end] {
         if {[regexp {^ X\((\S+) (\S+) (\S+)$} $line -> layout reference status]} {
-            set inside [expr {$layout eq $cell}]
-            if {$inside} {
-                set found 1
-                set state $status
-            }
-        } elseif {$found && $inside} {
+            set current $layout
+            dict set circuits $current [dict create status $status counts {} messages {}]
+        } elseif {$current ne ""} {
             if {[regexp {^\s+([NPDX])\((\S+) (\S+) (\S+)\)$} $line -> kind layout reference status]
                     && $status ni {1 W}} {
                 set side {paired, not matching}
@@ -473,12 +473,39 @@ proc kit_lvs::read_report {text cell} {
                 } elseif {$layout eq "()"} {
                     set side {schematic only}
                 }
-                dict incr counts [list $side $kind]
+                dict update circuits $current entry {
+                    dict update entry counts counts {
+                        dict incr counts [list $side $kind]
+                    }
+                }
             } elseif {[regexp {M\(\w B\('((?:[^'\\]|\\.)*)'\)\)} $line -> message]} {
-                lappend messages $message
+                dict with circuits $current {
+                    lappend messages $message
+                }
             }
         }
     }
+
+    # the top cell, then every circuit below it that did not match
+    set found [dict exists $circuits $cell]
+    set state ""
+    set unmatched {}
+    set messages {}
+    if {$found} {
+        set state [dict get $circuits $cell status]
+        set unmatched [unmatched_items [dict get $circuits $cell counts]]
+        set messages [dict get $circuits $cell messages]
+    }
+    set below {}
+    dict for {name entry} $circuits {
+        if {$name ne $cell && [dict get $entry status] ne "1"} {
+            lappend below [list $name [unmatched_items [dict get $entry counts]] [dict get $entry messages]]
+        }
+    }
+    return [list $found $state $unmatched $messages $below]
+}
+
+proc kit_lvs::unmatched_items {counts} {
     set unmatched {}
     foreach side {{layout only} {schematic only} {paired, not matching}} {
         set items {}
@@ -492,7 +519,7 @@ proc kit_lvs::read_report {text cell} {
             lappend unmatched "$side: [join $items {, }]"
         }
     }
-    return [list $found $state $unmatched $messages]
+    return $unmatched
 }
 
 # Rows miss:kit_lvs:CELL of signoff/pending, as cell -> reason
@@ -678,7 +705,7 @@ proc kit_lvs::start_job {job} {
     variable finished
     dict with job {}
     set command [list [python] $script --layout=$gds --netlist=$cdl \
-        --topcell=$cell --run_dir=$rundir]
+        --topcell=$cell --run_dir=$rundir --run_mode=deep]
     set console [open [file join $rundir run_lvs.txt] w]
     if {[catch {open |[concat $command [list 2>@1]] r} channel]} {
         puts $console $channel

@@ -51,7 +51,7 @@ signoff/pending, which holds every unmet row and every part not built yet.
 | folder | content |
 |---|---|
 | leaf/ | hand-drawn Magic leaf cells |
-| prim/ | Tcl package `prim`: placement helper, guard ring, MOS row, MOS array and common-centroid pair, npn grid, netlist writer, geometry checks |
+| prim/ | Tcl package `prim`: placement helper, guard ring, MOS row, MOS array, string cells and common-centroid pair, npn grid, netlist writer, geometry checks |
 | prims/ | the list of primitive instances, the Magic script that draws them, the npn GDS step and the picture script |
 | vref/ | the reference: sizing script, generated sizes, netlist writer, second-number and pulse checks |
 | benches/ | ngspice decks that signoff runs (dvbe, stack_r, dc, step, startup, temperature, line, psrr, noise) and the tracking command |
