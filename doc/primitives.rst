@@ -62,9 +62,9 @@ between them and the closing contact, so every diffusion of its four
 devices lies inside it. One metal1 bar over the four gate pads joins the
 gates inside the cell, and the labels D, G and S name its contacts and its
 gate. A string placed the other way round is the same cell mirrored, which
-draws the same shapes because the cell is symmetric about its middle. The cell is written
-as a subcircuit of its own name, with the ports D G S B and its stages M1
-to MN from the drain::
+draws the same shapes because the cell is symmetric about its middle. The
+cell is written as a subcircuit of its own name, with the ports D G S B and
+its stages M1 to MN from the drain::
 
     .subckt nmos_string4 D G S B
     XM1 D G n1 B sg13_lv_nmos w=1u l=2u ng=1
@@ -75,9 +75,9 @@ to MN from the drain::
 and the array holds one instance per string, named after its device and
 its number J, counted from the bottom row (``XA_2 DA G SA VSS
 nmos_string4``). Strings that share a contact in a row are drawn as one
-cell instead, because the kit's KLayout deck builds each device in the
-lowest cell that holds all of its diffusion (see the note on the kit LVS
-stand-in). Two strings of 4 with a contact between them are the cell
+cell instead. As cells of their own, each holding the shared contact, they
+were extracted flat by the kit's KLayout deck, and the whole array with
+them (see the note on the kit LVS stand-in). Two strings of 4 with a contact between them are the cell
 nmos_strings_4_4, whose ports are the contacts C0, C1 and C2 from the
 left, the gates G1 and G2 and the body B, and whose instance is named after
 both strings (``XB_1_B_2 SB DB SB G G VSS nmos_strings_4_4``). Single units,
@@ -86,11 +86,12 @@ array checks that every string sits in consecutive slots in order from one
 end and has one gate, and refuses it otherwise.
 
 Apart from the gate bars, the cells draw exactly the shapes of the flat
-arrays they replaced. Flattened and compared shape by shape with the
-layouts of 6907ee6, pair_3to12_strings_nmos,
-mirror_1to2_strings_nmos and pair_96to3_centre_nmos differ only by their
-15, 6 and 3 gate bars, and pair_2d_nmos and stack_48_narrow_pmos not at
-all. ``signoff run signoff/prims.toml`` gave the same areas as before for
+arrays they replaced. A one-off comparison, a scratch script (not kept)
+that flattened each .mag with the geometry check's reader and compared the
+rects with those built at 6907ee6, found pair_3to12_strings_nmos,
+mirror_1to2_strings_nmos and pair_96to3_centre_nmos different only by
+their 15, 6 and 3 gate bars, and pair_2d_nmos and stack_48_narrow_pmos not
+at all. ``signoff run signoff/prims.toml`` gave the same areas as before for
 every instance (tables below), and the centroid and mirror figures are
 unchanged. tests/string.test holds the areas and centroids of the four
 string instances to those figures.

@@ -288,8 +288,10 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}}} {
         place desc [dict get $family dummy] 0 $y
         place desc [dict get $family dummy] $row_end $y
 
-        # string cells, each from its first contact to its last; strings
-        # that share a contact go into one cell
+        # String cells, each from its first contact to its last. Strings
+        # that share a contact go into one cell, because the deck extracted
+        # neighbouring cells that both held the contact flat, and the whole
+        # array with them.
         set runs {}
         foreach group [row_strings $name $row $row_turns $strings] {
             set first [lindex $group 0]

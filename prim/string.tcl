@@ -1,13 +1,8 @@
-# String cells: unit fingers of one family in series, joined by bare
-# diffusion, with a contact at each end. A cell holds every diffusion of
-# its devices, so that no device is formed across its edge, and the kit's
-# KLayout LVS deck compares it once, as a subcircuit of the same name.
-#
-# One string of N units is FAMILY_stringN with ports D G S B, D on the left.
-# Strings that share a contact in a row make one cell, FAMILY_strings_N_M...,
-# with ports C0 to Ck (the contacts from the left), G1 to Gk and B. The deck
-# extracts a diffusion in the lowest cell that holds all of it, so strings
-# in cells of their own that shared a contact would be extracted flat.
+# String cells: units in series with a contact at each end and every
+# diffusion of their devices inside, so that the kit's KLayout deck compares
+# each string once, as a subcircuit of the cell's name. One string of N units
+# is FAMILY_stringN (D G S B); strings that share contacts are one cell,
+# FAMILY_strings_N_M... (C0 to Ck from the left, G1 to Gk, B).
 
 proc prim::string_name {type lengths} {
     if {[llength $lengths] == 1} {
