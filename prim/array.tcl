@@ -156,10 +156,9 @@ proc prim::row_strings {name row turns strings} {
 
 # One instance of the cell of a run of strings, with its nets from the
 # stages' terminals; a run is {first last string orient} for every string.
-proc prim::string_instance {descVar type rail row devices run} {
+proc prim::string_instance {descVar cell rail row devices run} {
     upvar 1 $descVar desc
     set name [dict get $desc name]
-    set lengths {}
     set ends {}
     set gates {}
     set names {}
@@ -177,10 +176,8 @@ proc prim::string_instance {descVar type rail row devices run} {
         set source [lindex [dict get $devices [lindex $stages end]] 2]
         lappend ends [expr {$orient eq "h" ? [list $source $drain] : [list $drain $source]}]
         lappend gates $gate
-        lappend lengths [llength $stages]
         lappend names $string
     }
-    set cell [string_cell $type $lengths]
     if {[llength $run] == 1} {
         instance desc $string $cell [list $drain $gate $source $rail]
         return
@@ -302,12 +299,13 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}}} {
                 lappend runs [list $group]
             }
         }
-        lappend row_runs $runs
         set spans {}
         set in_string [dict create]
+        set cells {}
         foreach run $runs {
             set lengths [lmap group $run {expr {[lindex $group 1] - [lindex $group 0] + 1}}]
             set cell [string_cell $type $lengths]
+            lappend cells $cell
             set x1 [expr {[lindex $unit_x [lindex $run 0 0]] - 40}]
             set orient [expr {[llength $run] == 1 ? [lindex $run 0 3] : 0}]
             place desc [dict get $cell name] $x1 $y $orient
@@ -317,6 +315,8 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}}} {
                 dict set in_string $i 1
             }
         }
+
+        lappend row_runs [lmap run $runs cell $cells {list $run $cell}]
 
         # contacts, each dropped to its net's track below; a net inside a
         # series chain gets bare diffusion instead
@@ -441,16 +441,17 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}}} {
         dict incr units $device
     }
     set counts [dict create]
-    foreach row $rows runs $row_runs {
+    foreach row $rows entries $row_runs {
         set firsts [dict create]
-        foreach run $runs {
-            dict set firsts [lindex $run 0 0] $run
+        foreach entry $entries {
+            dict set firsts [lindex $entry 0 0 0] $entry
         }
         set i -1
         foreach device $row {
             incr i
             if {[dict exists $firsts $i]} {
-                string_instance desc $type $rail $row $devices [dict get $firsts $i]
+                lassign [dict get $firsts $i] run cell
+                string_instance desc $cell $rail $row $devices $run
             }
             if {[dict exists $strings $device]} {
                 continue

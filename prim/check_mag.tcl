@@ -284,7 +284,7 @@ proc prim::geometry::open_uses {path mag matrix prefix trail cellsName filesName
                 continue
             }
         }
-        set box [lmap value [dict get $use box] {expr {round($value * [dict get $mag scale])}}]
+        set box [nm_box [dict get $use box] [dict get $mag scale] $path [dict get $use line]]
         dict set use parent [moved_box $inner $box]
         dict set use instance $instance
         dict set use where $where

@@ -479,8 +479,8 @@ proc kit_lvs::read_report {text cell} {
                     }
                 }
             } elseif {[regexp {M\(\w B\('((?:[^'\\]|\\.)*)'\)\)} $line -> message]} {
-                dict with circuits $current {
-                    lappend messages $message
+                dict update circuits $current entry {
+                    dict lappend entry messages $message
                 }
             }
         }
