@@ -7,7 +7,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
 PYTHON_EXE ?= python3
 
-SOURCES = $(wildcard leaf/*.mag prim/*.tcl prims/*.tcl prims/npn_layers.py)
+SOURCES = $(wildcard leaf/*.mag prim/*.tcl prims/*.tcl prims/npn_layers.py) vref/sizes.tcl vref/netlist.tcl
 CONFIGS = signoff/prims.toml signoff/vref.toml
 
 all: layout netlist
@@ -42,7 +42,8 @@ test: layout netlist
 # layout pictures for doc/primitives.rst
 PICTURES = pair_abba_nmos pair_abba_pmos pair_2d_nmos pair_1to16_nmos pair_1to4_nmos \
     mirror_1to4_nmos mirror_legs_pmos stack_16_nmos stack_64_nmos \
-    pair_3to12_strings_nmos pair_96to3_centre_nmos mirror_1to2_strings_nmos stack_48_narrow_pmos
+    pair_3to12_strings_nmos pair_96to3_centre_nmos mirror_1to2_strings_nmos stack_48_narrow_pmos \
+    legs_pg_pmos
 
 pictures: layout
 	@mkdir -p doc/pictures

@@ -419,6 +419,24 @@ concerns is built.
    * - #
      - fix
      - status
+   * - R5-1
+     - Facing rows share their bands of gate and contact tracks, and the
+       drains of a mirror with more than one output leave on short stubs to
+       metal3 columns, with one track each in a band under the array.
+       ``prim::area`` gives an array's area from its description before it
+       is drawn.
+     - Shown for the primitives. ``signoff run signoff/prims.toml`` passes
+       drc, lvs and pex on legs_pg_pmos, the leg array at the counts of
+       vref/sizes.tcl (608 units in strings of 8 in four rows): 9858.2 µm²
+       against the review's 16,600 µm², with the mirror form at 0.0 nm for
+       all seven outputs and a dummy at both ends of every row; the kit's
+       deck matches it. The arrays of more than one row shrank by 8 to
+       24 % (doc/primitives.rst, Track bands and areas). make test compares
+       prim::area with signoff's figure of every instance within 2 %
+       (prims/areas.tcl; 0.00 % on the run of this change), and
+       tests/area.test holds the stack and the leg array to areas worked by
+       hand. The floorplan's table of the reference's arrays is not built
+       yet (unbuilt:vref:layout).
    * - R5-2
      - The centroid check follows each series string from its drain-end
        finger through the bare-diffusion nodes of the string and weighs
@@ -438,7 +456,11 @@ concerns is built.
        and just inside 1 nm and with a missing, truncated or garbled file.
        The mirror_centroid fault is caught by the mirror form. The kit's
        KLayout deck matches all four, with each string drawn as a cell of
-       its own and compared as a subcircuit (doc/kit_lvs.rst); the
-       centroid and mirror figures and the areas stayed as they were
-       (tests/string.test, string-10). The check on every array of the
+       its own and compared as a subcircuit (doc/kit_lvs.rst).
+       tests/string.test (string-10) holds the centroid and mirror figures
+       and the areas of the four to the latest prims run; the rows that
+       face each other since R5-1 moved the y centroids and kept every
+       offset at 0.0 nm. The legs at the reference's counts pass the
+       mirror form as well, and a copy with one string of D3 left out
+       fails it (tests/legs.test). The check on every array of the
        reference is not built yet (unbuilt:vref:layout).

@@ -101,10 +101,12 @@ pair_3to12_strings_nmos   3 nmos_string4 (A), 6 nmos_strings_4_4 (B)           m
 pair_96to3_centre_nmos    A merged to W = 96 µm, B as 3 nmos_string4           match
 mirror_1to2_strings_nmos  6 nmos_string16                                      match
 stack_48_narrow_pmos      48 sg13_lv_pmos, W = 0.15 µm, L = 2 µm               match
+legs_pg_pmos              76 pmos_string8                                      match
 ========================  ===================================================  =======
 
 Both tables come from ``make kit_lvs`` at this page's last change, run on
-2026-12-25.
+2026-12-25, with the rows of more than one row facing each other (note on
+primitives, Track bands and areas).
 
 In pmos_unit_ring the VSS port of the p-tap ring reaches no device, and the
 deck drops it on both sides, so that port is not compared.
@@ -145,6 +147,11 @@ hold for that, each found by a run of the deck on pair_3to12_strings_nmos:
 * One gate inside the cell. Without the metal1 bar over the gate pads each
   unit's gate is joined only by the metal2 track in the array, and the deck
   gave nmos_string4 a pin for every gate.
+* The n-well over a whole pMOS string. The unit and contact leaves carry
+  their own well and the bare diffusion between them had none inside the
+  cell, so on legs_pg_pmos the deck gave pmos_string8 a pin for each of its
+  7 middle nodes ("layout only: 7 nets, 7 pins") and did not match. With
+  the well painted over the cell's frame it matches.
 
 The labels inside a string cell name its contacts and gate in the
 extraction (D, G and S, or C0 to Ck and G1 to Gk), the ports of the

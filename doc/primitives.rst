@@ -22,14 +22,37 @@ therefore line up, and they sit symmetrically about the middle of the row,
 so a symmetric arrangement of devices is also symmetric on silicon.
 
 Each row starts and ends with a dummy finger on its own diffusion, tied to
-the ring beside it on metal1. The source and drain tracks run under the row
-and the gate tracks over it, all on metal2 across the whole row, one net per
-track at a pitch of 0.8 µm. A contact drops to its net's track on metal1,
-and a gate rises to its track the same way. A net with more than one track
-(one in each row, or one below and one above as in a mirror's diode) is
-joined by a metal3 column over the units, placed where no via1 lies
-below. The whole array sits in the device's guard ring: p-tap on VSS for
-nMOS, and for pMOS an n-well ring on VDD with a p-tap ring around it.
+the ring beside it on metal1. A row has its source and drain tracks on its
+contact side and its gate tracks on the other, all on metal2 across the
+whole row, one net per track at a pitch of 0.8 µm. A contact drops to its
+net's track on metal1, and a gate rises to its track the same way. A net
+with more than one track (one in each band, or one under and one over a
+row as in a mirror's diode) is joined by a metal3 column over the units,
+placed where no via1 lies below. The whole array sits in the device's guard
+ring: p-tap on VSS for nMOS, and for pMOS an n-well ring on VDD with a
+p-tap ring around it.
+
+Every other row is turned upside down, so the rows face each other in
+pairs: rows 1 and 2 across one band of gate tracks, rows 2 and 3 across
+one band of contact tracks, and so on. A band holds the tracks of the row
+below it, nearest that row first, then those of the row above, and the
+farthest track of each is one track where both carry the same net (S of
+two contact lists, G of two gate lists). Drops from the two rows meet only
+on that track, so no drop crosses another net's drop. Two rows of a mirror
+with one gate net are therefore 0.4 µm apart, with the G track between
+them.
+
+Nets named as columns leave each contact on a short metal2 stub to a metal3
+column instead of a track across every row. Each row gets one stub track
+on its contact side, nearest the row. A contact's stub runs to the nearest
+column spot over a unit that its net already holds (counted 20 µm nearer)
+or that is free, clear of the other nets' stubs on that track, and the
+column runs the height of the array. A column net with tracks of its own
+(G, whose gate tracks cross every column) needs nothing more; one without
+(each output drain) gets one track in a band under the lowest row's tracks,
+labelled there. The mirror generator draws its drains this way when it has
+more than one output, so a mirror of k outputs carries one stub track a
+row and k tracks in all instead of k + 1 tracks under every row.
 
 The netlist comes from the same description, one X line per finger
 (XA1, XA2, ... for device A, XM1_1, ... where the name ends in a digit, and
@@ -85,16 +108,22 @@ dummies and the long-L stacks stay flat in the array. Within a row the
 array checks that every string sits in consecutive slots in order from one
 end and has one gate, and refuses it otherwise.
 
-Apart from the gate bars, the cells draw exactly the shapes of the flat
-arrays they replaced. A one-off comparison, a scratch script (not kept)
-that flattened each .mag with the geometry check's reader and compared the
-rects with those built at 6907ee6, found pair_3to12_strings_nmos,
-mirror_1to2_strings_nmos and pair_96to3_centre_nmos different only by
-their 15, 6 and 3 gate bars, and pair_2d_nmos and stack_48_narrow_pmos not
-at all. ``signoff run signoff/prims.toml`` gave the same areas as before for
-every instance (tables below), and the centroid and mirror figures are
-unchanged. tests/string.test holds the areas and centroids of the four
-string instances to those figures.
+A pMOS string cell also paints the n-well over its whole frame. The unit
+and contact leaves carry their own well, the bare diffusion between them
+does not, and without the paint the kit's deck gave each of the 7 gaps of
+pmos_string8 a pin of its own and did not match legs_pg_pmos.
+
+When strings became cells (8d56a2a), the cells drew exactly the shapes of
+the flat arrays they replaced apart from the gate bars: a one-off
+comparison, a scratch script (not kept) that flattened each .mag with the
+geometry check's reader and compared the rects with those built at
+6907ee6, found pair_3to12_strings_nmos, mirror_1to2_strings_nmos and
+pair_96to3_centre_nmos different only by their 15, 6 and 3 gate bars, and
+``signoff run signoff/prims.toml`` gave the same areas as before. The rows
+have faced each other since (Track bands below), which moved the rows and
+changed the areas. tests/string.test holds the areas and centroids of the
+four string instances to the figures of the latest run in the tables
+below.
 
 The middle nodes of parallel strings stay apart. No strap joins them,
 and every string has nodes of its own inside its cell, as drawn, so LVS
@@ -180,30 +209,43 @@ Mirrors
 default) and one output per entry of RATIOS, each with its ratio times the
 reference's units. With a series length every unit is a string of N. All
 devices share the source S and the gate G, the reference's drain is G, and
-output k drives Dk. A ratio that is not a positive whole number, an empty
-list, or a unit total that does not fill the rows evenly is refused before
+output k drives Dk. A ratio may be below one (0.5 of a reference of 8
+strings is 4), but the product must be a whole number. A ratio that is not
+a positive number, one that gives no whole number of units, an empty list,
+or a unit total that does not fill the rows evenly is refused before
 anything is written.
 
-The units are interdigitated along the whole array: each slot goes to the
-device that is furthest behind its share of the slots so far, so every
-device is spread over the row and the reference of a 1:4 mirror lands in
-the middle (M1 M1 R M1 M1). In more than one row the sequence fills the
-rows in turn. The reference's drain contact reaches the gate track through
-a metal3 column, which is the diode.
+Where the counts allow it, the rows are turned through 180 degrees onto
+themselves: the slot at row r, place c holds the same device as the slot at
+row R−1−r, place C−1−c (``prim::centred_rows``). Every device then has its
+centroid in the middle of the array, and since every other row is drawn
+upside down, the turned rows are the same rows on silicon. That needs every
+count even, except that one odd count may take the middle slot of an odd
+number of rows of odd length. The reference takes the slots of the lower
+half nearest the middle, weighing one place along a row as 2.4 µm × N / 4
+µm rows for strings of N, and the other devices are spread over the rest of
+the lower half, each slot to the device furthest behind its share of the
+slots so far. Where the counts do not allow it, the whole sequence is
+interleaved that way and fills the rows in turn, and the centroids are not
+held. The reference's drain contact reaches the gate track through a metal3
+column, which is the diode. With more than one output the drains and G
+leave on metal3 columns (see MOS arrays).
 
-=========================  ====  ===================  ====  ==================================
-cell                       type  outputs              rows  slots (bottom row first)
-=========================  ====  ===================  ====  ==================================
-mirror_1to4_nmos           nmos  4                    1     M1 M1 R M1 M1
-mirror_legs_pmos           pmos  1, 1, 2, 3           2     M4 M3 R M1, M4 M2 M3 M4
-mirror_1to2_strings_nmos   nmos  2, strings of 16     2     M1 R M1, M1 R M1 (strings)
-=========================  ====  ===================  ====  ==================================
+=========================  ====  ============================  ====  ==================================
+cell                       type  outputs                       rows  slots (bottom row first)
+=========================  ====  ============================  ====  ==================================
+mirror_1to4_nmos           nmos  4                             1     M1 M1 R M1 M1
+mirror_legs_pmos           pmos  1, 1, 2, 3                    2     M4 M3 R M1, M4 M2 M3 M4
+mirror_1to2_strings_nmos   nmos  2, strings of 16              2     M1 R M1, M1 R M1 (strings)
+legs_pg_pmos               pmos  1, 3, 1, 1, 1, 1, 0.5 of 8    4     19 strings of 8 a row (below)
+=========================  ====  ============================  ====  ==================================
 
-mirror_legs_pmos is the shape of the reference's pMOS legs. Its lower row
-has D3 beside G, which cannot share a contact, so both rows break in the
-middle. Its single units cannot put every output on the reference's
-centroid, so the mirror form of the centroid check (below) is not run on
-it. mirror_1to2_strings_nmos is the shape of the tail mirrors, MTR1 of 2
+mirror_legs_pmos is an early shape of the reference's pMOS legs. Its lower
+row has D3 beside G, which cannot share a contact, so both rows break in
+the middle. Its odd counts cannot turn onto themselves, so it is
+interleaved in order, its outputs do not share the reference's centroid,
+and the mirror form of the centroid check (below) is not run on it.
+mirror_1to2_strings_nmos is the shape of the tail mirrors, MTR1 of 2
 strings of 16 against MT1 of 4, with the diode string in the middle of
 each row.
 
@@ -242,6 +284,111 @@ tt      359.0       22.44      0.99983
 ss      467.3       29.21      0.99995
 ff      289.0       18.07      0.99945
 ======  ==========  ========  =====================
+
+The pMOS legs
+-------------
+
+legs_pg_pmos is the reference's array on pg at the counts of vref/sizes.tcl,
+read by prims/legs.tcl through the same reader as the schematic netlist:
+the diode MP2 and the legs MP1, MP4, MP6, MP7, MPT1 and MPT2 at their
+multiples of the leg's strings (leg 8), A1's tail MPA at a1_tail strings,
+every string of the legs' series length (8), in four rows in one n-well
+ring. A change of sizes reaches it through ``make layout``.
+
+======  ======  ======  =======  =====
+port    device  drain   strings  units
+======  ======  ======  =======  =====
+G       MP2     pg      8        64
+D1      MP1     d1      8        64
+D2      MP4     v4      24       192
+D3      MP6     v6      8        64
+D4      MP7     vc      8        64
+D5      MPT1    vt1     8        64
+D6      MPT2    vt2     8        64
+D7      MPA     a1t     4        32
+S, VDD  source and well  VDD
+======  ======  ======  =======  =====
+
+Rows from the bottom, one string of 8 a place (R the diode, k for Dk)::
+
+    2 1 3 4 2 5 6 2 7 R 2 1 3 2 4 5 6 2 2
+    1 3 4 2 5 6 2 7 R R R 2 1 3 2 4 5 6 2
+    2 6 5 4 2 3 1 2 R R R 7 2 6 5 2 4 3 1
+    2 2 6 5 4 2 3 1 2 R 7 2 6 5 2 4 3 1 2
+
+The rows turn through 180 degrees onto themselves, so the diode and every
+output have their centroid at (193.000, 5.400) µm and the mirror form
+passes with every offset 0.0 nm; the diode holds the middle string of
+every row and the two beside it in the middle rows. Neighbouring strings
+of different devices cannot share a drain contact, and the breaks that
+one row needs are made in all four, so all 18 joints between strings are
+breaks and every string is a cell pmos_string8 of its own (76 in all).
+Strings of one device side by side would share their drains and remove
+the breaks, about 14 µm of each row; the arrangement does not try that
+yet.
+
+The array is 391.2 by 25.2 µm, 9858.2 µm² in signoff's figure, against
+about 16,600 µm² that the release-1 scheme would give it (nine tracks
+under every row; the figure of the plan's review). By hand: 152 slots of
+2.4 µm and 18 breaks of 0.8 µm put the right dummy's edge at 386.0 µm;
+the rows stand at 0, 2.4, 6.4 and 8.8 µm (a gate band of one track, a
+contact band of a stub track, S and a stub track), the top contact band
+ends at 12.0 µm and the lowest drain track at −6.8 µm. The n-well ring
+around that box with 0.6 and 1.0 µm of clearance rounds up to 323 by 18
+segments of 1.2 µm, 0.8 µm wide, and the p-tap ring around it to 325 by
+20 segments, 0.6 µm wide: 391.2 by 25.2 µm, 9858.24 µm² (tests/area.test,
+area-10).
+
+Track bands and areas
+---------------------
+
+Facing rows and drain columns changed the arrays of more than one row and
+the mirror of four outputs; the single rows are drawn as before. Areas from
+``signoff run signoff/prims.toml`` at 8d56a2a (before) and with the bands
+(after, SIGNOFF OPEN, open only on the listed lvs item of ring_odd; drc,
+lvs and pex pass on every other cell):
+
+=========================  ============  ===========  ========
+cell                       before (µm²)  after (µm²)  change
+=========================  ============  ===========  ========
+pair_2d_nmos               276.48        253.44       −8.3 %
+pair_1to16_nmos            743.04        681.12       −8.3 %
+pair_3to12_strings_nmos    1199.52       1058.40      −11.8 %
+pair_96to3_centre_nmos     1982.88       1749.60      −11.8 %
+mirror_legs_pmos           465.12        355.68       −23.5 %
+mirror_1to2_strings_nmos   1663.20       1512.00      −9.1 %
+legs_pg_pmos               (new)         9858.24
+=========================  ============  ===========  ========
+
+nmos_unit_ring, pmos_unit_ring, nmos_four_ring, ring_odd, npn_single,
+npn_1to8, pair_abba_nmos, pair_abba_pmos, pair_1to4_nmos, mirror_1to4_nmos,
+stack_16_nmos, stack_64_nmos and stack_48_narrow_pmos kept their areas.
+
+Area per unit (W = 1 µm, L = 2 µm; 0.15 µm for the narrow pMOS) of each
+shape, from the same run, for the floorplan's budget. The ring and the
+dummies are shared by more units in a larger array, so a figure holds for
+arrays of about the size of its instance:
+
+======================  =========================  =====  ==========  ============
+shape                   instance                   units  area (µm²)  µm² per unit
+======================  =========================  =====  ==========  ============
+pair of strings         pair_3to12_strings_nmos    60     1058.40     17.6
+2-D centroid            pair_96to3_centre_nmos     108    1749.60     16.2
+string mirror           mirror_1to2_strings_nmos   96     1512.00     15.8
+leg array               legs_pg_pmos               608    9858.24     16.2
+long-L stack            stack_64_nmos              64     1175.04     18.4
+long-L stack, narrow    stack_48_narrow_pmos       48     1221.12     25.4
+======================  =========================  =====  ==========  ============
+
+``prim::area DESC`` returns the area of a description before anything is
+drawn: the outline of every placed leaf (string cells by their frames) and
+every painted shape, the rings included. It refuses a description without a
+name, placements or paint, and a placement or shape that is not whole
+numbers. ``tclsh prims/areas.tcl REPORT.json`` builds every instance of
+prims/instances.tcl and compares its area with signoff's CELL.area_um2 in
+the report of a run, within 2 %; ``make test`` runs it after the prims run
+and counts each instance once. On the run above every instance agrees to
+0.00 %, because signoff measures the same outline.
 
 Centroid check
 --------------
@@ -287,17 +434,19 @@ cell                       A and B centroid (µm)      offset x, y (nm)     area
 =========================  =========================  ===================  ===========
 pair_abba_nmos             8.200, 0.900               0.0, 0.0             161.28
 pair_abba_pmos             8.200, 0.900               0.0, 0.0             233.28
-pair_2d_nmos               8.200, 3.900               0.0, 0.0             276.48
-pair_1to16_nmos            24.600, 3.900              0.0, 0.0             743.04
+pair_2d_nmos               8.200, 3.000               0.0, 0.0             253.44
+pair_1to16_nmos            24.600, 3.000              0.0, 0.0             681.12
 pair_1to4_nmos             17.000, 0.900              0.0, 0.0             312.48
-pair_3to12_strings_nmos    28.200, 6.900              0.0, 0.0             1199.5
-pair_96to3_centre_nmos     47.400, 6.900              0.0, 0.0             1982.9
+pair_3to12_strings_nmos    28.200, 4.967              0.0, 0.0             1058.4
+pair_96to3_centre_nmos     47.400, 5.500              0.0, 0.0             1749.6
 =========================  =========================  ===================  ===========
 
 For pair_2d_nmos the test works the centroid out by hand. The channel
-centres lie at x = 4.6, 7.0, 9.4 and 11.8 µm in both rows and at y = 0.9 µm
-and 6.9 µm, so A (slots 1 and 4 below, 2 and 3 above) and B (the other
-four) both average to (8.2, 3.9) µm.
+centres lie at x = 4.6, 7.0, 9.4 and 11.8 µm in both rows. The upper row
+is turned upside down 2.0 µm above the lower one (three gate tracks GA,
+GB, GA between them), so the channel centres lie at y = 0.9 µm and
+5.1 µm, and A (slots 1 and 4 below, 2 and 3 above) and B (the other four)
+both average to (8.2, 3.0) µm.
 
 tests/centroid.test works two string cases by hand as well, drawn from
 tests/cases/centroid_strings_instances.tcl. A 3:8 pair of strings of 4 in
@@ -325,7 +474,8 @@ is a miss.
 cell                      reference centroid (µm)  output centroid (µm)    offset (nm)   area (µm²)
 ========================  =======================  ======================  ============  ===========
 mirror_1to4_nmos          10.200, 0.900            D1 10.200, 0.900        0.0, 0.0      191.52
-mirror_1to2_strings_nmos  61.800, 3.500            D1 61.800, 3.500        0.0, 0.0      1663.2
+mirror_1to2_strings_nmos  61.800, 2.200            D1 61.800, 2.200        0.0, 0.0      1512.0
+legs_pg_pmos              193.000, 5.400           D1 to D7 193.000, 5.400 0.0, 0.0      9858.2
 ========================  =======================  ======================  ============  ===========
 
 The hand-worked mirror cases are a 1:2 mirror of strings of 16 in one row,
@@ -404,15 +554,16 @@ writes.
    stack_64_nmos
 
 The instances at the reference's string shapes, with their areas from the
-same sign-off run of 2026-12-25:
+same sign-off run:
 
 =========================  =====  ===========  ==========================
 cell                       units  area (µm²)   shape of
 =========================  =====  ===========  ==========================
-pair_3to12_strings_nmos    60     1199.5       M1 and M2
-pair_96to3_centre_nmos     108    1982.9       M3 with M6
-mirror_1to2_strings_nmos   96     1663.2       MT1 with MTR1, MT2 with MTR2
+pair_3to12_strings_nmos    60     1058.4       M1 and M2
+pair_96to3_centre_nmos     108    1749.6       M3 with M6
+mirror_1to2_strings_nmos   96     1512.0       MT1 with MTR1, MT2 with MTR2
 stack_48_narrow_pmos       48     1221.1       the start-up pull-up MSU
+legs_pg_pmos               608    9858.2       the pMOS legs on pg
 =========================  =====  ===========  ==========================
 
 .. figure:: pictures/pair_3to12_strings_nmos.png
@@ -430,3 +581,7 @@ stack_48_narrow_pmos       48     1221.1       the start-up pull-up MSU
 .. figure:: pictures/stack_48_narrow_pmos.png
 
    stack_48_narrow_pmos
+
+.. figure:: pictures/legs_pg_pmos.png
+
+   legs_pg_pmos, 391 by 25 µm

@@ -5,9 +5,12 @@
 # and the same in every row, so the slots of all rows line up and sit
 # symmetrically about the middle of the row.
 #
-# Every row has its source and drain tracks below it and its gate tracks
-# above it, all on metal2 across the whole row. A net that has tracks in
-# more than one row is joined by a metal3 column.
+# Every row has its source and drain tracks on one side and its gate tracks
+# on the other, all on metal2 across the whole row, and every other row is
+# turned upside down so that facing rows share a band. A net that has tracks
+# in more than one band is joined by a metal3 column. Nets listed as columns
+# (the drains of a many-output mirror) leave each contact on a short stub to
+# a metal3 column over the units instead of a track across every row.
 
 namespace eval prim {
     variable track_pitch 80
@@ -192,14 +195,40 @@ proc prim::string_instance {descVar cell rail row devices run} {
     instance desc [join $names _] $cell [concat $contacts $gates $rail]
 }
 
+# The tracks of one band between two rows, bottom first: the lower row's
+# list rising from it, then the upper row's list falling to it. Their two
+# farthest tracks are one track when they carry the same net (never a row's
+# own stub track), because a lower and an upper drop can meet only there.
+proc prim::band_tracks {lower upper} {
+    set tracks $lower
+    set merged [expr {[llength $lower] && [llength $upper] && [lindex $lower end] eq [lindex $upper end]
+                      && [lindex $lower end] ne "~stub"}]
+    foreach net [lrange [lreverse $upper] $merged end] {
+        lappend tracks $net
+    }
+    return $tracks
+}
+
+# The leaf orientation of a slot in a row turned upside down or not
+proc prim::row_turn {orient flipped} {
+    if {!$flipped} {
+        return $orient
+    }
+    return [dict get {0 v h 180} $orient]
+}
+
 # name type ports: as for any description
 # rows: slot lists, bottom row first, each slot a device name
 # devices: device -> {drain gate source}
-# tracks: {below above}, the net lists of the tracks under and over a row,
-# nearest the row first
+# tracks: {contacts gates}, the nets of the tracks on a row's contact side
+# and on its gate side, nearest the row first
 # strings: stage -> {string stage length}, as string_rows gives it; the
 # stages of each string are placed as one string cell
-proc prim::mos_array {name type ports rows devices tracks {strings {}}} {
+# columns: nets whose contacts rise to metal3 columns instead of tracks
+#
+# Every other row is turned upside down, so two rows face each other across
+# one band: their gate tracks share a band, and so do their contact tracks.
+proc prim::mos_array {name type ports rows devices tracks {strings {}} {columns {}}} {
     variable unit_um
     variable track_pitch
     variable row_clearance
@@ -213,9 +242,9 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}}} {
     lassign [dict get $family channel] channel_bottom channel_top
     set rail [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
     set diffusion [expr {$kind eq "nmos" ? "ndiff" : "pdiff"}]
-    set columns [llength [lindex $rows 0]]
+    set columns_count [llength [lindex $rows 0]]
     foreach row $rows {
-        if {[llength $row] != $columns || !$columns} {
+        if {[llength $row] != $columns_count || !$columns_count} {
             error "$name: every row must hold the same number of slots, at least one"
         }
         foreach device $row {
@@ -225,10 +254,22 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}}} {
         }
     }
     lassign $tracks below above
+    foreach net $columns {
+        if {$net ni $ports} {
+            error "$name: column net $net is not a port"
+        }
+        if {$net in $below} {
+            error "$name: net $net has both a contact track and a column"
+        }
+    }
+    if {[llength $columns]} {
+        set below [concat ~stub $below]
+    }
+    set count [llength $rows]
 
     # orientations and one break pattern for all rows
     set turns {}
-    set breaks [lrepeat [expr {$columns - 1}] 0]
+    set breaks [lrepeat [expr {$columns_count - 1}] 0]
     foreach row $rows {
         set pairs [lmap device $row {
             lassign [dict get $devices $device] drain - source
@@ -240,7 +281,7 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}}} {
         }]
         lassign [row_orient $pairs $inner] row_turns row_breaks
         lappend turns $row_turns
-        set gaps [expr {$columns - 1}]
+        set gaps [expr {$columns_count - 1}]
         for {set i 0} {$i < $gaps} {incr i} {
             if {[lindex $row_breaks $i]} {
                 lset breaks $i 1
@@ -253,7 +294,7 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}}} {
     set x 320
     set unit_x {}
     set contacts {}
-    for {set i 0} {$i < $columns} {incr i} {
+    for {set i 0} {$i < $columns_count} {incr i} {
         if {$i == 0} {
             lappend contacts [list $x left 0]
             incr x 40
@@ -262,28 +303,41 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}}} {
         incr x 200
         lappend contacts [list $x right $i]
         incr x 40
-        if {$i < $columns - 1 && [lindex $breaks $i]} {
+        if {$i < $columns_count - 1 && [lindex $breaks $i]} {
             incr x 40
             lappend contacts [list $x left [expr {$i + 1}]]
             incr x 40
         }
     }
     set row_end [expr {$x + 40}]
-    set row_height [expr {200 + $track_pitch * ([llength $below] + [llength $above])}]
+
+    # Row r sits above band r. An upright row has its contacts below and
+    # its gates above; a turned row the other way round.
+    set row_y {}
+    set y 0
+    for {set r 0} {$r < $count} {incr r} {
+        if {$r > 0} {
+            set lower [expr {($r - 1) % 2 ? $below : $above}]
+            set upper [expr {$r % 2 ? $above : $below}]
+            incr y [expr {200 + $track_pitch * [llength [band_tracks $lower $upper]] - 40}]
+        }
+        lappend row_y $y
+    }
 
     set desc [new $name $ports]
     set track_y [dict create]
-    set row_y {}
+    set straps [dict create]
+    set stubs {}
     set row_runs {}
-    set y 0
-    for {set r 0} {$r < [llength $rows]} {incr r} {
-        set y [expr {$r * $row_height}]
-        lappend row_y $y
+    for {set r 0} {$r < $count} {incr r} {
+        set y [lindex $row_y $r]
+        set flipped [expr {$r % 2}]
         set row [lindex $rows $r]
         set row_turns [lindex $turns $r]
+        set upright [row_turn 0 $flipped]
 
-        place desc [dict get $family dummy] 0 $y
-        place desc [dict get $family dummy] $row_end $y
+        place desc [dict get $family dummy] 0 $y $upright
+        place desc [dict get $family dummy] $row_end $y $upright
 
         # String cells, each from its first contact to its last. Strings
         # that share a contact go into one cell, because the deck extracted
@@ -308,7 +362,7 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}}} {
             lappend cells $cell
             set x1 [expr {[lindex $unit_x [lindex $run 0 0]] - 40}]
             set orient [expr {[llength $run] == 1 ? [lindex $run 0 3] : 0}]
-            place desc [dict get $cell name] $x1 $y $orient
+            place desc [dict get $cell name] $x1 $y [row_turn $orient $flipped]
             dict set desc cells [dict get $cell name] $cell
             lappend spans [list $x1 [expr {[lindex $unit_x [lindex $run end 1]] + 240}]]
             for {set i [lindex $run 0 0]} {$i <= [lindex $run end 1]} {incr i} {
@@ -318,8 +372,14 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}}} {
 
         lappend row_runs [lmap run $runs cell $cells {list $run $cell}]
 
-        # contacts, each dropped to its net's track below; a net inside a
-        # series chain gets bare diffusion instead
+        # track k of a side lies below the row or above it
+        set up [expr {$y + 200}]
+        set pitch [expr {$flipped ? $track_pitch : -$track_pitch}]
+        set contact_y [expr {$flipped ? $up : $y - 40}]
+        set gate_y [expr {$flipped ? $y - 40 : $up}]
+
+        # contacts, each dropped to its net's track; a net inside a series
+        # chain gets bare diffusion instead
         foreach contact $contacts {
             lassign $contact cx side slot
             set turn [lindex $row_turns $slot]
@@ -333,53 +393,84 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}}} {
                 }
             }
             if {$net ni $ports} {
-                if {$side eq "left" || $slot == $columns - 1 || [lindex $breaks $slot]} {
+                if {$side eq "left" || $slot == $columns_count - 1 || [lindex $breaks $slot]} {
                     error "$name: inner net $net needs a contact at the end of a diffusion"
                 }
                 if {!$covered} {
-                    paint desc $diffusion $cx [expr {$y + $channel_bottom}] [expr {$cx + 40}] [expr {$y + $channel_top}]
+                    set y1 [expr {$y + ($flipped ? 200 - $channel_top : $channel_bottom)}]
+                    set y2 [expr {$y + ($flipped ? 200 - $channel_bottom : $channel_top)}]
+                    paint desc $diffusion $cx $y1 [expr {$cx + 40}] $y2
                 }
                 continue
             }
             set orient 0
             if {![dict get $family shared] && $side eq "right"} {
-                if {$slot < $columns - 1 && ![lindex $breaks $slot]} {
+                if {$slot < $columns_count - 1 && ![lindex $breaks $slot]} {
                     error "$name: $type units cannot share the contact of net $net"
                 }
                 set orient h
             }
-            set k [lsearch -exact $below $net]
+            set k [lsearch -exact $below [expr {$net in $columns ? "~stub" : $net}]]
             if {$k < 0} {
-                error "$name: net $net has no track below the row"
+                error "$name: net $net has no track on the contact side of the row"
             }
-            set ty [expr {$y - 40 - $track_pitch * $k}]
+            set ty [expr {$contact_y + $pitch * $k}]
             if {!$covered} {
-                place desc [dict get $family cont] $cx $y $orient
+                place desc [dict get $family cont] $cx $y [row_turn $orient $flipped]
             }
             if {$k > 0} {
-                paint desc metal1 [expr {$cx + 12}] [expr {$ty + 40}] [expr {$cx + 28}] $y
+                if {$flipped} {
+                    paint desc metal1 [expr {$cx + 12}] $up [expr {$cx + 28}] $ty
+                } else {
+                    paint desc metal1 [expr {$cx + 12}] [expr {$ty + 40}] [expr {$cx + 28}] $y
+                }
             }
-            place desc strap $cx $ty
-            dict lappend track_y $net $ty
+            if {![dict exists $straps $cx,$ty]} {
+                place desc strap $cx $ty
+                dict set straps $cx,$ty 1
+            }
+            if {$net in $columns} {
+                lappend stubs [list $r $cx $ty $net]
+            } else {
+                dict lappend track_y $net $ty
+            }
         }
 
-        # units, each gate raised to its track above
-        for {set i 0} {$i < $columns} {incr i} {
+        # units, each gate raised to its track
+        for {set i 0} {$i < $columns_count} {incr i} {
             set ux [lindex $unit_x $i]
             lassign [dict get $devices [lindex $row $i]] - gate -
             set k [lsearch -exact $above $gate]
             if {$k < 0} {
-                error "$name: net $gate has no track above the row"
+                error "$name: net $gate has no track on the gate side of the row"
             }
-            set ty [expr {$y + 200 + $track_pitch * $k}]
+            set ty [expr {$gate_y - $pitch * $k}]
             if {![dict exists $in_string $i]} {
-                place desc [dict get $family unit] $ux $y
+                place desc [dict get $family unit] $ux $y $upright
             }
             if {$k > 0} {
-                paint desc metal1 [expr {$ux + 92}] [expr {$y + 200}] [expr {$ux + 108}] $ty
+                if {$flipped} {
+                    paint desc metal1 [expr {$ux + 92}] [expr {$ty + 40}] [expr {$ux + 108}] $y
+                } else {
+                    paint desc metal1 [expr {$ux + 92}] $up [expr {$ux + 108}] $ty
+                }
             }
-            place desc strap [expr {$ux + 80}] $ty
+            set sx [expr {$ux + 80}]
+            if {![dict exists $straps $sx,$ty]} {
+                place desc strap $sx $ty
+                dict set straps $sx,$ty 1
+            }
             dict lappend track_y $gate $ty
+        }
+    }
+
+    # a column net with no track of its own gets one in a band under the
+    # lowest row's tracks
+    set band_y [expr {-40 - $track_pitch * [llength $below]}]
+    foreach net $columns {
+        if {![dict exists $track_y $net]} {
+            dict set track_y $net $band_y
+            incr band_y -$track_pitch
         }
     }
 
@@ -397,37 +488,103 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}}} {
         }
     }
 
-    # metal3 columns over the units, clear of every via1
+    # metal3 column spots over the units, clear of every via1
     set spots {}
     foreach ux $unit_x {
         lappend spots [expr {$ux + 20}] [expr {$ux + 140}]
     }
-    set spot 0
-    dict for {net ys} $track_y {
-        if {[llength $ys] < 2} {
+    set owner [dict create]
+    set vias [dict create]
+
+    # Each contact of a column net runs on its row's stub track to the
+    # nearest spot that its net holds or that is free, clear of the other
+    # nets' stubs on that track; a spot its net holds counts 20 um nearer.
+    set taken [dict create]
+    foreach stub $stubs {
+        lassign $stub r cx ty net
+        dict lappend taken $r [list $cx [expr {$cx + 40}] $net]
+    }
+    foreach stub $stubs {
+        lassign $stub r cx ty net
+        set best ""
+        foreach spot $spots {
+            set held [dict exists $owner $spot]
+            if {$held && [dict get $owner $spot] ne $net} {
+                continue
+            }
+            set a [expr {min($cx, $spot)}]
+            set b [expr {max($cx, $spot) + 40}]
+            set clear 1
+            foreach piece [dict get $taken $r] {
+                lassign $piece p q other
+                if {$other ne $net && $p < $b + 40 && $a - 40 < $q} {
+                    set clear 0
+                    break
+                }
+            }
+            if {!$clear} {
+                continue
+            }
+            set score [expr {abs($spot - $cx) - ($held ? 2000 : 0)}]
+            if {$best eq "" || $score < $best_score} {
+                set best $spot
+                set best_score $score
+                set best_span [list $a $b]
+            }
+        }
+        if {$best eq ""} {
+            error "$name: no metal3 column spot for the $net contact at x [expr {$cx * $unit_um}] um of row [expr {$r + 1}]"
+        }
+        dict set owner $best $net
+        lassign $best_span a b
+        dict lappend taken $r [list $a $b $net]
+        paint desc metal2 $a $ty $b [expr {$ty + 40}]
+        dict lappend vias $best $ty
+    }
+
+    # a net with tracks at more than one height and no column yet gets one
+    foreach net [dict keys $track_y] {
+        if {[llength [dict get $track_y $net]] < 2 || $net in [dict values $owner]} {
             continue
         }
-        if {$spot >= [llength $spots]} {
+        set free [lmap spot $spots {
+            if {[dict exists $owner $spot]} continue
+            set spot
+        }]
+        if {![llength $free]} {
             error "$name: too few units to carry a metal3 column for every net"
         }
-        set cx [lindex $spots $spot]
-        incr spot
-        foreach ty $ys {
-            paint desc via2 [expr {$cx + 10}] [expr {$ty + 10}] [expr {$cx + 30}] [expr {$ty + 30}]
+        dict set owner [lindex $free 0] $net
+        dict set vias [lindex $free 0] {}
+    }
+
+    # columns, each through every track of its net
+    foreach spot $spots {
+        if {![dict exists $owner $spot]} {
+            continue
         }
-        paint desc metal3 $cx [lindex $ys 0] [expr {$cx + 40}] [expr {[lindex $ys end] + 40}]
+        set ys [lsort -integer -unique [concat [dict get $vias $spot] \
+                                           [dict get $track_y [dict get $owner $spot]]]]
+        foreach ty $ys {
+            paint desc via2 [expr {$spot + 10}] [expr {$ty + 10}] [expr {$spot + 30}] [expr {$ty + 30}]
+        }
+        paint desc metal3 $spot [lindex $ys 0] [expr {$spot + 40}] [expr {[lindex $ys end] + 40}]
     }
 
     # ring, dummies tied to its sides
-    lassign [extent $desc] x1 y1 x2 y2
+    lassign [bounds $desc] x1 y1 x2 y2
     lassign $row_clearance side gap
     set box [list [expr {($x1 - $side) * $unit_um}] [expr {($y1 - $gap) * $unit_um}] \
                   [expr {($x2 + $side) * $unit_um}] [expr {($y2 + $gap) * $unit_um}]]
     lassign [guard_ring desc [expr {$kind eq "nmos" ? "ptap" : "ntap"}] $box $rail] inner outer
     lassign $inner left - right -
+    set r 0
     foreach y $row_y {
-        paint desc metal1 $left $y 28 [expr {$y + 40}]
-        paint desc metal1 [expr {$row_end + 252}] $y $right [expr {$y + 40}]
+        # the dummy's tie bar lies at the row's contact edge
+        set tie [expr {$r % 2 ? $y + 160 : $y}]
+        paint desc metal1 $left $tie 28 [expr {$tie + 40}]
+        paint desc metal1 [expr {$row_end + 252}] $tie $right [expr {$tie + 40}]
+        incr r
     }
     if {$kind eq "pmos"} {
         lassign $outer a b c d

@@ -114,6 +114,19 @@ proc prim::extent {desc} {
     return [list $x1 $y1 $x2 $y2]
 }
 
+# bounding box of every placed leaf and every painted shape
+proc prim::bounds {desc} {
+    lassign [extent $desc] x1 y1 x2 y2
+    foreach shape [dict get $desc paint] {
+        lassign $shape - a b c d
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
 # rail ports of a MOS family: nMOS sits on VSS, pMOS on VDD with VSS outside
 proc prim::rails {type} {
     variable families

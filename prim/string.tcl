@@ -84,6 +84,11 @@ proc prim::string_cell {type lengths} {
         set x $right
         incr i
     }
+    # The units and contacts carry their own well, the bare diffusion
+    # between them does not; the deck gave each gap a pin of its own.
+    if {[dict get $family kind] eq "pmos"} {
+        paint desc nwell 0 0 [expr {$x + 40}] 200
+    }
     dict set frame [dict get $desc name] [list [expr {$x + 40}] 200]
     return $desc
 }
@@ -104,8 +109,10 @@ proc prim::instance {descVar name cell terminals} {
 
 # Every leaf that a description places, its generated cells opened up, as
 # {leaf x y orient} in the description's own coordinates. A leaf inside a
-# turned cell carries the orientation of both.
+# turned cell carries the orientation of both; cells and leaves are placed
+# upright, mirrored (h), upside down (v) or both (180).
 proc prim::leaf_places {desc} {
+    set flips {0 {0 0} h {1 0} v {0 1} 180 {1 1}}
     set out {}
     foreach place [dict get $desc places] {
         lassign $place leaf x y orient
@@ -113,20 +120,26 @@ proc prim::leaf_places {desc} {
             lappend out $place
             continue
         }
-        if {$orient ni {0 h}} {
-            error "generated cell $leaf is placed as $orient, not as 0 or h"
+        if {![dict exists $flips $orient]} {
+            error "generated cell $leaf is placed as $orient, not as 0, h, v or 180"
         }
-        lassign [size $leaf] width -
+        lassign [dict get $flips $orient] flip_x flip_y
+        lassign [size $leaf] width height
         foreach inner [leaf_places [dict get $desc cells $leaf]] {
             lassign $inner child u v turn
-            if {$orient eq "h"} {
-                if {$turn ni {0 h}} {
-                    error "leaf $child of $leaf is placed as $turn, not as 0 or h"
-                }
-                lassign [size $child $turn] w -
-                set u [expr {$width - $u - $w}]
-                set turn [dict get {0 h h 0} $turn]
+            if {![dict exists $flips $turn]} {
+                error "leaf $child of $leaf is placed as $turn, not as 0, h, v or 180"
             }
+            lassign [size $child $turn] w h
+            if {$flip_x} {
+                set u [expr {$width - $u - $w}]
+            }
+            if {$flip_y} {
+                set v [expr {$height - $v - $h}]
+            }
+            lassign [dict get $flips $turn] turn_x turn_y
+            set both [list [expr {$turn_x ^ $flip_x}] [expr {$turn_y ^ $flip_y}]]
+            set turn [lindex [dict keys [dict filter $flips value $both]] 0]
             lappend out [list $child [expr {$x + $u}] [expr {$y + $v}] $turn]
         }
     }

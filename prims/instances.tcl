@@ -22,3 +22,9 @@ set instances [dict create \
     mirror_1to2_strings_nmos {prim::mirror mirror_1to2_strings_nmos nmos 2 -reference 2 -rows 2 \
         -series 16} \
     stack_48_narrow_pmos {prim::stack stack_48_narrow_pmos pmos_narrow 48}]
+
+
+# the reference's pMOS legs on pg at the committed sizes
+source [file join [file dirname [file normalize [info script]]] legs.tcl]
+dict set instances legs_pg_pmos [list prims::legs legs_pg_pmos \
+    [file join [file dirname [file dirname [file normalize [info script]]]] vref sizes.tcl] 4]

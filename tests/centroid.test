@@ -131,14 +131,16 @@ test centroid-pass-4 {every pair instance of prims/instances.tcl passes} -body {
 # pair_2d_nmos, ABBA over BAAB. Units start at x = 3.6 um with a pitch of
 # 2.4 um and no break, and the channel spans 0 to 2 um in x and 0.4 to
 # 1.4 um in y of the unit, so the channel centres lie at 4.6, 7.0, 9.4 and
-# 11.8 um. The upper row sits one row height higher, 2 um of row plus five
-# tracks of 0.8 um, 6 um in all, so the centres lie at y = 0.9 and 6.9 um.
-# A: (4.6 + 11.8 + 7.0 + 9.4) / 4 = 8.2 um, (0.9 + 0.9 + 6.9 + 6.9) / 4 = 3.9 um
-# B: (7.0 + 9.4 + 4.6 + 11.8) / 4 = 8.2 um, the same 3.9 um
+# 11.8 um. The upper row is turned upside down above a gate band of three
+# tracks (GA, GB, GA) 2.0 um high, so it starts at y = 4.0 um and its
+# channel spans 0.6 to 1.6 um of the row: the centres lie at y = 0.9 and
+# 5.1 um.
+# A: (4.6 + 11.8 + 7.0 + 9.4) / 4 = 8.2 um, (0.9 + 0.9 + 5.1 + 5.1) / 4 = 3.0 um
+# B: (7.0 + 9.4 + 4.6 + 11.8) / 4 = 8.2 um, the same 3.0 um
 test centroid-pass-5 {the two-row 1:1 instance prints the centroids worked by hand} -body {
     centroid_cli [file join $built pair_2d_nmos.mag]
-} -result {0 {A centroid 8.200 3.900 um, 4 devices
-B centroid 8.200 3.900 um, 4 devices
+} -result {0 {A centroid 8.200 3.000 um, 4 devices
+B centroid 8.200 3.000 um, 4 devices
 offset 0.0 0.0 nm
 4 devices reach neither drain and are left out}}
 
@@ -424,7 +426,7 @@ centroid miss: in x, D1 lies 57600.000 nm right of the reference (limit 1 nm)}}
 
 test centroid-mirror-3 {the mirror instances drawn for a common centroid pass} -body {
     set missed {}
-    foreach cell {mirror_1to4_nmos mirror_1to2_strings_nmos} {
+    foreach cell {mirror_1to4_nmos mirror_1to2_strings_nmos legs_pg_pmos} {
         lassign [mirror_cli [file join $built $cell.mag]] code output
         if {$code != 0} {
             lappend missed $cell $output

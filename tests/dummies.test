@@ -13,6 +13,7 @@ set mos_cells {
     pair_abba_nmos pair_abba_pmos pair_2d_nmos pair_1to16_nmos pair_1to4_nmos
     mirror_1to4_nmos mirror_legs_pmos stack_16_nmos stack_64_nmos
     pair_3to12_strings_nmos pair_96to3_centre_nmos mirror_1to2_strings_nmos stack_48_narrow_pmos
+    legs_pg_pmos
 }
 
 proc slurp {path} {
@@ -118,7 +119,7 @@ test dummies-pass-1 {every generated MOS instance passes} -body {
 test dummies-pass-2 {the two-row pair prints one line per row} -body {
     dummies_cli [file join $built pair_2d_nmos.mag]
 } -result {0 {row 1 at y 0.000 to 2.000 um: 11 leaves, dummy at both ends
-row 2 at y 6.000 to 8.000 um: 11 leaves, dummy at both ends}}
+row 2 at y 4.000 to 6.000 um: 11 leaves, dummy at both ends}}
 
 test dummies-pass-3 {the hand-written row passes} -body {
     dummies_cli [file join $cases dummies_row.mag]
@@ -180,12 +181,12 @@ proc with_strings {name text} {
 test dummies-strings-1 {string rows: a dummy removed is found, the leaf at the edge named inside its string cell} -body {
     dummies_cli [with_strings no_left_strings.mag [without_use [built mirror_1to2_strings_nmos] nmos_dummy_0]]
 } -result {1 {dummy missing: row 1 at y 0.000 to 2.000 um starts on the left with nmos_cont nmos_string16_0/nmos_cont_0
-row 2 at y 5.200 to 7.200 um: 56 leaves, dummy at both ends}}
+row 2 at y 2.400 to 4.400 um: 56 leaves, dummy at both ends}}
 
 test dummies-strings-2 {string rows: the two strings that share a contact are one cell, read leaf by leaf} -body {
     lassign [dummies_cli [with_strings strings_right.mag [without_use [built pair_3to12_strings_nmos] nmos_dummy_5]]] code output
     list $code [lindex [split $output \n] end]
-} -result {1 {dummy missing: row 3 at y 12.000 to 14.000 um ends on the right with nmos_cont nmos_strings_4_4_5/nmos_cont_2}}
+} -result {1 {dummy missing: row 3 at y 9.600 to 11.600 um ends on the right with nmos_cont nmos_strings_4_4_5/nmos_cont_2}}
 
 test dummies-strings-3 {a string cell that cannot be read fails, named with the use that places it} -body {
     set text [built mirror_1to2_strings_nmos]
@@ -256,12 +257,12 @@ test dummies-tie-2 {a contact sharing the right edge with the dummy fails, given
 test dummies-rows-1 {in two rows only the upper row missing its right dummy fails} -body {
     dummies_cli [spill upper_right.mag [without_use [built pair_2d_nmos] nmos_dummy_3]]
 } -result {1 {row 1 at y 0.000 to 2.000 um: 11 leaves, dummy at both ends
-dummy missing: row 2 at y 6.000 to 8.000 um ends on the right with nmos_cont nmos_cont_9}}
+dummy missing: row 2 at y 4.000 to 6.000 um ends on the right with nmos_cont nmos_cont_9}}
 
 test dummies-rows-2 {in two rows only the lower row missing its left dummy fails} -body {
     dummies_cli [spill lower_left.mag [without_use [built pair_2d_nmos] nmos_dummy_0]]
 } -result {1 {dummy missing: row 1 at y 0.000 to 2.000 um starts on the left with nmos_cont nmos_cont_0
-row 2 at y 6.000 to 8.000 um: 11 leaves, dummy at both ends}}
+row 2 at y 4.000 to 6.000 um: 11 leaves, dummy at both ends}}
 
 test dummies-rows-3 {a dummy that only touches the row in y is a row of its own} -body {
     dummies_cli [spill touching.mag [moved [case dummies_row.mag] dummy_right 0 200]]

@@ -87,18 +87,18 @@ test mirror-6 {the pMOS legs in two rows: units per output and four dummies} -bo
 
 test mirror-7 {a reference of two units scales every output} -body {
     unit_counts [prim::netlist_text [prim::mirror mirror_test nmos {1 3} -reference 2]]
-} -result {D2 6 G 2 D1 2 VSS 2}
+} -result {D2 6 D1 2 G 2 VSS 2}
 
 # refusals
 
-test mirror-8 {a ratio that is not a positive whole number is refused} -body {
+test mirror-8 {a ratio that is not a positive number, or gives no whole number of units, is refused} -body {
     set seen {}
     foreach ratio {0 -1 2.5 x {}} {
         catch {prim::mirror mirror_test nmos [list 1 $ratio]} message
         lappend seen $message
     }
     set seen
-} -result {{mirror ratio "0" is not a positive whole number} {mirror ratio "-1" is not a positive whole number} {mirror ratio "2.5" is not a positive whole number} {mirror ratio "x" is not a positive whole number} {mirror ratio "" is not a positive whole number}}
+} -result {{mirror ratio "0" is not a positive number} {mirror ratio "-1" is not a positive number} {mirror ratio 2.5 of 1 reference units is not a whole number of units} {mirror ratio "x" is not a positive number} {mirror ratio "" is not a positive number}}
 
 test mirror-9 {a mirror without outputs is refused} -body {
     prim::mirror mirror_test nmos {}
@@ -114,7 +114,7 @@ test mirror-11 {bad options are refused} -body {
 } -result {1 {-rows must be a positive whole number, got "0"} 1 {unknown mirror option "-outputs"} 1 {mirror options come in pairs, got "-rows"}}
 
 test mirror-12 {a mirror that cannot be drawn in the list writes nothing at all} -body {
-    build_list bad_mirror {prims: mirror ratio "2.5" is not a positive whole number}
+    build_list bad_mirror {prims: mirror ratio 2.5 of 1 reference units is not a whole number of units}
 } -result {1 1 {}}
 
 # rows
@@ -239,6 +239,16 @@ test array-2 {narrow units that would share a contact are refused} -body {
 test array-3 {a break never falls at an inner net, even where it costs no more} -body {
     list [prim::row_orient {{A n1} {B C} {n1 D}}] [prim::row_orient {{A n1} {B C} {n1 D}} {n1}]
 } -result {{{0 0 0} {1 1}} {{1 0 1} {1 1}}}
+
+test mirror-18 {a ratio below one: half the reference's strings} -body {
+    # the reference of 2 and outputs of 1 and 0.5 times it, as MPA on pg
+    unit_counts [prim::netlist_text [prim::mirror mirror_test nmos {1 0.5} -reference 2]]
+} -result {D1 2 G 2 D2 1 VSS 2}
+
+test mirror-19 {a ratio that is no whole number of strings names the reference} -body {
+    list [catch {prim::mirror m nmos {1 0.3} -reference 2} one] $one \
+        [catch {prim::mirror m nmos 0.5 -reference 8} two] [dict get [unit_counts [prim::netlist_text $two]] D1]
+} -result {1 {mirror ratio 0.3 of 2 reference units is not a whole number of units} 0 4}
 
 test array-4 {an unknown device family is refused} -body {
     prim::mos_array array_test nfet {A G VSS} {{M1}} {M1 {A G A}} {{A} G}

@@ -92,6 +92,24 @@ foreach config $argv {
     }
 }
 
+# area of every primitive instance from its description against the
+# prims run's figures; each instance counts once
+if {"signoff/prims.toml" in $argv} {
+    set status [catch {exec tclsh prims/areas.tcl build/signoff/prims/report.json 2>@1} areas]
+    puts "\nprimitive areas against the sign-off run:\n$areas"
+    set lines [regexp -all -inline -line {^(?:PASS|FAIL)  .*$} $areas]
+    if {![llength $lines] || ($status && ![regexp -line {^FAIL  } $areas])} {
+        incr failed
+    }
+    foreach line $lines {
+        if {[string match "PASS*" $line]} {
+            incr passed
+        } else {
+            incr failed
+        }
+    }
+}
+
 # second numbers of the sizing against the vref run; each comparison
 # counts once, and a failing one listed as miss:second:NAME is printed only
 if {"signoff/vref.toml" in $argv} {

@@ -87,11 +87,11 @@ test string-9 {a string whose stages have two gates is refused} -body {
 } -returnCodes error -result {array_test: the stages of string S have the gates G H}
 
 # the four instances at the reference's string shapes, as signoff measured
-# them and doc/primitives.rst gives them before strings were cells
+# them with facing rows sharing their bands (doc/primitives.rst)
 set string_instances {
-    pair_3to12_strings_nmos  centroid 1199.5 {A centroid 28.200 6.900 um} {B centroid 28.200 6.900 um}
-    pair_96to3_centre_nmos   centroid 1982.9 {A centroid 47.400 6.900 um} {B centroid 47.400 6.900 um}
-    mirror_1to2_strings_nmos mirror   1663.2 {reference centroid 61.800 3.500 um} {D1 centroid 61.800 3.500 um}
+    pair_3to12_strings_nmos  centroid 1058.4 {A centroid 28.200 4.967 um} {B centroid 28.200 4.967 um}
+    pair_96to3_centre_nmos   centroid 1749.6 {A centroid 47.400 5.500 um} {B centroid 47.400 5.500 um}
+    mirror_1to2_strings_nmos mirror   1512.0 {reference centroid 61.800 2.200 um} {D1 centroid 61.800 2.200 um}
     stack_48_narrow_pmos     ""       1221.1 {} {}
 }
 
@@ -106,7 +106,7 @@ proc outline_area {path} {
     return [format %.1f [expr {($x2 - $x1) * ($y2 - $y1) / 1e6}]]
 }
 
-test string-10 {the string instances keep their area and their centroids} -body {
+test string-10 {the string instances keep the area and the centroids of the sign-off run} -body {
     set changed {}
     foreach {cell check area first second} $string_instances {
         set path [file join $built $cell.mag]

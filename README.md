@@ -17,7 +17,8 @@ sizes (doc/sizing.rst); its layout is not tiled yet.
                   # on signoff/prims.toml and signoff/vref.toml
     make test     # tcltest suites, make char and make sizes against the
                   # committed results, the same sign-off runs, the sizing's
-                  # second numbers, the current pulse into the reference and the
+                  # second numbers, the primitives' areas against the prims run,
+                  # the current pulse into the reference and the
                   # kit's KLayout LVS deck on every cell, then prints
                   # signoff/pending; the last line is "N passed, N failed"
     make kit_lvs  # the kit's KLayout LVS deck alone (doc/kit_lvs.rst)
@@ -51,8 +52,8 @@ signoff/pending, which holds every unmet row and every part not built yet.
 | folder | content |
 |---|---|
 | leaf/ | hand-drawn Magic leaf cells |
-| prim/ | Tcl package `prim`: placement helper, guard ring, MOS row, MOS array, string cells and common-centroid pair, npn grid, netlist writer, geometry checks |
-| prims/ | the list of primitive instances, the Magic script that draws them, the npn GDS step and the picture script |
+| prim/ | Tcl package `prim`: placement helper, guard ring, MOS row, MOS array with its track bands and drain columns, string cells, common-centroid pair and mirror, npn grid, area before drawing, netlist writer, geometry checks |
+| prims/ | the list of primitive instances (with the reference's pMOS legs read from vref/sizes.tcl), the Magic script that draws them, the area comparison with signoff's figures, the npn GDS step and the picture script |
 | vref/ | the reference: sizing script, generated sizes, netlist writer, second-number and pulse checks |
 | benches/ | ngspice decks that signoff runs (dvbe, stack_r, dc, step, startup, temperature, line, psrr, noise) and the tracking command |
 | char/ | device characterisation and the loop-gain study (`make char`) with their decks and committed results, the plot script for the docs, and studies run by hand |
