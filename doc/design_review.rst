@@ -433,7 +433,8 @@ concerns is built.
        deck matches it. The arrays of more than one row shrank by 8 to
        24 % (doc/primitives.rst, Track bands and areas). make test compares
        prim::area with signoff's figure of every instance within 2 %
-       (prims/areas.tcl; 0.00 % on the run of this change), and
+       (prims/areas.tcl; 0.00 % on every instance in the prims run at
+       745dae3), and
        tests/area.test holds the stack and the leg array to areas worked by
        hand. The floorplan's table of the reference's arrays is not built
        yet (unbuilt:vref:layout).

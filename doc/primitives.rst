@@ -344,9 +344,9 @@ Track bands and areas
 
 Facing rows and drain columns changed the arrays of more than one row and
 the mirror of four outputs; the single rows are drawn as before. Areas from
-``signoff run signoff/prims.toml`` at 8d56a2a (before) and with the bands
-(after, SIGNOFF OPEN, open only on the listed lvs item of ring_odd; drc,
-lvs and pex pass on every other cell):
+``signoff run signoff/prims.toml`` at 8d56a2a (before) and at 745dae3
+(after), both on 2026-12-25 and both SIGNOFF OPEN, open only on the listed
+lvs item of ring_odd; drc, lvs and pex pass on every other cell:
 
 =========================  ============  ===========  ========
 cell                       before (µm²)  after (µm²)  change
@@ -427,7 +427,7 @@ must fail on pair_2d_nmos.
 
 Results of ``tclsh prim/geometry.tcl centroid build/mag/CELL.mag`` after
 ``make layout``, and the cell areas from ``signoff run
-signoff/prims.toml`` on 2026-12-25 (SIGNOFF OPEN, open only on the listed lvs item of ring_odd):
+signoff/prims.toml`` at 745dae3 on 2026-12-25 (SIGNOFF OPEN, open only on the listed lvs item of ring_odd):
 
 =========================  =========================  ===================  ===========
 cell                       A and B centroid (µm)      offset x, y (nm)     area (µm²)
