@@ -225,9 +225,6 @@ proc prim::row_turn {orient flipped} {
 # strings: stage -> {string stage length}, as string_rows gives it; the
 # stages of each string are placed as one string cell
 # columns: nets whose contacts rise to metal3 columns instead of tracks
-#
-# Every other row is turned upside down, so two rows face each other across
-# one band: their gate tracks share a band, and so do their contact tracks.
 proc prim::mos_array {name type ports rows devices tracks {strings {}} {columns {}}} {
     variable unit_um
     variable track_pitch
@@ -242,9 +239,9 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}} {columns 
     lassign [dict get $family channel] channel_bottom channel_top
     set rail [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
     set diffusion [expr {$kind eq "nmos" ? "ndiff" : "pdiff"}]
-    set columns_count [llength [lindex $rows 0]]
+    set slot_count [llength [lindex $rows 0]]
     foreach row $rows {
-        if {[llength $row] != $columns_count || !$columns_count} {
+        if {[llength $row] != $slot_count || !$slot_count} {
             error "$name: every row must hold the same number of slots, at least one"
         }
         foreach device $row {
@@ -269,7 +266,7 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}} {columns 
 
     # orientations and one break pattern for all rows
     set turns {}
-    set breaks [lrepeat [expr {$columns_count - 1}] 0]
+    set breaks [lrepeat [expr {$slot_count - 1}] 0]
     foreach row $rows {
         set pairs [lmap device $row {
             lassign [dict get $devices $device] drain - source
@@ -281,7 +278,7 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}} {columns 
         }]
         lassign [row_orient $pairs $inner] row_turns row_breaks
         lappend turns $row_turns
-        set gaps [expr {$columns_count - 1}]
+        set gaps [expr {$slot_count - 1}]
         for {set i 0} {$i < $gaps} {incr i} {
             if {[lindex $row_breaks $i]} {
                 lset breaks $i 1
@@ -294,7 +291,7 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}} {columns 
     set x 320
     set unit_x {}
     set contacts {}
-    for {set i 0} {$i < $columns_count} {incr i} {
+    for {set i 0} {$i < $slot_count} {incr i} {
         if {$i == 0} {
             lappend contacts [list $x left 0]
             incr x 40
@@ -303,7 +300,7 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}} {columns 
         incr x 200
         lappend contacts [list $x right $i]
         incr x 40
-        if {$i < $columns_count - 1 && [lindex $breaks $i]} {
+        if {$i < $slot_count - 1 && [lindex $breaks $i]} {
             incr x 40
             lappend contacts [list $x left [expr {$i + 1}]]
             incr x 40
@@ -393,7 +390,7 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}} {columns 
                 }
             }
             if {$net ni $ports} {
-                if {$side eq "left" || $slot == $columns_count - 1 || [lindex $breaks $slot]} {
+                if {$side eq "left" || $slot == $slot_count - 1 || [lindex $breaks $slot]} {
                     error "$name: inner net $net needs a contact at the end of a diffusion"
                 }
                 if {!$covered} {
@@ -405,7 +402,7 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}} {columns 
             }
             set orient 0
             if {![dict get $family shared] && $side eq "right"} {
-                if {$slot < $columns_count - 1 && ![lindex $breaks $slot]} {
+                if {$slot < $slot_count - 1 && ![lindex $breaks $slot]} {
                     error "$name: $type units cannot share the contact of net $net"
                 }
                 set orient h
@@ -437,7 +434,7 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}} {columns 
         }
 
         # units, each gate raised to its track
-        for {set i 0} {$i < $columns_count} {incr i} {
+        for {set i 0} {$i < $slot_count} {incr i} {
             set ux [lindex $unit_x $i]
             lassign [dict get $devices [lindex $row $i]] - gate -
             set k [lsearch -exact $above $gate]

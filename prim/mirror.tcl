@@ -139,6 +139,7 @@ proc prim::mirror {name type ratios args} {
     if {$total % $rows} {
         error "$total $what do not fill $rows rows evenly"
     }
+    # a place along a row is N slots of 2.4 um, a row about 4 um high
     set strings [centred_rows $counts $rows R [expr {2.4 * $series / 4.0}]]
     if {![llength $strings]} {
         set order [interleave $counts]
