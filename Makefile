@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 SOURCES = $(wildcard leaf/*.mag prim/*.tcl prims/*.tcl prims/npn_layers.py) vref/sizes.tcl vref/netlist.tcl
 CONFIGS = signoff/prims.toml signoff/vref.toml
 
-all: layout netlist
+all: layout arrays netlist
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 layout: build/prims.stamp
@@ -26,6 +26,23 @@ build/prims.stamp: $(SOURCES)
 	done
 	@touch $@
 
+# the reference's arrays from the committed sizes: the floorplan's area
+# table, then each array's layout and netlist into build/vref
+arrays: build/vref.stamp
+
+build/vref.stamp: $(SOURCES) vref/floorplan.tcl vref/arrays.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@tclsh vref/floorplan.tcl area
+	@rm -rf build/vref/gds_magic build/vref/gds
+	@mkdir -p build/vref
+	@PRIMS_INSTANCES=vref/arrays.tcl PRIMS_BUILD=build/vref $(MAGIC) prims/build.tcl > build/vref/arrays.log 2>&1 \
+	    || { grep '^prims:' build/vref/arrays.log; exit 1; }
+	@mkdir -p build/vref/gds
+	@for gds in build/vref/gds_magic/*.gds; do \
+	    $(PYTHON_EXE) prims/npn_layers.py $$gds build/vref/gds/$$(basename $$gds) || exit 1; \
+	done
+	@touch $@
+
 # schematic of the reference from the committed sizes; make sizes re-solves them
 netlist: build/spice/vref.spice
 
@@ -36,19 +53,25 @@ build/spice/vref.spice: vref/sizes.tcl vref/netlist.tcl
 sizes:
 	tclsh vref/sizing.tcl
 
-test: layout netlist
+test: layout arrays netlist
 	tclsh tests/run.tcl $(CONFIGS)
 
-# layout pictures for doc/primitives.rst
+# layout pictures for doc/primitives.rst and doc/layout.rst
 PICTURES = pair_abba_nmos pair_abba_pmos pair_2d_nmos pair_1to16_nmos pair_1to4_nmos \
     mirror_1to4_nmos mirror_legs_pmos stack_16_nmos stack_64_nmos \
     pair_3to12_strings_nmos pair_96to3_centre_nmos mirror_1to2_strings_nmos stack_48_narrow_pmos \
     legs_pg_pmos
 
-pictures: layout
+ARRAY_PICTURES = vref_legs vref_source vref_mr1 vref_s1 vref_s2 vref_m4 vref_tail1 vref_cascodes \
+    vref_a1_load vref_a1_input vref_msu vref_startup
+
+pictures: layout arrays
 	@mkdir -p doc/pictures
 	@for cell in $(PICTURES); do \
 	    $(PYTHON_EXE) prims/picture.py build/gds/$$cell.gds doc/pictures/$$cell.png 900 || exit 1; \
+	done
+	@for cell in $(ARRAY_PICTURES); do \
+	    $(PYTHON_EXE) prims/picture.py build/vref/gds/$$cell.gds doc/pictures/$$cell.png 900 || exit 1; \
 	done
 
 # Bode plot of the loop-gain study's worst point; needs the run folders of make char
@@ -70,10 +93,10 @@ char:
 	done; \
 	echo "make char: $$(( $$(date +%s) - start )) s wall"
 
-kit_lvs: layout
+kit_lvs: layout arrays
 	tclsh tests/kit_lvs/run.tcl $(CONFIGS)
 
 clean:
 	rm -rf build
 
-.PHONY: all layout netlist sizes test pictures bode char kit_lvs clean
+.PHONY: all layout arrays netlist sizes test pictures bode char kit_lvs clean

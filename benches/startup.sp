@@ -12,7 +12,11 @@ xdut vdd 0 vref vref
 * Newton iterate goes to NaN on the pull-down string's inner nodes as su
 * turns it on, and ngspice stops with "timestep too small" (naming vref,
 * the first node it checks).
-.option method=gear
+* A current tolerance of 100 pA (2 per mille of I_P) lets the strings'
+* middle nodes settle when the legs are off; at
+* the default 1 pA the startup_removed fault took 92,514 iterations for
+* 11,870 points (508 s at tt, 27 C), with it 20,059 for 10,008 (144 s)
+.option method=gear abstol=1e-10
 
 * working state, as in the dc bench
 .nodeset v(vref)=0.46 v(xdut.x)=0.455 v(xdut.pg)={vdd-0.344} v(xdut.a1o)=0.586 v(xdut.a1t)=0.815

@@ -64,7 +64,7 @@ proc body::main {} {
     variable corners
     set folder [char::folder body_effect]
     file mkdir $folder
-    set text [vref::netlist_text [vref::read_sizes [file join $root vref sizes.tcl]] folded]
+    set text [vref::netlist_text [vref::read_sizes [file join $root vref sizes.tcl]] joined]
     set netlists [dict create drawn [char::spill [file join $folder drawn.spice] $text] \
                       tied [char::spill [file join $folder tied.spice] [tied $text]]]
     set jobs {}

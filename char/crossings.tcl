@@ -65,7 +65,7 @@ proc crossings::main {} {
     set folder [char::folder crossings]
     file mkdir $folder
     set netlist [char::spill [file join $folder vref.spice] \
-                     [vref::netlist_text [vref::read_sizes [file join $root vref sizes.tcl]] folded]]
+                     [vref::netlist_text [vref::read_sizes [file join $root vref sizes.tcl]] joined]]
     set jobs {}
     foreach point $points {
         set name [join $point _]

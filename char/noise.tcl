@@ -149,7 +149,7 @@ proc noise::main {} {
 
     set folder [char::folder noise]
     file mkdir $folder
-    set netlist [char::spill [file join $folder vref.spice] [vref::netlist_text $sizes folded]]
+    set netlist [char::spill [file join $folder vref.spice] [vref::netlist_text $sizes joined]]
     set log [char::run $folder noise [deck $netlist]]
     if {![regexp -line {^vrms = (\S+)$} $log -> total]} {
         error "the run printed no vrms"

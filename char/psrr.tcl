@@ -82,7 +82,7 @@ proc psrr::main {} {
     set folder [char::folder psrr]
     file mkdir $folder
     set netlist [char::spill [file join $folder vref.spice] \
-                     [vref::netlist_text [vref::read_sizes [file join $root vref sizes.tcl]] folded]]
+                     [vref::netlist_text [vref::read_sizes [file join $root vref sizes.tcl]] joined]]
     char::run $folder ripple [deck $netlist]
     set table [char::read_table [file join $folder trace.txt]]
     set times [char::column $table time]

@@ -508,7 +508,7 @@ proc stability::main {arguments} {
         error "usage: tclsh char/stability.tcl \[CORNER CELSIUS VDD | plot\]"
     }
     set sizes [vref::read_sizes [file join $root vref sizes.tcl]]
-    set text [vref::netlist_text $sizes folded]
+    set text [vref::netlist_text $sizes joined]
     set folder [char::folder stability]
     set found [measure $text [file join $folder design] $points]
 
@@ -547,7 +547,7 @@ proc stability::main {arguments} {
     # and the double injection at the nominal point
     set choices {}
     foreach length $loads {
-        set variant [vref::netlist_text [with_load $sizes $length] folded]
+        set variant [vref::netlist_text [with_load $sizes $length] joined]
         set figures [dict get [measure $variant [file join $folder load_$length] [list $worst]] $worst]
         puts "stability: load as strings of $length at $worst: [format_point $worst $figures]"
         dict set choices $length [dict filter $figures key dc unity margin overshoot settled]

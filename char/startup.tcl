@@ -150,7 +150,7 @@ proc startup::main {} {
     set folder [char::folder startup]
     file mkdir $folder
     set sizes [vref::read_sizes [file join $root vref sizes.tcl]]
-    set netlist [char::spill [file join $folder vref.spice] [vref::netlist_text $sizes folded]]
+    set netlist [char::spill [file join $folder vref.spice] [vref::netlist_text $sizes joined]]
 
     set jobs {}
     set trace [list "set wr_singlescale" "set wr_vecnames" "let supply = abs(i(vdd))" "wrdata trace.txt v(vref) supply"]

@@ -436,8 +436,14 @@ concerns is built.
        (prims/areas.tcl; 0.00 % on every instance in the prims run at
        745dae3), and
        tests/area.test holds the stack and the leg array to areas worked by
-       hand. The floorplan's table of the reference's arrays is not built
-       yet (unbuilt:vref:layout).
+       hand. vref/floorplan.tcl builds the reference's thirteen arrays from
+       vref/sizes.tcl and prints their areas before drawing: 29,636.6 µm²
+       of arrays, 37,045.8 µm² with a quarter for wiring, over the
+       stretch row by 23.5 % (doc/layout.rst, with the M3 trade as the
+       next step). signoff's figure of every array equals the floorplan's
+       (``signoff run signoff/vref.toml``; make test compares them within
+       2 %). The top cell and vref.area_um2 are not built yet
+       (unbuilt:vref:layout).
    * - R5-2
      - The centroid check follows each series string from its drain-end
        finger through the bare-diffusion nodes of the string and weighs
@@ -463,5 +469,9 @@ concerns is built.
        face each other since R5-1 moved the y centroids and kept every
        offset at 0.0 nm. The legs at the reference's counts pass the
        mirror form as well, and a copy with one string of D3 left out
-       fails it (tests/legs.test). The check on every array of the
-       reference is not built yet (unbuilt:vref:layout).
+       fails it (tests/legs.test). vref/floorplan.tcl names the check of
+       every array of the reference (the pair form for M1 with M2, M3 with
+       M6 and M5 with M7, the mirror form for the legs and the two tail
+       mirrors, none for MR1 and the groups; dummies and ring on all), and
+       make test runs them on the drawn arrays: all 32 pass, and a check
+       that cannot run fails (tests/floorplan.test).

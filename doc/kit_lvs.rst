@@ -106,7 +106,10 @@ legs_pg_pmos              76 pmos_string8                                      m
 
 Both tables come from ``make kit_lvs`` at this page's last change, run on
 2026-12-25, with the rows of more than one row facing each other (note on
-primitives, Track bands and areas).
+primitives, Track bands and areas). On signoff/vref.toml the deck matches
+all thirteen arrays of the reference (note on the layout of the
+reference); the top cell vref has no layout yet and stays on the
+unbuilt:check:kit_lvs row.
 
 In pmos_unit_ring the VSS port of the p-tap ring reaches no device, and the
 deck drops it on both sides, so that port is not compared.

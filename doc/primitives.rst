@@ -127,10 +127,10 @@ below.
 
 The middle nodes of parallel strings stay apart. No strap joins them,
 and every string has nodes of its own inside its cell, as drawn, so LVS
-compares every stage. The reference's netlist must do the same for each
-array drawn this way. Its folded form joins the middle nodes of parallel
-strings (one instance of COUNT fingers per stage), so an array whose
-strings are drawn apart has to be written unfolded there.
+compares every stage. The reference's netlist does the same: its folded
+form, the one that signs off, writes every string apart, and only its
+joined form, which the schematic studies run, joins the middle nodes of
+parallel strings (note on the layout of the reference).
 
 Common-centroid pairs
 ---------------------

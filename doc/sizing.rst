@@ -123,9 +123,14 @@ they agreed to 43 µV and 0.09 % (the timing runs below). With the string of
 2 and the first start-up they agreed to 48 µV and 0.103 %, over the limit,
 and the case was listed as a miss. With the start-up that senses M1 they
 agree to 38 µV and 0.078 % (a hand run of the test's decks on 2026-12-25),
-and the case passes again. The folded netlist holds 281
+and the case passes again. The folded netlist held 281
 kit instances, the unit-by-unit one 1,762 (252 and 1,713 in the timing runs
 below, which had A1's load mirror as a string of 8 and the first start-up).
+Since the arrays are drawn with every string apart, the folded netlist
+writes the strings apart as well (1,101 instances), the form above is the
+joined form, and the sizing and the schematic studies run the joined form;
+vref-netlist-12 holds both the units and the joined form to the folded one
+(note on the layout of the reference).
 
 A1's polarity
 -------------

@@ -20,7 +20,9 @@ that ``make char`` leaves in build/char/stability.
 Where the loop is broken
 ------------------------
 
-The study breaks the loop at MN2's gate in a copy of the folded netlist:
+The study breaks the loop at MN2's gate in a copy of the joined netlist
+(the folded one with the middle nodes of parallel strings joined; see the
+note on the layout of the reference for what that changes):
 MN2's gate moves to a new node mg, 1e18 H joins a1o to mg so the loop stays
 closed at DC, and 1e6 F drives mg from a 1 V ac source. The loop gain is
 -v(a1o)/v(mg). a1o is near 1 GΩ, so a smaller inductor would leak around

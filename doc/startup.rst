@@ -198,7 +198,19 @@ it checks. In a probe on an earlier version of the start-up path (a
 64-unit pull-up of full-width units) the remedy completed the run at all
 20 points of tt, ss, ff, sf and fs at -40, -20, 27 and 85 °C, and where
 the default settings ran through, the final VREF agreed to 10 µV and
-settle_time to 0.5 µs, the default run's step. tests/startup.test runs the bench itself on stand-ins for the
+settle_time to 0.5 µs, the default run's step.
+
+The bench sets a current tolerance (abstol) of 100 pA, 2 ‰ of I_P, against
+ngspice's 1 pA. Since the netlist writes every string apart as drawn
+(note on the layout of the reference), the middle nodes of the legs'
+strings float while the legs are off, and the startup_removed fault, which
+rests with the legs off, took 92,514 Newton iterations for 11,870 time
+points and 508 s at tt, 27 °C on one core, and 20,059 iterations for
+10,008 points and 144 s with the tolerance, final_error 0.632 in both. On the working circuit at tt, 27 °C the tolerance left
+settle_time at 27.25 µs and moved final_error from 1.2e-6 to 4.7e-6, with
+the run from 139 s to 116 s (hand runs of signoff's deck, 2026-12-26).
+
+tests/startup.test runs the bench itself on stand-ins for the
 reference, whose VREF and supply current are sources: an operating point
 at 0.2999 and 0.3001 V and at 0.0999 and 0.1001 µA, VREF settling 499 and
 501 µs after the ramp, and a stand-in whose transient cannot pass 600 µs.

@@ -225,7 +225,9 @@ proc prim::row_turn {orient flipped} {
 # strings: stage -> {string stage length}, as string_rows gives it; the
 # stages of each string are placed as one string cell
 # columns: nets whose contacts rise to metal3 columns instead of tracks
-proc prim::mos_array {name type ports rows devices tracks {strings {}} {columns {}}} {
+# symmetric: 1 to mirror the breaks about the middle of the row, 0 for rows
+# that need no symmetry
+proc prim::mos_array {name type ports rows devices tracks {strings {}} {columns {}} {symmetric 1}} {
     variable unit_um
     variable track_pitch
     variable row_clearance
@@ -282,7 +284,9 @@ proc prim::mos_array {name type ports rows devices tracks {strings {}} {columns 
         for {set i 0} {$i < $gaps} {incr i} {
             if {[lindex $row_breaks $i]} {
                 lset breaks $i 1
-                lset breaks [expr {$gaps - 1 - $i}] 1
+                if {$symmetric} {
+                    lset breaks [expr {$gaps - 1 - $i}] 1
+                }
             }
         }
     }

@@ -7,6 +7,7 @@ package ifneeded prim 0.1 [list apply {dir {
     source [file join $dir string.tcl]
     source [file join $dir pair.tcl]
     source [file join $dir mirror.tcl]
+    source [file join $dir group.tcl]
     source [file join $dir stack.tcl]
     source [file join $dir area.tcl]
     source [file join $dir netlist.tcl]

@@ -1,6 +1,7 @@
-# The area of every instance of prims/instances.tcl from its description,
-# against signoff's area figures in a report of signoff run.
-#   tclsh prims/areas.tcl REPORT.json
+# The area of every instance of prims/instances.tcl (or of another list,
+# such as vref/arrays.tcl) from its description, against signoff's area
+# figures in a report of signoff run.
+#   tclsh prims/areas.tcl REPORT.json [INSTANCES]
 # Prints a PASS or FAIL line per instance; exit 0 when every instance lies
 # within 2 % of signoff's figure, 1 otherwise, 2 on a report it cannot read.
 
@@ -11,11 +12,14 @@ package require json
 
 proc areas_main {arguments} {
     global root
-    if {[llength $arguments] != 1} {
-        puts stderr "usage: areas.tcl REPORT.json"
+    if {[llength $arguments] ni {1 2}} {
+        puts stderr "usage: areas.tcl REPORT.json \[INSTANCES\]"
         return 2
     }
-    set path [lindex $arguments 0]
+    lassign $arguments path list_file
+    if {$list_file eq ""} {
+        set list_file [file join $root prims instances.tcl]
+    }
     if {[catch {
         set file [open $path]
         set text [read $file]
@@ -30,7 +34,10 @@ proc areas_main {arguments} {
         puts stderr "areas: $path: $message"
         return 2
     }
-    source [file join $root prims instances.tcl]
+    if {[catch {source $list_file} message]} {
+        puts stderr "areas: $list_file: $message"
+        return 2
+    }
     set areas [dict create]
     dict for {name command} $instances {
         dict set areas $name [prim::area [eval $command]]

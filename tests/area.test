@@ -115,6 +115,12 @@ test area-8 {the command line fails on a missing, unparsed or figureless report}
         [lindex [areas_cli] 0]
 } -match glob -result {{2 {areas: *none.json: couldn't open*}} {2 {areas: *garbled.json: *}} {2 {areas: *bare.json: no figures}} 2}
 
+test area-11 {the command line fails on an instance list it cannot read, and reads another list} -body {
+    set report [spill arrays.json "{\"figures\": {\"vref_m4.area_um2\": 518.4}}"]
+    list [areas_cli $report [file join $scratch none.tcl]] \
+        [regexp -line {^(PASS|FAIL)  area vref_m4 } [lindex [areas_cli $report [file join $root vref arrays.tcl]] 1]]
+} -match glob -result {{2 {areas: *none.tcl: couldn't read file*}} 1}
+
 test area-9 {the command line fails on a report that lacks one instance's figure} -body {
     lassign [areas_cli [spill partial.json "{\"figures\": {\"stack_16_nmos.area_um2\": 345.6}}"]] code output
     list $code [regexp -line {^PASS  area stack_16_nmos 345.60 um2} $output] \

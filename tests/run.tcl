@@ -92,11 +92,33 @@ foreach config $argv {
     }
 }
 
-# area of every primitive instance from its description against the
-# prims run's figures; each instance counts once
-if {"signoff/prims.toml" in $argv} {
-    set status [catch {exec tclsh prims/areas.tcl build/signoff/prims/report.json 2>@1} areas]
-    puts "\nprimitive areas against the sign-off run:\n$areas"
+# the geometry checks that the floorplan names for each array of the
+# reference, on the drawn arrays; each check counts once
+if {"signoff/vref.toml" in $argv} {
+    set status [catch {exec tclsh vref/floorplan.tcl checks 2>@1} checks]
+    puts "\ngeometry checks of the reference's arrays:\n$checks"
+    set lines [regexp -all -inline -line {^(?:PASS|FAIL)  .*$} $checks]
+    if {![llength $lines] || ($status && ![regexp -line {^FAIL  } $checks])} {
+        incr failed
+    }
+    foreach line $lines {
+        if {[string match "PASS*" $line]} {
+            incr passed
+        } else {
+            incr failed
+        }
+    }
+}
+
+# area of every primitive instance and every array of the reference from
+# its description against the run's figures; each counts once
+foreach {config list_file} {signoff/prims.toml prims/instances.tcl signoff/vref.toml vref/arrays.tcl} {
+    if {$config ni $argv} {
+        continue
+    }
+    set name [file rootname [file tail $config]]
+    set status [catch {exec tclsh prims/areas.tcl build/signoff/$name/report.json $list_file 2>@1} areas]
+    puts "\nareas of $list_file against the $name sign-off run:\n$areas"
     set lines [regexp -all -inline -line {^(?:PASS|FAIL)  .*$} $areas]
     if {![llength $lines] || ($status && ![regexp -line {^FAIL  } $areas])} {
         incr failed

@@ -17,7 +17,7 @@ proc vref_text {} {
 # NAME_i (one per stage of a string)
 proc vref_fingers {text name} {
     set total 0
-    foreach {line count} [regexp -all -line -inline "^X${name}(?:_\[0-9\]+)? .* ng=(\[0-9\]+)$" $text] {
+    foreach {line count} [regexp -all -line -inline "^X${name}(?:_\[0-9\]+)* .* ng=(\[0-9\]+)$" $text] {
         incr total $count
     }
     return $total
@@ -62,11 +62,11 @@ test vref-netlist-2 {no m= and no ideal element; every MOS is N unit fingers, w 
     set odd
 } -result {}
 
-test vref-netlist-3 {group sizes follow sizes.tcl, strings counted in units, folded and as units} -body {
+test vref-netlist-3 {group sizes follow sizes.tcl, strings counted in units, folded, joined and as units} -body {
     set sizes [vref_sizes]
     set series [dict get $sizes series]
     set found {}
-    foreach form {folded units} {
+    foreach form {folded joined units} {
         set text [vref::netlist_text $sizes $form]
         set legs [expr {[dict get $sizes leg] * [dict get $series leg]}]
         foreach {name expected} [list M4 [expr {[dict get $sizes m4] * [dict get $series m4]}] \
@@ -87,17 +87,19 @@ test vref-netlist-3 {group sizes follow sizes.tcl, strings counted in units, fol
     lsort -unique $found
 } -result 1
 
-test vref-netlist-4 {a string is stages in series with one gate: folded, one instance a stage; as units, one a unit} -body {
-    list [lmap line [vref::strings folded M4 sg13_lv_nmos 2 3 v4 v4 VSS VSS] {lrange $line 0 4}] \
+test vref-netlist-4 {strings are stages in series with one gate: joined, one instance a stage; folded and as units, each string with middle nodes of its own} -body {
+    list [lmap line [vref::strings joined M4 sg13_lv_nmos 2 3 v4 v4 VSS VSS] {lrange $line 0 4}] \
+        [lmap line [vref::strings folded M4 sg13_lv_nmos 2 3 v4 v4 VSS VSS] {lrange $line 0 4}] \
         [lmap line [vref::strings units M4 sg13_lv_nmos 2 3 v4 v4 VSS VSS] {lrange $line 0 4}] \
         [lindex [vref::strings folded M4 sg13_lv_nmos 2 3 v4 v4 VSS VSS] 0 end]
-} -result {{{XM4_1 v4 v4 m4_1 VSS} {XM4_2 m4_1 v4 m4_2 VSS} {XM4_3 m4_2 v4 VSS VSS}} {{XM4_1_1 v4 v4 m4_1_1 VSS} {XM4_1_2 m4_1_1 v4 m4_1_2 VSS} {XM4_1_3 m4_1_2 v4 VSS VSS} {XM4_2_1 v4 v4 m4_2_1 VSS} {XM4_2_2 m4_2_1 v4 m4_2_2 VSS} {XM4_2_3 m4_2_2 v4 VSS VSS}} ng=2}
+} -result {{{XM4_1 v4 v4 m4_1 VSS} {XM4_2 m4_1 v4 m4_2 VSS} {XM4_3 m4_2 v4 VSS VSS}} {{XM4_1_1 v4 v4 m4_1_1 VSS} {XM4_1_2 m4_1_1 v4 m4_1_2 VSS} {XM4_1_3 m4_1_2 v4 VSS VSS} {XM4_2_1 v4 v4 m4_2_1 VSS} {XM4_2_2 m4_2_1 v4 m4_2_2 VSS} {XM4_2_3 m4_2_2 v4 VSS VSS}} {{XM4_1_1 v4 v4 m4_1_1 VSS} {XM4_1_2 m4_1_1 v4 m4_1_2 VSS} {XM4_1_3 m4_1_2 v4 VSS VSS} {XM4_2_1 v4 v4 m4_2_1 VSS} {XM4_2_2 m4_2_1 v4 m4_2_2 VSS} {XM4_2_3 m4_2_2 v4 VSS VSS}} ng=1}
 
 test vref-netlist-5 {A1 takes x on the side of its output and VREF on its mirror's, both on tail a1t} -body {
     set text [vref_text]
     set found {}
     foreach name {MA1 MA2} {
-        set stages [regexp -all -line -inline "^X${name}(?:_\\d+)? \\S+ \\S+ \\S+" $text]
+        # the first string, from its drain to its source
+        set stages [regexp -all -line -inline "^X${name}_1(?:_\\d+)? \\S+ \\S+ \\S+" $text]
         lappend found [lrange [lindex $stages 0] 1 2] [lindex $stages end 3]
     }
     set found
@@ -105,16 +107,16 @@ test vref-netlist-5 {A1 takes x on the side of its output and VREF on its mirror
 
 test vref-netlist-10 {M2 drains into MN2, MN2 into the diode MP2 that sets pg; no master, M8, M9 or CC} -body {
     set text [vref_text]
-    set mp2 [regexp -all -line -inline {^XMP2_\d+ \S+ \S+ \S+} $text]
-    list [lrange [lindex [regexp -line -inline {^XM2_1 .*$} $text] 0] 1 3] \
+    set mp2 [regexp -all -line -inline {^XMP2_\d+_\d+ \S+ \S+ \S+} $text]
+    list [lrange [lindex [regexp -line -inline {^XM2_1_1 .*$} $text] 0] 1 3] \
         [lrange [lindex [regexp -line -inline {^XMN2 .*$} $text] 0] 1 4] \
-        [lindex $mp2 0] [lrange [lindex [regexp -line -inline {^XMP2_\d+ \S+ \S+ VDD VDD } $text] 0] 2 4] \
+        [lindex $mp2 0] [lrange [lindex [regexp -line -inline {^XMP2_\d+_\d+ \S+ \S+ VDD VDD } $text] 0] 2 4] \
         [regexp -line {^XMP0|^XM8|^XM9|cap_cmim} $text]
-} -result {{x d1 m2_1} {pg a1o x VSS} {XMP2_1 pg pg mp2_1} {pg VDD VDD} 0}
+} -result {{x d1 m2_1_1} {pg a1o x VSS} {XMP2_1_1 pg pg mp2_1_1} {pg VDD VDD} 0}
 
-test vref-netlist-11 {a form other than folded or units is refused} -body {
+test vref-netlist-11 {a form other than folded, joined or units is refused} -body {
     vref::netlist_text [vref_sizes] flat
-} -returnCodes error -result {netlist form is 'flat', not folded or units}
+} -returnCodes error -result {netlist form is 'flat', not folded, joined or units}
 
 test vref-netlist-6 {a missing size, a count that is not whole and a missing string length are refused} -body {
     global vref_root
@@ -198,11 +200,15 @@ proc vref_op {name text} {
     list $vref $supply
 }
 
-test vref-netlist-12 {folded and unit by unit, the operating point at tt, 27 C agrees: VREF within 0.1 mV, supply within 0.1 %} -body {
+test vref-netlist-12 {the operating point at tt, 27 C of the folded netlist against units and joined: VREF within 0.1 mV, supply within 0.1 %} -body {
     set sizes [vref_sizes]
     lassign [vref_op folded [vref::netlist_text $sizes folded]] vref supply
-    lassign [vref_op units [vref::netlist_text $sizes units]] unit_vref unit_supply
-    list [expr {abs($vref - $unit_vref) <= 1e-4}] [expr {abs($supply / $unit_supply - 1) <= 1e-3}]
-} -result {1 1}
+    set out {}
+    foreach form {units joined} {
+        lassign [vref_op $form [vref::netlist_text $sizes $form]] other_vref other_supply
+        lappend out [expr {abs($vref - $other_vref) <= 1e-4}] [expr {abs($supply / $other_supply - 1) <= 1e-3}]
+    }
+    set out
+} -result {1 1 1 1}
 
 cleanupTests

@@ -1,6 +1,11 @@
 # Schematic netlist of the reference from vref/sizes.tcl
 #   tclsh vref/netlist.tcl [SIZES] [OUT] [FORM]
-#   defaults vref/sizes.tcl, build/spice/vref.spice, folded (or units)
+#   defaults vref/sizes.tcl, build/spice/vref.spice, folded (or joined, units)
+# folded: as drawn, the parallel fingers of a device one instance, every
+# string apart with middle nodes of its own; the netlist that signs off.
+# joined: the middle nodes of parallel strings joined as well, each stage
+# one instance, for the schematic studies and the sizing, which run it
+# about four times faster. units: every unit finger an instance.
 
 namespace eval vref {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -71,10 +76,11 @@ proc vref::read_sizes {path} {
     return $sizes
 }
 
-# One device of COUNT parallel unit fingers. Folded, it is one kit
-# instance of COUNT fingers; as units, COUNT instances NAME_1 .. NAME_COUNT.
+# One device of COUNT parallel unit fingers. Folded or joined, it is one
+# kit instance of COUNT fingers; as units, COUNT instances NAME_1 ..
+# NAME_COUNT.
 proc vref::fingers {form name model count drain gate source body} {
-    if {$form eq "folded"} {
+    if {$form in {folded joined}} {
         return [list "X$name $drain $gate $source $body $model w=${count}u l=2u ng=$count"]
     }
     set lines {}
@@ -85,14 +91,15 @@ proc vref::fingers {form name model count drain gate source body} {
 }
 
 # COUNT strings of LENGTH units in series between DRAIN and SOURCE, one
-# gate. The layout joins the middle nodes of parallel strings, so folded
-# each stage is one instance of COUNT fingers (NAME_1 at the drain); as
-# units, string j is NAME_j_1 .. NAME_j_LENGTH with its own middle nodes.
+# gate. The layout draws every string as a cell with its middle nodes of
+# its own (vref/floorplan.tcl), so folded and as units string j is
+# NAME_j_1 .. NAME_j_LENGTH, from the drain, with middle nodes apart.
+# Joined, each stage is one instance of COUNT fingers (NAME_1 at the drain).
 proc vref::strings {form name model count length drain gate source body} {
     if {$length == 1} {
         return [fingers $form $name $model $count $drain $gate $source $body]
     }
-    if {$form eq "folded"} {
+    if {$form eq "joined"} {
         return [stages $name $model $count $length $drain $gate $source $body]
     }
     set lines {}
@@ -118,8 +125,8 @@ proc vref::netlist_text {sizes {form folded}} {
     variable nmos
     variable pmos
     variable legs
-    if {$form ni {folded units}} {
-        error "netlist form is '$form', not folded or units"
+    if {$form ni {folded joined units}} {
+        error "netlist form is '$form', not folded, joined or units"
     }
     set n $nmos
     set p $pmos

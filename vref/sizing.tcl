@@ -616,7 +616,7 @@ proc sizing::worst_margins {data sizes folder devices} {
     variable corners
     variable temperatures
     set netlist [file join $folder vref.spice]
-    vref::write_netlist $sizes $netlist
+    vref::write_netlist $sizes $netlist joined
     set points {}
     foreach corner $corners {
         foreach celsius $temperatures {
@@ -713,7 +713,7 @@ proc sizing::rounds {data folder} {
     set seen [list $sizes]
     for {set round 1} {$round <= 6} {incr round} {
         set netlist [file join $folder round$round vref.spice]
-        vref::write_netlist $sizes $netlist
+        vref::write_netlist $sizes $netlist joined
         set op [dict get [operate $data $sizes $netlist [file join $folder round$round] {{tt 27 1.2}}] {tt 27 1.2}]
         set loop [loop_of $op 27 $device $sizes [dict get $offsets {tt 27}]]
         set k5 [solve_k5 $data $loop $sizes]
@@ -982,7 +982,7 @@ proc sizing::judge {data sizes folder} {
     variable supplies
     variable multiples
     set netlist [file join $folder final vref.spice]
-    vref::write_netlist $sizes $netlist
+    vref::write_netlist $sizes $netlist joined
     set points {}
     foreach corner $corners {
         foreach celsius $temperatures {

@@ -9,7 +9,8 @@ the die landed on. The layout is tiled from a Tcl library of Magic
 primitives (unit fingers, dummies, guard rings, an npn13G2 unit and its 1:8
 array, common-centroid pairs, mirrors and stacks) that later blocks reuse.
 So far the reference exists as a schematic netlist written from generated
-sizes (doc/sizing.rst); its layout is not tiled yet.
+sizes (doc/sizing.rst) and as thirteen arrays, each signed off on its own
+(doc/layout.rst); they are not placed and wired into a top cell yet.
 
 ## Commands
 
@@ -17,10 +18,14 @@ sizes (doc/sizing.rst); its layout is not tiled yet.
                   # on signoff/prims.toml and signoff/vref.toml
     make test     # tcltest suites, make char and make sizes against the
                   # committed results, the same sign-off runs, the sizing's
-                  # second numbers, the primitives' areas against the prims run,
+                  # second numbers, the geometry checks of the reference's
+                  # arrays, the areas of the primitives and arrays against the
+                  # sign-off runs,
                   # the current pulse into the reference and the
                   # kit's KLayout LVS deck on every cell, then prints
                   # signoff/pending; the last line is "N passed, N failed"
+    make arrays   # the floorplan's area table, then the reference's arrays and
+                  # their netlists into build/vref (doc/layout.rst)
     make kit_lvs  # the kit's KLayout LVS deck alone (doc/kit_lvs.rst)
     make pictures # PNGs of the primitive layouts for doc/primitives.rst
     make char     # device characterisation, the loop-gain study, the noise study and
@@ -35,7 +40,8 @@ sizes (doc/sizing.rst); its layout is not tiled yet.
                                 # by hand (doc/crossings.rst)
     make sizes    # solves vref/sizes.tcl from char/results (doc/sizing.rst)
     make netlist  # build/spice/vref.spice from the committed vref/sizes.tcl,
-                  # parallel fingers folded into one instance (doc/sizing.rst)
+                  # parallel fingers folded into one instance, strings apart
+                  # as drawn (doc/layout.rst)
 
 Both need PDK_ROOT in the environment; the Makefile sets PDK=ihp-sg13g2.
 
@@ -54,7 +60,7 @@ signoff/pending, which holds every unmet row and every part not built yet.
 | leaf/ | hand-drawn Magic leaf cells |
 | prim/ | Tcl package `prim`: placement helper, guard ring, MOS row, MOS array with its track bands and drain columns, string cells, common-centroid pair and mirror, npn grid, area before drawing, netlist writer, geometry checks |
 | prims/ | the list of primitive instances (with the reference's pMOS legs read from vref/sizes.tcl), the Magic script that draws them, the area comparison with signoff's figures, the npn GDS step and the picture script |
-| vref/ | the reference: sizing script, generated sizes, netlist writer, second-number and pulse checks |
+| vref/ | the reference: sizing script, generated sizes, netlist writer, floorplan of its arrays, second-number and pulse checks |
 | benches/ | ngspice decks that signoff runs (dvbe, stack_r, dc, step, startup, temperature, line, psrr, noise) and the tracking command |
 | char/ | device characterisation and the loop-gain study (`make char`) with their decks and committed results, the plot script for the docs, and studies run by hand |
 | signoff/ | configurations, locked limits, pending list |
