@@ -95,6 +95,22 @@ both the units and the joined form to the folded one within 0.1 mV of VREF
 and 0.1 % of the supply current. Every sign-off row runs on the folded
 form; the studies on the netlist that signs off come with the extraction.
 
+The mismatch row moved most. With strings apart its 40 samples give
+σ/μ of VREF of 0.804, 0.729 and 0.894 % at tt, ss and ff (``make test``
+at the commit of this page, within the row's 1.5 %), 1.34 times the
+sizing's prediction at each corner, where the joined netlist sat 1 to 3 %
+below it. vref/second.tcl's band of 0.779 to 1.221 fails, and the case is
+listed on signoff/pending (miss:second:mismatch). The kit draws width and
+length offsets once per instance without area scaling, which the one-unit
+stages of the folded form draw far more often than the stages of the
+joined form; that is the likely cause, and it has not been shown by a run.
+
+The vref sign-off run took 11 min 27 s on 8 cores (``time signoff run
+signoff/vref.toml``, 2026-12-26), inside the 20 minutes of the plan, and
+``.ci/run`` on 2 cores went from 910 s to 2,597 s; the start-up bench with
+its nine points and the startup_removed fault's nine are most of it
+(note on start-up, the bench's current tolerance).
+
 Area
 ----
 

@@ -8,20 +8,7 @@
 # the rails; every row must hold the same number of slots, and a string
 # stays in one row.
 proc prim::group {name type devices args} {
-    if {[llength $args] % 2} {
-        error "group options come in pairs, got \"$args\""
-    }
-    set options [dict create -rows 1]
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            error "unknown group option \"$key\""
-        }
-        if {![string is integer -strict $value] || $value < 1} {
-            error "$key must be a positive whole number, got \"$value\""
-        }
-        dict set options $key $value
-    }
-    set rows [dict get $options -rows]
+    set rows [dict get [whole_options group {-rows 1} $args] -rows]
     if {![llength $devices]} {
         error "$name: a group needs at least one device"
     }

@@ -95,19 +95,7 @@ proc prim::centred_rows {counts rows reference width} {
 # interleaved in order otherwise. With more than one output the drains
 # leave on metal3 columns.
 proc prim::mirror {name type ratios args} {
-    if {[llength $args] % 2} {
-        error "mirror options come in pairs, got \"$args\""
-    }
-    set options [dict create -reference 1 -rows 1 -series 1]
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            error "unknown mirror option \"$key\""
-        }
-        if {![string is integer -strict $value] || $value < 1} {
-            error "$key must be a positive whole number, got \"$value\""
-        }
-        dict set options $key $value
-    }
+    set options [whole_options mirror {-reference 1 -rows 1 -series 1} $args]
     if {![llength $ratios]} {
         error "a mirror needs at least one output"
     }

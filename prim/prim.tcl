@@ -127,6 +127,25 @@ proc prim::bounds {desc} {
     return [list $x1 $y1 $x2 $y2]
 }
 
+# Options of a generator that are all positive whole numbers: DEFAULTS
+# with ARGUMENTS ({-key value ...}) over them, each key known
+proc prim::whole_options {kind defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "$kind options come in pairs, got \"$arguments\""
+    }
+    set options $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            error "unknown $kind option \"$key\""
+        }
+        if {![string is integer -strict $value] || $value < 1} {
+            error "$key must be a positive whole number, got \"$value\""
+        }
+        dict set options $key $value
+    }
+    return $options
+}
+
 # rail ports of a MOS family: nMOS sits on VSS, pMOS on VDD with VSS outside
 proc prim::rails {type} {
     variable families

@@ -92,13 +92,12 @@ foreach config $argv {
     }
 }
 
-# the geometry checks that the floorplan names for each array of the
-# reference, on the drawn arrays; each check counts once
-if {"signoff/vref.toml" in $argv} {
-    set status [catch {exec tclsh vref/floorplan.tcl checks 2>@1} checks]
-    puts "\ngeometry checks of the reference's arrays:\n$checks"
-    set lines [regexp -all -inline -line {^(?:PASS|FAIL)  .*$} $checks]
-    if {![llength $lines] || ($status && ![regexp -line {^FAIL  } $checks])} {
+# Each PASS or FAIL line of a command's OUTPUT counts once; no such line,
+# or a non-zero exit STATUS with no FAIL line, is one failure more
+proc tally {status output} {
+    global passed failed
+    set lines [regexp -all -inline -line {^(?:PASS|FAIL)  .*$} $output]
+    if {![llength $lines] || ($status && ![regexp -line {^FAIL  } $output])} {
         incr failed
     }
     foreach line $lines {
@@ -110,6 +109,14 @@ if {"signoff/vref.toml" in $argv} {
     }
 }
 
+# the geometry checks that the floorplan names for each array of the
+# reference, on the drawn arrays; each check counts once
+if {"signoff/vref.toml" in $argv} {
+    set status [catch {exec tclsh vref/floorplan.tcl checks 2>@1} checks]
+    puts "\ngeometry checks of the reference's arrays:\n$checks"
+    tally $status $checks
+}
+
 # area of every primitive instance and every array of the reference from
 # its description against the run's figures; each counts once
 foreach {config list_file} {signoff/prims.toml prims/instances.tcl signoff/vref.toml vref/arrays.tcl} {
@@ -119,17 +126,7 @@ foreach {config list_file} {signoff/prims.toml prims/instances.tcl signoff/vref.
     set name [file rootname [file tail $config]]
     set status [catch {exec tclsh prims/areas.tcl build/signoff/$name/report.json $list_file 2>@1} areas]
     puts "\nareas of $list_file against the $name sign-off run:\n$areas"
-    set lines [regexp -all -inline -line {^(?:PASS|FAIL)  .*$} $areas]
-    if {![llength $lines] || ($status && ![regexp -line {^FAIL  } $areas])} {
-        incr failed
-    }
-    foreach line $lines {
-        if {[string match "PASS*" $line]} {
-            incr passed
-        } else {
-            incr failed
-        }
-    }
+    tally $status $areas
 }
 
 # second numbers of the sizing against the vref run; each comparison
