@@ -48,7 +48,7 @@ proc vref::floorplan::arrays {sizes_path} {
     set out {}
 
     # pMOS legs on pg: the diode MP2 on G, the legs on D1 to D7
-    lassign [prims::leg_counts $sizes_path] reference ratios leg_length
+    set leg_length [dict get $series leg]
     set nets [dict create G pg S VDD VDD VDD VSS VSS]
     set devices [dict create]
     set parts [dict create]
