@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 SOURCES = $(wildcard leaf/*.mag prim/*.tcl prims/*.tcl prims/npn_layers.py) vref/sizes.tcl vref/netlist.tcl
 CONFIGS = signoff/prims.toml signoff/vref.toml
 
-all: layout arrays netlist
+all: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 layout: build/prims.stamp
@@ -43,6 +43,28 @@ build/vref.stamp: $(SOURCES) vref/floorplan.tcl vref/arrays.tcl
 	done
 	@touch $@
 
+# the top cell vref: the arrays placed and wired (vref/top.tcl)
+top: build/vref/top.stamp
+
+build/vref/top.stamp: build/vref.stamp vref/top.tcl vref/draw_top.tcl
+	@$(MAGIC) vref/draw_top.tcl > build/vref/top.log 2>&1 || { grep '^vref/draw_top.tcl:' build/vref/top.log; exit 1; }
+	@$(PYTHON_EXE) prims/npn_layers.py build/vref/gds_magic/vref.gds build/vref/gds/vref.gds
+	@tclsh vref/top.tcl structured build/vref/spice/vref_structured.spice
+	@touch $@
+
+# the project's extraction of vref, which signoff simulates: Magic's from
+# signoff extract (its -D extraction="" leaves the project's out) with the
+# parallel fingers merged (vref/merge.tcl)
+extracted: build/vref/extracted/vref.spice
+
+build/vref/extracted/vref.spice: build/vref/top.stamp build/spice/vref.spice vref/merge.tcl
+	@signoff extract signoff/vref.toml vref -D extraction="" > build/vref/extract.log 2>&1 || { cat build/vref/extract.log; exit 1; }
+	@mkdir -p build/vref/extracted
+	@tclsh vref/merge.tcl build/extracted/vref.spice $@
+
+# all that signoff reads, without running it: the faults build with this
+build: layout arrays top netlist extracted
+
 # schematic of the reference from the committed sizes; make sizes re-solves them
 netlist: build/spice/vref.spice
 
@@ -53,10 +75,10 @@ build/spice/vref.spice: vref/sizes.tcl vref/netlist.tcl
 sizes:
 	tclsh vref/sizing.tcl
 
-test: layout arrays netlist
+test: build
 	tclsh tests/run.tcl $(CONFIGS)
 
-# layout pictures for doc/primitives.rst and doc/layout.rst
+# layout pictures for doc/primitives.rst and doc/layout.rst, the top cell included
 PICTURES = pair_abba_nmos pair_abba_pmos pair_2d_nmos pair_1to16_nmos pair_1to4_nmos \
     mirror_1to4_nmos mirror_legs_pmos stack_16_nmos stack_64_nmos \
     pair_3to12_strings_nmos pair_96to3_centre_nmos mirror_1to2_strings_nmos stack_48_narrow_pmos \
@@ -65,7 +87,7 @@ PICTURES = pair_abba_nmos pair_abba_pmos pair_2d_nmos pair_1to16_nmos pair_1to4_
 ARRAY_PICTURES = vref_legs vref_source vref_mr1 vref_s1 vref_s2 vref_m4 vref_tail1 vref_cascodes \
     vref_a1_load vref_a1_input vref_msu vref_startup
 
-pictures: layout arrays
+pictures: layout arrays top
 	@mkdir -p doc/pictures
 	@for cell in $(PICTURES); do \
 	    $(PYTHON_EXE) prims/picture.py build/gds/$$cell.gds doc/pictures/$$cell.png 900 || exit 1; \
@@ -73,6 +95,7 @@ pictures: layout arrays
 	@for cell in $(ARRAY_PICTURES); do \
 	    $(PYTHON_EXE) prims/picture.py build/vref/gds/$$cell.gds doc/pictures/$$cell.png 900 || exit 1; \
 	done
+	@$(PYTHON_EXE) prims/picture.py build/vref/gds/vref.gds doc/pictures/vref.png 1400
 
 # Bode plot of the loop-gain study's worst point; needs the run folders of make char
 bode:
@@ -93,10 +116,10 @@ char:
 	done; \
 	echo "make char: $$(( $$(date +%s) - start )) s wall"
 
-kit_lvs: layout arrays
+kit_lvs: build
 	tclsh tests/kit_lvs/run.tcl $(CONFIGS)
 
 clean:
 	rm -rf build
 
-.PHONY: all layout arrays netlist sizes test pictures bode char kit_lvs clean
+.PHONY: all build top extracted layout arrays netlist sizes test pictures bode char kit_lvs clean

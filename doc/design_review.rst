@@ -442,8 +442,9 @@ concerns is built.
        stretch row by 23.5 % (doc/layout.rst, with the M3 trade as the
        next step). signoff's figure of every array equals the floorplan's
        (``signoff run signoff/vref.toml``; make test compares them within
-       2 %). The top cell and vref.area_um2 are not built yet
-       (unbuilt:vref:layout).
+       2 %). The top cell, with its wiring on metal4 and metal5 over the
+       arrays, takes 495.6 by 81.6 µm, 40,441 µm² (signoff's
+       vref.area_um2), over the stretch row by 35 % (doc/layout.rst).
    * - R5-2
      - The centroid check follows each series string from its drain-end
        finger through the bare-diffusion nodes of the string and weighs
@@ -475,3 +476,21 @@ concerns is built.
        mirrors, none for MR1 and the groups; dummies and ring on all), and
        make test runs them on the drawn arrays: all 32 pass, and a check
        that cannot run fails (tests/floorplan.test).
+   * - R5-3
+     - ``make build`` builds all that signoff reads (the primitives, the
+       reference's arrays, the top cell vref, the schematic and the
+       project's extraction) and runs no sign-off; both faults build with
+       ``make -B build``. The startup_removed patch takes MSP out of
+       vref/netlist.tcl and out of vref_startup in vref/floorplan.tcl.
+     - tests/fault_build.test applies each fault's patch to a copy of the
+       project, builds it with the fault's own build command and requires
+       ``signoff extract signoff/vref.toml vref`` to match: both match, and
+       a copy with MSP taken out of the netlist alone fails the match and
+       stops ``make build`` (tests/cases/startup_netlist_only.patch); the
+       m4_quarter copy's
+       extraction holds 602 units on the gate v4, M3's 594 and 8 of M4.
+       In ``signoff run signoff/vref.toml`` (2026-12-26, the run named in
+       doc/layout.rst) both faults are caught on the extraction: m4_quarter
+       by tc at 385.5 ppm/°C (tt; 363.1 to 385.5 at the three corners),
+       startup_removed by startup_state at 0.747 (ss, 27 °C; six of the
+       nine points over 0.01).

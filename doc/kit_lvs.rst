@@ -108,8 +108,24 @@ Both tables come from ``make kit_lvs`` at this page's last change, run on
 2026-12-25, with the rows of more than one row facing each other (note on
 primitives, Track bands and areas). On signoff/vref.toml the deck matches
 all thirteen arrays of the reference (note on the layout of the
-reference); the top cell vref has no layout yet and stays on the
-unbuilt:check:kit_lvs row.
+reference).
+
+The top cell vref goes to the deck with the netlist of its arrays, not
+with the flat schematic (``kit_lvs::structured``). Given the CDL copy of
+build/spice/vref.spice, in which every string is a chain of one-unit
+devices, the deck said "Netlists don't match" after "Matching nets $I777
+vs. MT1_1_1 from an ambiguous group of nets" (the tail mirrors' strings),
+and its flat extraction kept the shorted dummies as one device on each
+rail (W = 38 µm on VSS, 10.3 µm on VDD) and a pin for every labelled net;
+netgen on that extraction failed pin matching as well. The netlist of the
+arrays (build/vref/spice/vref_structured.spice, ``tclsh vref/top.tcl
+structured``) holds each array's own netlist, with its string cells and
+dummies, and an instance of each array on the floorplan's nets, the
+labelled nets as pins. The deck compares it by hierarchy and matches
+(``make kit_lvs``, 2026-12-26), and the same netlist with x and a1o
+swapped at A1's inputs fails (tests/kit_lvs.test). It is written from the
+same descriptions as the layout, so the match with the independent
+schematic is signoff's lvs, which passes on vref.
 
 In pmos_unit_ring the VSS port of the p-tap ring reaches no device, and the
 deck drops it on both sides, so that port is not compared.

@@ -9,8 +9,10 @@ every array through ``make``. ``make arrays`` prints the floorplan's area
 table, then draws each array into build/vref/mag and writes its netlist
 from the same description into build/vref/spice (vref/arrays.tcl hands the
 list to prims/build.tcl). Each array is a cell of signoff/vref.toml, so
-signoff's drc, lvs and pex judge it on its own. The top cell vref has no
-layout yet: the arrays are not placed or wired.
+signoff's drc, lvs and pex judge it on its own. vref/top.tcl places the
+arrays in the top cell vref and wires them (Top cell, below); ``make
+build`` draws all of it and writes the project's extraction that signoff
+simulates.
 
 Arrays
 ------
@@ -63,6 +65,150 @@ this page all 32 checks pass, the centroid and mirror forms at 0.0 nm.
 
 The kit's KLayout LVS deck (the stand-in of doc/kit_lvs.rst) runs on every
 array as on the primitives, and matches all thirteen.
+
+Top cell
+--------
+
+.. figure:: pictures/vref.png
+
+   vref, 495.6 × 81.6 µm (``make pictures``)
+
+The arrays sit in four rows, each ring 2 µm from its neighbours:
+
+====  ===============================================================
+row   arrays, from the left
+====  ===============================================================
+4     vref_msu, vref_startup, vref_mr1, vref_source
+3     vref_legs, vref_a1_load, vref_a1_input
+2     vref_tail1, vref_m4, vref_tail2, vref_s2, vref_cascodes
+1     vref_s1
+====  ===============================================================
+
+vref_s1 is the widest array (495.6 µm) and sets the block's width, so it
+has the bottom row to itself. A1's two arrays sit at the legs' right end,
+with the start-up and the current source above them, so that pg, x and
+a1o run between neighbours, and MR1 sits beside the source on r. The
+tail mirrors, M4, the pair on s2 and the cascodes sit between the legs
+and the pair on s1, whose nets they carry. The rows are vref/top.tcl's
+list, and nothing else chooses a place.
+
+No array draws metal4 or metal5, so the wiring between arrays runs over
+them. Every port of an array is reached on its own track: a via2 and a
+via3 on the track's metal2 (on a ring, a via1 first) at a spot clear of
+the array's own metal3 and of the via1 cuts under the track, a metal4
+riser from there to the metal5 bus of its net, and a via4 onto the bus.
+The buses run across the block at one pitch (0.8 µm), each from its
+leftmost to its rightmost riser, the high-impedance nets and VREF laid
+first. A riser takes the free spot nearest the middle of its net's ports
+and keeps 0.4 µm from every other riser, of its own net too, so two via4
+cuts on one bus never come closer than the 0.22 µm of V4.b (the first
+draw put two VSS risers 0.2 µm apart and the kit's deck found it).
+
+Every net carries its label on its bus in the top cell, so every net that
+a bench or study probes or sets keeps its name in an extraction under a
+layout fault; VDD, VSS and VREF are the ports (``port make``, in the
+schematic's order). VSS is the only net on the p-tap rings, and every
+nMOS of the extraction has its body on VSS and every pMOS on VDD
+(tests/top.test, top-14). Wire per net (``tclsh vref/top.tcl plan``,
+buses and risers, in µm):
+
+========  ======  ========  ======  ========  ======
+net       wire    net       wire    net       wire
+========  ======  ========  ======  ========  ======
+pg        186.0   x         90.0    a1o       27.4
+VREF      173.8   a1t       135.4   a1d       27.4
+d1        199.6   n3        135.6   n5        61.4
+r         66.2    s1        95.6    s2        52.8
+su        60.6    u1        367.8   v4        95.2
+v6        157.0   vc        137.2   vt1       43.2
+vt2       35.6    VDD       388.4   VSS       732.5
+========  ======  ========  ======  ========  ======
+
+The floorplan refuses an array cell that is missing, one whose outline
+is not the one that its description at the given sizes has (an array drawn
+from other sizes), and one with a port more or less than the floorplan
+wires, each with the array's name and ``make arrays`` as the cure
+(tests/top.test).
+
+``make build`` draws the arrays, then the top cell (vref/draw_top.tcl in
+Magic, from the plan of vref/top.tcl), writes the schematic and the
+project's extraction, and runs no sign-off. Both faults build with it
+(``make -B build``); the startup_removed patch takes MSP out of
+vref/netlist.tcl and out of vref_startup's description in
+vref/floorplan.tcl. tests/fault_build.test applies each fault's patch to a
+copy of the project, builds it with the fault's own build command and
+requires ``signoff extract signoff/vref.toml vref`` to match; a copy
+patched in the netlist alone, as the fault was before this layout, does
+not match, and ``make build`` itself stops on it, because its extraction
+step matches first (tests/cases/startup_netlist_only.patch). The m4_quarter
+copy's extraction holds 602 units on the gate v4 (M3's 594 and a quarter
+of M4's 32).
+
+The kit's KLayout deck cannot pair the parallel strings of the flat
+schematic (doc/kit_lvs.rst). It compares vref with the netlist of its
+arrays instead (build/vref/spice/vref_structured.spice, written by
+``tclsh vref/top.tcl structured``): each array's own netlist, whose
+string cells the deck matches as on the arrays alone, and an instance of
+each array on the floorplan's nets. The deck matches it; the same netlist
+with x and a1o swapped at A1's inputs does not (tests/kit_lvs.test). That
+netlist comes from the same descriptions as the layout, so the match with
+the independent schematic rests on signoff's lvs, which passes.
+
+Extraction
+----------
+
+signoff simulates every row on an extraction of vref. Magic's
+(``signoff extract``, build/extracted/vref.spice) writes each drawn finger
+as its own device: 1,812 devices and 2,586 capacitors. The project signs
+off its own instead (``extracted`` of vref in signoff/vref.toml):
+vref/merge.tcl merges the fingers that share gate, body, length, width
+and the two nets of source and drain into one kit instance of w = N µm and
+ng = N, as the schematic writes them, sums their diffusion areas and
+perimeters, and keeps every capacitor of Magic's as it is. That gives
+1,104 instances against the schematic's 1,101 (the shorted dummies of
+each rail become one instance each; signoff's lvs drops them), and all of
+Magic's capacitance. tests/merge.test holds the fingers and summed widths
+of each model and of every set of nets to Magic's, every capacitor line to
+Magic's, and one operating point of both at tt, 27 °C (VREF 0.4598733 V
+on Magic's, 0.4598732 V merged, supply 576.68 nA on both; the merged one
+in 2.4 s against 4.8 s).
+
+Rows on the extraction
+----------------------
+
+With the layout in place, signoff simulates every row on the extraction,
+and every row is met; the vref:spec rows have left signoff/pending. The
+worst figure of each row and where it falls, from two runs of ``signoff
+run signoff/vref.toml`` on 2026-12-26 on the tree of this commit: one on
+Magic's extraction, before ``extracted`` was set (23 min 21 s on 8
+cores), and one on the project's (13 min 14 s, SIGNOFF PASS):
+
+=============  ===============  ===========================  ===========================
+row            limit            Magic's extraction           project's extraction
+=============  ===============  ===========================  ===========================
+current        at most 1 µA     616.90 nA (ff, 80 °C)        616.90 nA (ff, 80 °C)
+tc             at most 150      72.26 ppm/°C (tt)            72.26 ppm/°C (tt)
+line           at most 1 %/V    0.352 %/V (ff)               0.353 %/V (ff)
+tracking       0.8 to 1.2       1.0111 (tt)                  1.0111 (tt)
+mismatch       at most 1.5 %    0.646 % (ff)                 0.748 % (ff)
+startup        at most 500 µs   63.9 µs (ss, 80 °C)          64.1 µs (ss, 80 °C)
+startup_state  at most 0.01     3.60e-4 (tt, 80 °C)          3.64e-4 (tt, 80 °C)
+psrr           at most −40 dB   −49.97 dB (ss)               −50.41 dB (ss)
+noise          at most 50 µV    32.48 µVrms (ss)             32.48 µVrms (ss)
+area           at most 30,000   40,441 µm²                   40,441 µm²
+=============  ===============  ===========================  ===========================
+
+psrr, noise and area are stretch rows. The two extractions agree within
+1 % except in two rows. The mismatch row reads 0.646 % on Magic's
+extraction and 0.748 % on the project's at ff (0.894 % on the schematic in
+the CI run of the parent commit). The kit draws mismatch once per
+instance, so the same 40 seeds give other numbers to 1,812 single fingers
+than to 1,104 merged instances, and a σ from 40 samples carries about
+11 % of itself; the two differ by about 1.5 of those, and no run has
+separated the draw from a real change. The ripple at 1 kHz moved by
+0.44 dB between the two; on the schematic it read −54.73 dB at ff (same
+CI run), so the wiring capacitance costs 4 to 5 dB of it. The next issue
+tables every row and study against the schematic.
 
 Strings in the netlist
 ----------------------
@@ -117,9 +263,9 @@ Area
 The floorplan computes each array's area from its description before
 anything is drawn (``prim::area``), adds a quarter of the arrays' area for
 the wiring between them, and prints the total against the stretch row of
-the specification (30,000 µm² for vref.area_um2). The quarter is a budget
-for the channels between thirteen arrays, not a measured figure; the top
-cell will give the real one. ``tclsh vref/floorplan.tcl area``:
+the specification (30,000 µm² for vref.area_um2). The quarter was a
+budget for channels between the arrays, made before the top cell was
+drawn. ``tclsh vref/floorplan.tcl area``:
 
 ================  ==========  ==========  ==================  ============
 array             units       area (µm²)  outline (µm)        µm² per unit
@@ -145,6 +291,18 @@ total                         37045.8
 The total with its allowance is over the stretch row by 7,045.8 µm²
 (23.5 %). The arrays alone come to 29,636.6 µm², just under it, so there is
 no room left for wiring.
+
+The drawn top cell takes 495.6 by 81.6 µm, 40,441 µm² (signoff's
+vref.area_um2 in the vref run at the commit of this page), over the
+stretch row by 10,441 µm² (35 %); signoff prints it as a missed stretch
+row, which gates nothing. The wiring itself takes no area, because it
+runs on metal4 and metal5 over the arrays. The loss is the packing: the
+arrays fill 73 % of the box. vref_s1 sets the width at 495.6 µm, the
+other rows reach 486.8, 484.0 and 420.0 µm, every row is as high as its
+highest array (18.0, 14.4, 25.2 and 18.0 µm), and the three 2 µm gaps
+between rows add 6 µm. The M3 trade below would take vref_s1 from
+8,920.8 to about 3,400 µm² (by hand), so that the rows could be packed to
+a width near the legs' 391 µm.
 
 signoff's figures, from ``signoff run signoff/vref.toml`` at the commit of
 this page, equal the floorplan's for every array (vref_legs 9858.2,

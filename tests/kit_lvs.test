@@ -555,4 +555,30 @@ test kit_lvs-line-1 {one printed line for each verdict} -body {
     lmap result {{a pass {netlists match}} {b miss {x [listed: y]}} {c fail z}} {kit_lvs::line $result}
 } -result {{PASS  kit_lvs a: netlists match} {MISS  kit_lvs b: x [listed: y]} {FAIL  kit_lvs c: z}}
 
+# the top cell vref: the deck compares it with the netlist of its arrays
+
+test kit_lvs-structured-1 {vref goes to the deck with the netlist of its arrays, any other cell with its schematic} -body {
+    list [kit_lvs::deck_netlist vref build/spice/vref.spice] \
+         [kit_lvs::deck_netlist vref_s1 build/vref/spice/vref_s1.spice]
+} -result {build/vref/spice/vref_structured.spice build/vref/spice/vref_s1.spice}
+
+test kit_lvs-structured-2 {the built vref matches in the deck, and fails with a and x swapped at A1's inputs} -body {
+    set pending [pending_file pending_vref.txt ""]
+    set good [lsearch -index 0 -inline [kit_lvs::check [list tests/cases/kit_lvs_vref.toml] $pending build/kit_lvs_test] vref]
+    # the same netlist with A1's input pair fed the other way round
+    set text [kit_lvs::slurp [file join $root build vref spice vref_structured.spice]]
+    set swapped [makeFile {} vref_swapped.spice]
+    if {![regsub -line {^(Xvref_a1_input \S+ \S+ \S+) (a1o) (\S+ \S+) (x) } $text {\1 \4 \3 \2 } text]} {
+        error "no Xvref_a1_input line to swap"
+    }
+    kit_lvs::spill $swapped $text
+    set saved $kit_lvs::structured
+    set kit_lvs::structured [list vref $swapped]
+    set bad [lsearch -index 0 -inline [kit_lvs::check [list tests/cases/kit_lvs_vref.toml] $pending build/kit_lvs_test] vref]
+    set kit_lvs::structured $saved
+    list [lindex $good 1] [lindex $bad 1] [string match "*Netlists don't match*" [lindex $bad 2]]
+} -cleanup {
+    file delete -force [file join $root build kit_lvs_test]
+} -result {pass fail 1}
+
 cleanupTests

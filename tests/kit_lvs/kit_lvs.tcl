@@ -8,6 +8,10 @@ namespace eval kit_lvs {
     variable netgen netgen
     variable mos_models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?(meg|[afpnumkgt])?$}
+    # Cells that the deck compares with the netlist of their arrays, cell
+    # -> netlist: the deck cannot pair the parallel strings of the flat
+    # schematic, and signoff's lvs matches the same layout with that one.
+    variable structured {vref build/vref/spice/vref_structured.spice}
 }
 
 proc kit_lvs::slurp {path} {
@@ -676,6 +680,16 @@ proc kit_lvs::python {} {
     return python3
 }
 
+# the netlist that the deck compares a cell with: its schematic, or the
+# netlist of its arrays for a cell of $structured
+proc kit_lvs::deck_netlist {cell schematic} {
+    variable structured
+    if {[dict exists $structured $cell]} {
+        return [dict get $structured $cell]
+    }
+    return $schematic
+}
+
 # Deck runs, at most $workers at once, each in its own folder. A job is a
 # dict of cell, script, gds, cdl and rundir; each finished job gets status.
 proc kit_lvs::run_jobs {jobs} {
@@ -793,7 +807,7 @@ proc kit_lvs::check {configs pending out} {
                 if {![file exists $gds]} {
                     error "no layout [dict get $cell layout]"
                 }
-                write_cdl [project_path [dict get $cell schematic]] $cdl
+                write_cdl [project_path [deck_netlist $name [dict get $cell schematic]]] $cdl
             } problem]} {
                 dict set outcomes $name [list error $problem]
                 continue

@@ -8,26 +8,36 @@ flat over temperature, and the SiGe front ends read it to learn which corner
 the die landed on. The layout is tiled from a Tcl library of Magic
 primitives (unit fingers, dummies, guard rings, an npn13G2 unit and its 1:8
 array, common-centroid pairs, mirrors and stacks) that later blocks reuse.
-So far the reference exists as a schematic netlist written from generated
-sizes (doc/sizing.rst) and as thirteen arrays, each signed off on its own
-(doc/layout.rst); they are not placed and wired into a top cell yet.
+The reference is a schematic netlist written from generated sizes
+(doc/sizing.rst) and a layout of thirteen arrays, each signed off on its
+own, placed and wired in the top cell vref (doc/layout.rst); every row of
+the specification is simulated on its extraction.
 
 ## Commands
 
     make          # builds every layout and netlist into build/ and runs signoff
                   # on signoff/prims.toml and signoff/vref.toml
+    make build    # all that signoff reads, without running it: the layouts,
+                  # the top cell vref, the schematic and the project's
+                  # extraction of vref; the faults build with make -B build
     make test     # tcltest suites, make char and make sizes against the
                   # committed results, the same sign-off runs, the sizing's
                   # second numbers, the geometry checks of the reference's
                   # arrays, the areas of the primitives and arrays against the
                   # sign-off runs,
                   # the current pulse into the reference and the
-                  # kit's KLayout LVS deck on every cell, then prints
+                  # kit's KLayout LVS deck on every cell, the top cell vref
+                  # included, then prints
                   # signoff/pending; the last line is "N passed, N failed"
     make arrays   # the floorplan's area table, then the reference's arrays and
                   # their netlists into build/vref (doc/layout.rst)
+    make top      # the top cell vref: the arrays placed and wired
+                  # (vref/top.tcl); tclsh vref/top.tcl plan prints its wire
+    make extracted  # Magic's extraction of vref with its parallel fingers
+                    # merged (vref/merge.tcl), which signoff simulates
     make kit_lvs  # the kit's KLayout LVS deck alone (doc/kit_lvs.rst)
-    make pictures # PNGs of the primitive layouts for doc/primitives.rst
+    make pictures # PNGs of the primitive layouts, the arrays and the top cell
+                  # for doc/primitives.rst and doc/layout.rst
     make char     # device characterisation, the loop-gain study, the noise study and
                   # the psrr transient into char/results (doc/characterisation.rst,
                   # doc/stability.rst, doc/noise.rst)
@@ -60,7 +70,7 @@ signoff/pending, which holds every unmet row and every part not built yet.
 | leaf/ | hand-drawn Magic leaf cells |
 | prim/ | Tcl package `prim`: placement helper, guard ring, MOS row, MOS array with its track bands and drain columns, string cells, common-centroid pair and mirror, npn grid, area before drawing, netlist writer, geometry checks |
 | prims/ | the list of primitive instances (with the reference's pMOS legs read from vref/sizes.tcl), the Magic script that draws them, the area comparison with signoff's figures, the npn GDS step and the picture script |
-| vref/ | the reference: sizing script, generated sizes, netlist writer, floorplan of its arrays, second-number and pulse checks |
+| vref/ | the reference: sizing script, generated sizes, netlist writer, floorplan of its arrays, top cell placement and wiring with its Magic script, the merge of the extraction, second-number and pulse checks |
 | benches/ | ngspice decks that signoff runs (dvbe, stack_r, dc, step, startup, temperature, line, psrr, noise) and the tracking command |
 | char/ | device characterisation and the loop-gain study (`make char`) with their decks and committed results, the plot script for the docs, and studies run by hand |
 | signoff/ | configurations, locked limits, pending list |
