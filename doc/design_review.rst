@@ -494,3 +494,17 @@ concerns is built.
        by tc at 385.5 ppm/°C (tt; 363.1 to 385.5 at the three corners),
        startup_removed by startup_state at 0.747 (ss, 27 °C; six of the
        nine points over 0.01).
+   * - R5-4
+     - Timed on the real extraction: ``make test`` as a whole on 8 cores
+       and pinned to 2, and the vref run's spec and faults, before and
+       after the layout (doc/layout.rst, Run times). signoff simulates the
+       project's extraction (vref/merge.tcl), Magic's with the parallel
+       fingers merged and every capacitor kept. The studies on the
+       extraction and their checksum are the next issue's.
+     - On Magic's extraction one vref run took 23 min 21 s on 8 cores,
+       over the 20 minutes; on the project's it took 13 min 14 s.
+       tests/merge.test holds the merged netlist's fingers and summed
+       widths, model by model and on every set of nets, and every
+       capacitor to Magic's, and one operating point of both at tt, 27 °C
+       to 0.1 mV of VREF (0.1 µV apart); signoff matches it with the
+       schematic. @@R54

@@ -239,23 +239,57 @@ joined form lies 37 µV above the folded one (0.459787 V against
 gives 0.459751 V), and tests/vref_netlist.test (vref-netlist-12) holds
 both the units and the joined form to the folded one within 0.1 mV of VREF
 and 0.1 % of the supply current. Every sign-off row runs on the folded
-form; the studies on the netlist that signs off come with the extraction.
+form on the schematic and on the project's extraction after layout.
 
-The mismatch row moved most. With strings apart its 40 samples give
-σ/μ of VREF of 0.804, 0.729 and 0.894 % at tt, ss and ff (``make test``
-at the commit of this page, within the row's 1.5 %), 1.34 times the
-sizing's prediction at each corner, where the joined netlist sat 1 to 3 %
-below it. vref/second.tcl's band of 0.779 to 1.221 fails, and the case is
-listed on signoff/pending (miss:second:mismatch). The kit draws width and
-length offsets once per instance without area scaling, which the one-unit
-stages of the folded form draw far more often than the stages of the
-joined form; that is the likely cause, and it has not been shown by a run.
+The mismatch row moved most. With strings apart its 40 samples gave
+σ/μ of VREF of 0.804, 0.729 and 0.894 % at tt, ss and ff on the schematic
+(``.ci/run`` at 2743787, within the row's 1.5 %), 1.34 times the sizing's
+prediction at each corner, where the joined netlist sat 1 to 3 % below
+it, and vref/second.tcl's band of 0.779 to 1.221 failed. On the project's
+extraction the same samples give 0.677, 0.617 and 0.748 % (``.ci/run`` at
+b0f8010 on 8 cores), 1.12 to 1.14 times the sizing, inside the band, and
+the listed miss has left signoff/pending. The kit draws its offsets once
+per instance, and the extraction orders its instances otherwise than the
+schematic, so the 40 seeds fall on other devices; no run has separated
+that from a change of the circuit.
 
-The vref sign-off run took 11 min 27 s on 8 cores (``time signoff run
+Before the layout, the vref sign-off run took 11 min 27 s on 8 cores (``time signoff run
 signoff/vref.toml``, 2026-12-26), inside the 20 minutes of the plan, and
 ``.ci/run`` on 2 cores went from 910 s to 2,597 s; the start-up bench with
 its nine points and the startup_removed fault's nine are most of it
 (note on start-up, the bench's current tolerance).
+
+Run times
+---------
+
+The plan's budget is a whole vref sign-off run within 20 minutes on
+8 cores and ``make test`` within 60 minutes on 2 cores. Before is the
+parent commit 2743787 (every row on the schematic), after is this
+commit; each ``make test`` ran through ``.ci/run`` on a clean clone with
+an empty HOME, on 8 cores or pinned to 2 (``taskset -c 0,1``), and the
+sign-off runs are those inside it (wall time from their logs; spec and
+faults as signoff prints them):
+
+=======================  ===============  ===============  ===============  ===============
+run                      before, 8 cores  before, 2 cores  after, 8 cores   after, 2 cores
+=======================  ===============  ===============  ===============  ===============
+vref sign-off, spec      378 s            940 s            380 s         @@A2SPEC
+vref sign-off, faults    413 s            1,064 s          387 s       @@A2FAULTS
+vref sign-off, whole     792 s            2,005 s          766 s         @@A2VREF
+prims sign-off, whole    17 s             27 s             19 s        @@A2PRIMS
+make test                1,287 s          2,650 s          1,345 s         @@A2TEST
+=======================  ===============  ===============  ===============  ===============
+
+Before: ``.ci/run`` at 2743787 on 8 cores (2026-12-26, 781 passed) and
+pinned to 2 cores (2026-12-26, 781 passed). After: ``.ci/run`` at b0f8010
+on 8 cores (2026-12-26, 809 passed and 4 failed: the mismatch second
+number passed under its listed miss and the psrr one failed, both mended
+on signoff/pending in the next commit, with no change to what runs) and
+pinned to 2 cores at @@COMMIT (@@A2RESULT). On Magic's
+own extraction, with every finger a device, one vref run on 8 cores took
+23 min 21 s (spec 698 s, faults 702 s), over the budget; the project's
+extraction with the fingers merged (Extraction, above) brought it to
+13 min 14 s standing alone (spec 362 s, faults 431 s). @@VERDICT
 
 Area
 ----
