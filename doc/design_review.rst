@@ -507,4 +507,8 @@ concerns is built.
        widths, model by model and on every set of nets, and every
        capacitor to Magic's, and one operating point of both at tt, 27 °C
        to 0.1 mV of VREF (0.1 µV apart); signoff matches it with the
-       schematic. @@R54
+       schematic. The vref run took 766 s on 8 cores and 2,164 s pinned to
+       2, against 792 and 2,005 s on the schematic before, and ``make
+       test`` 1,345 and 2,895 s against 1,287 and 2,650 s, inside 20 and
+       60 minutes (``.ci/run`` at b0f8010 and 5dbade8; doc/layout.rst,
+       Run times).

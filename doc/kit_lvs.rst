@@ -122,7 +122,7 @@ arrays (build/vref/spice/vref_structured.spice, ``tclsh vref/top.tcl
 structured``) holds each array's own netlist, with its string cells and
 dummies, and an instance of each array on the floorplan's nets, the
 labelled nets as pins. The deck compares it by hierarchy and matches
-(``make kit_lvs``, 2026-12-26), and the same netlist with x and a1o
+(``make test`` in ``.ci/run`` at b0f8010, 2026-12-26), and the same netlist with x and a1o
 swapped at A1's inputs fails (tests/kit_lvs.test). It is written from the
 same descriptions as the layout, so the match with the independent
 schematic is signoff's lvs, which passes on vref.

@@ -102,7 +102,8 @@ leftmost to its rightmost riser, the high-impedance nets and VREF laid
 first. A riser takes the free spot nearest the middle of its net's ports
 and keeps 0.4 µm from every other riser, of its own net too, so two via4
 cuts on one bus never come closer than the 0.22 µm of V4.b (the first
-draw put two VSS risers 0.2 µm apart and the kit's deck found it).
+draw put two risers of one net 0.2 µm apart, and the kit's DRC deck
+found their via4 cuts).
 
 Every net carries its label on its bus in the top cell, so every net that
 a bench or study probes or sets keeps its name in an extraction under a
@@ -124,7 +125,7 @@ v6        157.0   vc        137.2   vt1       43.2
 vt2       35.6    VDD       388.4   VSS       732.5
 ========  ======  ========  ======  ========  ======
 
-The floorplan refuses an array cell that is missing, one whose outline
+vref/top.tcl refuses an array cell that is missing, one whose outline
 is not the one that its description at the given sizes has (an array drawn
 from other sizes), and one with a port more or less than the floorplan
 wires, each with the array's name and ``make arrays`` as the cure
@@ -169,9 +170,11 @@ perimeters, and keeps every capacitor of Magic's as it is. That gives
 each rail become one instance each; signoff's lvs drops them), and all of
 Magic's capacitance. tests/merge.test holds the fingers and summed widths
 of each model and of every set of nets to Magic's, every capacitor line to
-Magic's, and one operating point of both at tt, 27 °C (VREF 0.4598733 V
-on Magic's, 0.4598732 V merged, supply 576.68 nA on both; the merged one
-in 2.4 s against 4.8 s).
+Magic's, and one operating point of both at tt, 27 °C within 0.1 mV of
+VREF and 0.1 % of the supply current. In a run of that operating point by
+hand on the layout of b0f8010, VREF read 0.4598733 V on Magic's and
+0.4598732 V merged, the supply 576.68 nA on both, and the merged one took
+2.4 s against 4.8 s.
 
 Rows on the extraction
 ----------------------
@@ -179,9 +182,10 @@ Rows on the extraction
 With the layout in place, signoff simulates every row on the extraction,
 and every row is met; the vref:spec rows have left signoff/pending. The
 worst figure of each row and where it falls, from two runs of ``signoff
-run signoff/vref.toml`` on 2026-12-26 on the tree of this commit: one on
-Magic's extraction, before ``extracted`` was set (23 min 21 s on 8
-cores), and one on the project's (13 min 14 s, SIGNOFF PASS):
+run signoff/vref.toml`` on 2026-12-26 on the layout and schematic of
+b0f8010: one on Magic's extraction, before ``extracted`` was set (23 min
+21 s on 8 cores), and one on the project's (13 min 14 s, SIGNOFF PASS;
+the vref run inside ``.ci/run`` at b0f8010 printed the same figures):
 
 =============  ===============  ===========================  ===========================
 row            limit            Magic's extraction           project's extraction
@@ -207,8 +211,18 @@ than to 1,104 merged instances, and a σ from 40 samples carries about
 11 % of itself; the two differ by about 1.5 of those, and no run has
 separated the draw from a real change. The ripple at 1 kHz moved by
 0.44 dB between the two; on the schematic it read −54.73 dB at ff (same
-CI run), so the wiring capacitance costs 4 to 5 dB of it. The next issue
-tables every row and study against the schematic.
+CI run), so the extraction's capacitance costs 4 to 6 dB of it. The psrr
+bench's deck at tt, run by hand on the project's extraction with its
+capacitors edited, reads −50.64 dB as it is, −57.21 dB with every
+capacitor taken out, −52.19 dB with those to VDD taken out and −55.32 dB
+with only those kept. VDD to d1 (54 fF) and to vc (20 fF) carry 0.8 and
+0.7 dB; the rest lies in the capacitance between the other nets, much of
+it inside the arrays (v4 to v6 212 fF and n3 to s1 189 fF in vref_s1).
+vref/second.tcl compares the bench with char/psrr.tcl, which runs on the
+joined schematic, so that comparison now fails by 6.14 dB against its
+3 dB and stands on signoff/pending (miss:second:psrr). The next issue
+runs the studies on the extraction and tables every row and study
+against the schematic.
 
 Strings in the netlist
 ----------------------
@@ -264,8 +278,8 @@ Run times
 
 The plan's budget is a whole vref sign-off run within 20 minutes on
 8 cores and ``make test`` within 60 minutes on 2 cores. Before is the
-parent commit 2743787 (every row on the schematic), after is this
-commit; each ``make test`` ran through ``.ci/run`` on a clean clone with
+parent commit 2743787 (every row on the schematic), after is b0f8010 and
+5dbade8 of this change (every row on the extraction); each ``make test`` ran through ``.ci/run`` on a clean clone with
 an empty HOME, on 8 cores or pinned to 2 (``taskset -c 0,1``), and the
 sign-off runs are those inside it (wall time from their logs; spec and
 faults as signoff prints them):
@@ -273,11 +287,11 @@ faults as signoff prints them):
 =======================  ===============  ===============  ===============  ===============
 run                      before, 8 cores  before, 2 cores  after, 8 cores   after, 2 cores
 =======================  ===============  ===============  ===============  ===============
-vref sign-off, spec      378 s            940 s            380 s         @@A2SPEC
-vref sign-off, faults    413 s            1,064 s          387 s       @@A2FAULTS
-vref sign-off, whole     792 s            2,005 s          766 s         @@A2VREF
-prims sign-off, whole    17 s             27 s             19 s        @@A2PRIMS
-make test                1,287 s          2,650 s          1,345 s         @@A2TEST
+vref sign-off, spec      378 s            940 s            380 s            997 s
+vref sign-off, faults    413 s            1,064 s          387 s            1,166 s
+vref sign-off, whole     792 s            2,005 s          766 s            2,164 s
+prims sign-off, whole    17 s             27 s             19 s             26 s
+make test                1,287 s          2,650 s          1,345 s          2,895 s
 =======================  ===============  ===============  ===============  ===============
 
 Before: ``.ci/run`` at 2743787 on 8 cores (2026-12-26, 781 passed) and
@@ -285,11 +299,17 @@ pinned to 2 cores (2026-12-26, 781 passed). After: ``.ci/run`` at b0f8010
 on 8 cores (2026-12-26, 809 passed and 4 failed: the mismatch second
 number passed under its listed miss and the psrr one failed, both mended
 on signoff/pending in the next commit, with no change to what runs) and
-pinned to 2 cores at @@COMMIT (@@A2RESULT). On Magic's
+pinned to 2 cores at 5dbade8 (2026-12-26, 812 passed, 0 failed). On Magic's
 own extraction, with every finger a device, one vref run on 8 cores took
 23 min 21 s (spec 698 s, faults 702 s), over the budget; the project's
 extraction with the fingers merged (Extraction, above) brought it to
-13 min 14 s standing alone (spec 362 s, faults 431 s). @@VERDICT
+13 min 14 s standing alone (spec 362 s, faults 431 s). Both budgets
+hold: the vref run in 12 min 46 s of its 20 minutes on 8 cores, and
+``make test`` in 48 min 15 s of its 60 on 2 cores, where the vref run
+takes 36 min of it. Scaled by the ratio of the two 8-core vref runs
+(1,400 s on Magic's extraction against 793 s), the 2-core ``make test``
+on Magic's extraction would come to about 76 minutes. The studies on the extraction, which the next issue adds,
+run in a target of their own and not in ``make test``.
 
 Area
 ----
