@@ -9,10 +9,8 @@
 
 namespace eval vref::merge {
     variable scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
-    # parameters summed over the merged fingers, and the drain and source
-    # pairs that swap with the device's orientation
+    # parameters summed over the merged fingers
     variable summed {w ad as pd ps}
-    variable swapped {ad as pd ps sd ss}
 }
 
 # a SPICE number with its scale suffix, in SI
@@ -59,7 +57,6 @@ proc vref::merge::device {line number} {
 # capacitors}
 proc vref::merge::netlist {text} {
     variable summed
-    variable swapped
     set head {}
     set tail {}
     set caps {}

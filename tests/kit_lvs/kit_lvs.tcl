@@ -10,7 +10,7 @@ namespace eval kit_lvs {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?(meg|[afpnumkgt])?$}
     # Cells that the deck compares with the netlist of their arrays, cell
     # -> netlist: the deck cannot pair the parallel strings of the flat
-    # schematic, and signoff's lvs matches the same layout with that one.
+    # schematic, and signoff's lvs matches the same layout with the flat one.
     variable structured {vref build/vref/spice/vref_structured.spice}
 }
 
