@@ -65,6 +65,11 @@ build/vref/extracted/vref.spice: build/vref/top.stamp build/spice/vref.spice vre
 # all that signoff reads, without running it: the faults build with this
 build: layout arrays top netlist extracted
 
+# studies on the netlist that signs off, each result with the netlist's
+# checksum (char/extracted.tcl); make test checks the checksums
+studies: build
+	tclsh char/extracted.tcl run
+
 # schematic of the reference from the committed sizes; make sizes re-solves them
 netlist: build/spice/vref.spice
 
@@ -122,4 +127,4 @@ kit_lvs: build
 clean:
 	rm -rf build
 
-.PHONY: all build top extracted layout arrays netlist sizes test pictures bode char kit_lvs clean
+.PHONY: all build top extracted studies layout arrays netlist sizes test pictures bode char kit_lvs clean

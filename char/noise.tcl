@@ -34,6 +34,18 @@ proc noise::deck {netlist} {
                       ".lib cornerCAP.lib cap_typ" ".include $netlist" ".param vdd=1.2" ".temp 27" $text] \n]
 }
 
+# The noise run on NETLIST (a file) in FOLDER: {log vrms integral}, the
+# total that ngspice prints and the integral of its spectrum
+proc noise::measure {netlist folder} {
+    set log [char::run $folder noise [deck $netlist]]
+    if {![regexp -line {^vrms = (\S+)$} $log -> total]} {
+        error "the run printed no vrms"
+    }
+    set table [char::read_table [file join $folder spectrum.txt]]
+    set integrated [integral [char::column $table frequency] [char::column $table onoise_spectrum]]
+    return [list $log $total $integrated]
+}
+
 # sizing group of a netlist instance (xmp4_3 -> mp4), or other
 proc noise::group {instance} {
     set name [regsub {_\d+$} [regsub {^x} $instance ""] ""]
@@ -150,12 +162,7 @@ proc noise::main {} {
     set folder [char::folder noise]
     file mkdir $folder
     set netlist [char::spill [file join $folder vref.spice] [vref::netlist_text $sizes joined]]
-    set log [char::run $folder noise [deck $netlist]]
-    if {![regexp -line {^vrms = (\S+)$} $log -> total]} {
-        error "the run printed no vrms"
-    }
-    set table [char::read_table [file join $folder spectrum.txt]]
-    set integrated [integral [char::column $table frequency] [char::column $table onoise_spectrum]]
+    lassign [measure $netlist $folder] log total integrated
     lassign [compare $predicted $factors [measured $log] $total $integrated] misses results
     puts [format "noise: predicted %.2f uV before the worst-case factor (%.2f uV with it), .noise %.2f uV, ratio %.3f; integral %.2f uV" \
               [expr {1e6 * [dict get $results predicted]}] [expr {1e6 * [dict get $results predicted_with_factor]}] \

@@ -74,15 +74,11 @@ proc psrr::amplitude {times values frequency window} {
     return [expr {2 * hypot($sine, $cosine) / $span}]
 }
 
-proc psrr::main {} {
-    variable root
+# The ripple run on NETLIST (a file) in FOLDER: {ripple vref_ripple db_1k}
+proc psrr::measure {netlist folder} {
     variable ripple
     variable frequency
     variable window
-    set folder [char::folder psrr]
-    file mkdir $folder
-    set netlist [char::spill [file join $folder vref.spice] \
-                     [vref::netlist_text [vref::read_sizes [file join $root vref sizes.tcl]] joined]]
     char::run $folder ripple [deck $netlist]
     set table [char::read_table [file join $folder trace.txt]]
     set times [char::column $table time]
@@ -97,8 +93,16 @@ proc psrr::main {} {
     set db [expr {20 * log10($output / $supply)}]
     puts [format "psrr: VREF ripple %.4g uV for %.4g mV on VDD at 1 kHz, %.2f dB" [expr {1e6 * $output}] \
               [expr {1e3 * $supply}] $db]
-    char::write_sections psrr char/psrr.tcl "make char" \
-        [dict create ripple $ripple vref_ripple [format %.5g $output] db_1k [format %.4f $db]]
+    return [dict create ripple $ripple vref_ripple [format %.5g $output] db_1k [format %.4f $db]]
+}
+
+proc psrr::main {} {
+    variable root
+    set folder [char::folder psrr]
+    file mkdir $folder
+    set netlist [char::spill [file join $folder vref.spice] \
+                     [vref::netlist_text [vref::read_sizes [file join $root vref sizes.tcl]] joined]]
+    char::write_sections psrr char/psrr.tcl "make char" [measure $netlist $folder]
     return 0
 }
 

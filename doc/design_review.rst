@@ -499,8 +499,11 @@ concerns is built.
        and pinned to 2, and the vref run's spec and faults, before and
        after the layout (doc/layout.rst, Run times). signoff simulates the
        project's extraction (vref/merge.tcl), Magic's with the parallel
-       fingers merged and every capacitor kept. The studies on the
-       extraction and their checksum are the next issue's.
+       fingers merged and every capacitor kept. ``make studies`` runs
+       studies on that netlist outside ``make char`` and writes each result
+       with the netlist's SHA-256 (char/extracted.tcl); so far the psrr
+       ripple run and the noise total, the loop-gain, start-up and
+       crossings studies to follow.
      - On Magic's extraction one vref run took 23 min 21 s on 8 cores,
        over the 20 minutes; on the project's it took 13 min 14 s.
        tests/merge.test holds the merged netlist's fingers and summed
@@ -511,4 +514,7 @@ concerns is built.
        2, against 792 and 2,005 s on the schematic before, and ``make
        test`` 1,345 and 2,895 s against 1,287 and 2,650 s, inside 20 and
        60 minutes (``.ci/run`` at b0f8010 and 5dbade8; doc/layout.rst,
-       Run times).
+       Run times). ``make test`` checks the checksum of every committed
+       result against the extraction it builds; tests/extracted.test holds
+       a changed extraction, which fails with both checksums printed, and
+       a missing, garbled or checksum-less result, each of which fails.

@@ -218,11 +218,35 @@ capacitor taken out, −52.19 dB with those to VDD taken out and −55.32 dB
 with only those kept. VDD to d1 (54 fF) and to vc (20 fF) carry 0.8 and
 0.7 dB; the rest lies in the capacitance between the other nets, much of
 it inside the arrays (v4 to v6 212 fF and n3 to s1 189 fF in vref_s1).
-vref/second.tcl compares the bench with char/psrr.tcl, which runs on the
-joined schematic, so that comparison now fails by 6.14 dB against its
-3 dB and stands on signoff/pending (miss:second:psrr). The next issue
-runs the studies on the extraction and tables every row and study
-against the schematic.
+vref/second.tcl compared the bench with char/psrr.tcl, which runs on the
+joined schematic, and that comparison failed by 6.14 dB against its 3 dB
+(``.ci/run`` at b0f8010). It now takes the ripple study on the same
+extraction (Studies on the extraction, below): −50.64 dB from the bench
+against −50.96 dB from the transient, inside the 3 dB.
+
+Studies on the extraction
+-------------------------
+
+``make studies`` runs studies on the netlist that signs off
+(build/vref/extracted/vref.spice) outside ``make char``, and writes each
+result into char/extracted with the SHA-256 of that netlist. ``make
+test`` checks every committed result's checksum against the extraction
+it has just built, and a result that ran on another netlist fails with
+both checksums printed (tests/extracted.test). vref/second.tcl compares
+the noise and psrr benches with these results, since they run on the
+same netlist. So far the target holds the ripple run of the psrr study
+and the noise study's total; the loop-gain study with its pulse, the
+start-up study and the crossings follow in the next issue. From ``make
+studies`` on the extraction of 88b68aa (checksum a41f20b0…):
+
+==============================  ==================  ==================
+figure, tt, 27 °C               joined schematic    project's extraction
+==============================  ==================  ==================
+ripple at 1 kHz (psrr study)    −56.78 dB           −50.96 dB
+noise, 0.1 to 10 Hz (.noise)    31.46 µVrms         31.44 µVrms
+==============================  ==================  ==================
+
+The schematic column is char/results (``make char``).
 
 Strings in the netlist
 ----------------------

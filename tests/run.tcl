@@ -117,6 +117,14 @@ if {"signoff/vref.toml" in $argv} {
     tally $status $checks
 }
 
+# studies on the extraction: each committed result against the checksum
+# of the netlist that signs off; each counts once
+if {"signoff/vref.toml" in $argv} {
+    set status [catch {exec tclsh char/extracted.tcl check 2>@1} studies]
+    puts "\nstudies on the extraction:\n$studies"
+    tally $status $studies
+}
+
 # area of every primitive instance and every array of the reference from
 # its description against the run's figures; each counts once
 foreach {config list_file} {signoff/prims.toml prims/instances.tcl signoff/vref.toml vref/arrays.tcl} {

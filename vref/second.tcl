@@ -26,8 +26,9 @@ namespace eval second {
     variable tc_tolerance 1e-4
     variable slope_band 0.2
 
-    # the noise bench against the integral of char/noise.tcl's spectrum,
-    # and the psrr bench against char/psrr.tcl's transient
+    # the noise bench against the integral of the noise study's spectrum,
+    # and the psrr bench against the ripple study's transient, both on the
+    # netlist that the bench runs on (char/extracted.tcl)
     variable noise_band 0.02
     variable psrr_limit 3.0
 }
@@ -247,26 +248,26 @@ proc second::result {path name key} {
     return $value
 }
 
-# The noise bench's vrms at tt against char/noise.tcl's integral
+# The noise bench's vrms at tt against the integral in RESULTS
 proc second::noise {path results} {
     variable noise_band
     set printed [dict get [printed $path vrms] vrms]
     set integral [result $results noise integral]
     set ratio [expr {$printed / $integral}]
     set status [expr {abs($ratio - 1) <= $noise_band ? "PASS" : "FAIL"}]
-    return [list $status [format "second:noise bench %.2f uVrms, integral of the spectrum in char/noise.tcl %.2f uVrms at tt, 27 C, ratio %.4f (within %g)" \
-                              [expr {1e6 * $printed}] [expr {1e6 * $integral}] $ratio $noise_band]]
+    return [list $status [format "second:noise bench %.2f uVrms, integral of the spectrum in %s %.2f uVrms at tt, 27 C, ratio %.4f (within %g)" \
+                              [expr {1e6 * $printed}] $results [expr {1e6 * $integral}] $ratio $noise_band]]
 }
 
-# The psrr bench's db_1k at tt against char/psrr.tcl's transient
+# The psrr bench's db_1k at tt against the transient in RESULTS
 proc second::psrr {path results} {
     variable psrr_limit
     set printed [dict get [printed $path db_1k] db_1k]
     set transient [result $results psrr db_1k]
     set difference [expr {$printed - $transient}]
     set status [expr {abs($difference) <= $psrr_limit ? "PASS" : "FAIL"}]
-    return [list $status [format "second:psrr bench %.2f dB, 1 kHz ripple in char/psrr.tcl %.2f dB at tt, 27 C, %+.2f dB (within %.0f dB)" \
-                              $printed $transient $difference $psrr_limit]]
+    return [list $status [format "second:psrr bench %.2f dB, 1 kHz ripple in %s %.2f dB at tt, 27 C, %+.2f dB (within %.0f dB)" \
+                              $printed $results $transient $difference $psrr_limit]]
 }
 
 # The sizing's line figure against the line of its operating points at
@@ -306,8 +307,8 @@ proc second::main {argv} {
     set tc [tc [file join $spec temperature tt run.log]]
     set sensitivity [sensitivity [file join $spec line tt run.log]]
     set tracking [tracking [file join $spec tracking tt command.log]]
-    set noise [noise [file join $spec noise tt run.log] char/results/noise.tcl]
-    set psrr [psrr [file join $spec psrr tt run.log] char/results/psrr.tcl]
+    set noise [noise [file join $spec noise tt run.log] char/extracted/noise.tcl]
+    set psrr [psrr [file join $spec psrr tt run.log] char/extracted/psrr.tcl]
     foreach result [list {*}[compare $predicted $dc $sigmas] [line $predicted] $tc $sensitivity $tracking $noise $psrr] {
         lassign $result status text
         puts "$status  $text"

@@ -24,7 +24,7 @@ the specification is simulated on its extraction.
                   # committed results, the same sign-off runs, the sizing's
                   # second numbers, the geometry checks of the reference's
                   # arrays, the areas of the primitives and arrays against the
-                  # sign-off runs,
+                  # sign-off runs, the checksums of the studies on the extraction,
                   # the current pulse into the reference and the
                   # kit's KLayout LVS deck on every cell, the top cell vref
                   # included, then prints
@@ -35,6 +35,8 @@ the specification is simulated on its extraction.
                   # (vref/top.tcl); tclsh vref/top.tcl plan prints its wire
     make extracted  # Magic's extraction of vref with its parallel fingers
                     # merged (vref/merge.tcl), which signoff simulates
+    make studies  # studies on that extraction into char/extracted, each with
+                  # the netlist's checksum, which make test compares
     make kit_lvs  # the kit's KLayout LVS deck alone (doc/kit_lvs.rst)
     make pictures # PNGs of the primitive layouts, the arrays and the top cell
                   # for doc/primitives.rst and doc/layout.rst
@@ -72,7 +74,7 @@ signoff/pending, which holds every unmet row and every part not built yet.
 | prims/ | the list of primitive instances (with the reference's pMOS legs read from vref/sizes.tcl), the Magic script that draws them, the area comparison with signoff's figures, the npn GDS step and the picture script |
 | vref/ | the reference: sizing script, generated sizes, netlist writer, floorplan of its arrays, top cell placement and wiring with its Magic script, the merge of the extraction, second-number and pulse checks |
 | benches/ | ngspice decks that signoff runs (dvbe, stack_r, dc, step, startup, temperature, line, psrr, noise) and the tracking command |
-| char/ | device characterisation and the loop-gain study (`make char`) with their decks and committed results, the plot script for the docs, and studies run by hand |
+| char/ | device characterisation and the loop-gain study (`make char`) with their decks and committed results, the studies on the extraction (`make studies`, results in char/extracted), the plot script for the docs, and studies run by hand |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | tcltest suites, cases/, fixtures/ (excerpts of tool output), faults/, kit_lvs/ (the kit LVS stand-in) |
 | doc/ | design notes and the design review table |
