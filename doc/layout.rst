@@ -234,19 +234,32 @@ test`` checks every committed result's checksum against the extraction
 it has just built, and a result that ran on another netlist fails with
 both checksums printed (tests/extracted.test). vref/second.tcl compares
 the noise and psrr benches with these results, since they run on the
-same netlist. So far the target holds the ripple run of the psrr study
-and the noise study's total; the loop-gain study with its pulse, the
-start-up study and the crossings follow in the next issue. From ``make
-studies`` on the extraction of 88b68aa (checksum a41f20b0…):
+same netlist. So far the target holds the ripple run of the psrr study,
+the noise study's total, and the loop-gain study with its pulse at the 18
+points and the nominal one (MN2, which the study breaks and probes, is
+found in the extraction by its nets and named XMN2 in the study's copy).
+The start-up study and the crossings follow. ``make studies`` exits 1
+when a study misses its own limits, and ``make test`` fails such a
+result as well. From ``make studies`` on the extraction of 88b68aa
+(checksum a41f20b0…; the loop-gain study took 9 min 2 s on 8 cores,
+the other two 20 s):
 
-==============================  ==================  ==================
-figure, tt, 27 °C               joined schematic    project's extraction
-==============================  ==================  ==================
-ripple at 1 kHz (psrr study)    −56.78 dB           −50.96 dB
-noise, 0.1 to 10 Hz (.noise)    31.46 µVrms         31.44 µVrms
-==============================  ==================  ==================
+=====================================  ==========================  ==========================
+figure                                 joined schematic            project's extraction
+=====================================  ==========================  ==========================
+ripple at 1 kHz, tt, 27 °C             −56.78 dB                   −50.96 dB
+noise, 0.1 to 10 Hz, tt, 27 °C         31.46 µVrms                 31.44 µVrms
+least phase margin (limit 60°)         71.40° (ss, −20 °C, 1.32 V) 70.48° (ss, −20 °C, 1.32 V)
+unity-gain frequency, 19 points        390 to 555 kHz              238 to 328 kHz
+least gain margin                      15.4 dB                     20.9 dB
+greatest overshoot of x over VREF      4.7 %                       9.2 %
+pulse settled (0.1 % by 100 µs)        19 of 19                    19 of 19
+=====================================  ==========================  ==========================
 
-The schematic column is char/results (``make char``).
+The schematic column is char/results (``make char``). The extraction's
+capacitance on a1o and x lowers the unity-gain frequency by about 40 %
+and takes the margin down by 0.77° to 1.33° at the 19 points, and the gain
+margin up.
 
 Strings in the netlist
 ----------------------

@@ -55,6 +55,23 @@ test extracted-5 {the check on the command line exits 0 on the committed results
 
 test extracted-6 {an unknown study is refused} -body {
     list [catch {extracted::study nokit_study $netlist} e] $e
-} -result {1 {unknown study "nokit_study"; the studies are psrr, noise}}
+} -result {1 {unknown study "nokit_study"; the studies are psrr, noise, stability}}
+
+test extracted-7 {a result on the right netlist that misses its limits fails, naming the miss} -body {
+    set sum [string repeat b 64]
+    result_file missed "set missed {\n    netlist_sha256 $sum\n    misses {{margin 59.9 deg at ss -20 1.32, under 60.0}}\n}\n"
+    result_file met "set met {\n    netlist_sha256 $sum\n    misses {}\n}\n"
+    lassign [extracted::check $scratch {met missed} $sum] ok lines
+    list $ok $lines
+} -result [list 0 [list "PASS  extracted met ran on the netlist that signs off ([string repeat b 64])" \
+    "FAIL  extracted missed misses its limits: margin 59.9 deg at ss -20 1.32, under 60.0"]]
+
+test extracted-8 {MN2 of the extraction gets its schematic name; none or two is an error} -body {
+    set one "X57 pg a1o x VSS sg13_lv_nmos w=32u l=2u ng=32\nX58 a1o x a1t VDD sg13_lv_pmos w=4u l=2u\n"
+    set two "${one}X59 pg a1o x VSS sg13_lv_nmos w=1u l=2u\n"
+    list [lindex [split [extracted::named_mn2 $one] \n] 0] \
+        [catch {extracted::named_mn2 "X58 a1o x a1t VDD sg13_lv_pmos w=4u l=2u\n"} e1] $e1 \
+        [catch {extracted::named_mn2 $two}]
+} -result {{XMN2 pg a1o x VSS sg13_lv_nmos w=32u l=2u ng=32} 1 {the extraction holds 0 devices with gate a1o between pg and x, not one} 1}
 
 cleanupTests
