@@ -59,13 +59,10 @@ proc crossings::judge {point figures} {
     return $misses
 }
 
-proc crossings::main {} {
-    variable root
+# Every point on NETLIST (a file) in FOLDER: {results misses}, results
+# point -> figures
+proc crossings::measure {netlist folder} {
     variable points
-    set folder [char::folder crossings]
-    file mkdir $folder
-    set netlist [char::spill [file join $folder vref.spice] \
-                     [vref::netlist_text [vref::read_sizes [file join $root vref sizes.tcl]] joined]]
     set jobs {}
     foreach point $points {
         set name [join $point _]
@@ -104,6 +101,16 @@ proc crossings::main {} {
         puts "crossings: $point: [dict map {key value} $figures {format %.4g $value}]"
         dict set results $point [dict map {key value} $figures {format %.4g $value}]
     }
+    return [list $results $misses]
+}
+
+proc crossings::main {} {
+    variable root
+    set folder [char::folder crossings]
+    file mkdir $folder
+    set netlist [char::spill [file join $folder vref.spice] \
+                     [vref::netlist_text [vref::read_sizes [file join $root vref sizes.tcl]] joined]]
+    lassign [measure $netlist $folder] results misses
     dict set results misses $misses
     char::write_sections crossings char/crossings.tcl "run by hand" $results
     foreach miss $misses {

@@ -5,9 +5,10 @@
 #                                              char/extracted/STUDY.tcl
 #   tclsh char/extracted.tcl check             every committed result
 #                                              against the current netlist
-# Studies so far: psrr (the 1 kHz ripple run), noise (the .noise total) and
+# Studies so far: psrr (the 1 kHz ripple run), noise (the .noise total),
 # stability (the loop gain and the pulse at the 18 points and the nominal
-# one).
+# one) and crossings (dc, line, startup and the pulse at the range
+# crossings).
 # run exits 1 when a study misses its limits (the results are written);
 # check exits 1 on a checksum that differs or a result that misses its
 # limits, and 2 on a file it cannot read.
@@ -16,13 +17,14 @@ set extracted_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $extracted_root char psrr.tcl]
 source [file join $extracted_root char noise.tcl]
 source [file join $extracted_root char stability.tcl]
+source [file join $extracted_root char crossings.tcl]
 package require sha256
 
 namespace eval extracted {
     variable root $::extracted_root
     variable netlist [file join $root build vref extracted vref.spice]
     variable folder [file join $root char extracted]
-    variable studies {psrr noise stability}
+    variable studies {psrr noise stability crossings}
 }
 
 proc extracted::checksum {path} {
@@ -58,6 +60,14 @@ proc extracted::study {name netlist} {
             return [dict create limit $stability::limit \
                         worst [stability::worst [dict remove $found $stability::nominal]] \
                         points $points misses $misses]
+        }
+        crossings {
+            set copy [char::spill [file join $work vref.spice] [named_mn2 [char::slurp $netlist]]]
+            lassign [crossings::measure $copy $work] points misses
+            foreach miss $misses {
+                puts "extracted: crossings miss: $miss"
+            }
+            return [dict create points $points misses $misses]
         }
     }
     error "unknown study \"$name\"; the studies are [join $extracted::studies {, }]"

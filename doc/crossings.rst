@@ -74,3 +74,18 @@ run shows that the decks load those sections without error. The two ff,
 80 °C points read the line 0.9 % apart although both sweep the same
 supplies. Their decks differ only in the supply parameter, which the
 nodesets use; the cause was not run down.
+
+On the extraction
+-----------------
+
+``make studies`` runs the same points on the project's extraction of the
+layout (char/extracted/crossings.tcl, on the extraction of 88b68aa,
+checksum a41f20b0…; 9 min 32 s on 6 cores). Every crossing meets every
+limit there too. The worst figures: supply current 0.629 µA (ff, 80 °C,
+1.32 V), line 0.581 %/V (ff, 80 °C, 1.08 V; 0.688 %/V on the schematic),
+start-up 88.3 µs (ss, 80 °C, 1.08 V; 72.6 µs on the schematic), final
+error at most 2.9e-5, and the pulse settled at every point by 15.6 µs.
+VREF moved by at most 0.4 mV. The extraction's capacitance slows the
+start-up by 10 to 19 µs at the three ss points and at ff, −20 °C, and by
+at most 4 µs at the others, and lowers the line figure at ff and 80 °C by
+about 0.1 %/V.

@@ -502,9 +502,9 @@ concerns is built.
        fingers merged and every capacitor kept. ``make studies`` runs
        studies on that netlist outside ``make char`` and writes each result
        with the netlist's SHA-256 (char/extracted.tcl); so far the psrr
-       ripple run, the noise total and the loop-gain study with its pulse
-       at 19 points (least margin 70.48°, every pulse settled), the
-       start-up and crossings studies to follow.
+       ripple run, the noise total, the loop-gain study with its pulse
+       at 19 points (least margin 70.48°, every pulse settled) and the
+       crossings, the start-up study to follow.
      - On Magic's extraction one vref run took 23 min 21 s on 8 cores,
        over the 20 minutes; on the project's it took 13 min 14 s.
        tests/merge.test holds the merged netlist's fingers and summed

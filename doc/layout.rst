@@ -237,8 +237,9 @@ the noise and psrr benches with these results, since they run on the
 same netlist. So far the target holds the ripple run of the psrr study,
 the noise study's total, and the loop-gain study with its pulse at the 18
 points and the nominal one (MN2, which the study breaks and probes, is
-found in the extraction by its nets and named XMN2 in the study's copy).
-The start-up study and the crossings follow. ``make studies`` exits 1
+found in the extraction by its nets and named XMN2 in the study's copy),
+and the crossings of doc/crossings.rst, all met (doc/crossings.rst, On
+the extraction). The start-up study follows. ``make studies`` exits 1
 when a study misses its own limits, and ``make test`` fails such a
 result as well. From ``make studies`` on the extraction of 88b68aa
 (checksum a41f20b0…; the loop-gain study took 9 min 2 s on 8 cores,

@@ -55,7 +55,7 @@ test extracted-5 {the check on the command line exits 0 on the committed results
 
 test extracted-6 {an unknown study is refused} -body {
     list [catch {extracted::study nokit_study $netlist} e] $e
-} -result {1 {unknown study "nokit_study"; the studies are psrr, noise, stability}}
+} -result {1 {unknown study "nokit_study"; the studies are psrr, noise, stability, crossings}}
 
 test extracted-7 {a result on the right netlist that misses its limits fails, naming the miss} -body {
     set sum [string repeat b 64]
