@@ -346,8 +346,9 @@ hold: the vref run in 12 min 46 s of its 20 minutes on 8 cores, and
 ``make test`` in 48 min 15 s of its 60 on 2 cores, where the vref run
 takes 36 min of it. Scaled by the ratio of the two 8-core vref runs
 (1,400 s on Magic's extraction against 793 s), the 2-core ``make test``
-on Magic's extraction would come to about 76 minutes. The studies on the extraction, which the next issue adds,
-run in a target of their own and not in ``make test``.
+on Magic's extraction would come to about 76 minutes. The studies on
+the extraction run in a target of their own (``make studies``, above);
+``make test`` only checks their checksums.
 
 Area
 ----
