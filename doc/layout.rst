@@ -348,7 +348,11 @@ takes 36 min of it. Scaled by the ratio of the two 8-core vref runs
 (1,400 s on Magic's extraction against 793 s), the 2-core ``make test``
 on Magic's extraction would come to about 76 minutes. The studies on
 the extraction run in a target of their own (``make studies``, above);
-``make test`` only checks their checksums.
+``make test`` only checks their checksums. A later ``.ci/run`` at
+c4f1fa9, pinned to 2 cores while the crossings and loop-gain studies ran
+on the other six, took 3,165 s (824 passed, 0 failed; vref run 2,360 s),
+still inside the 60 minutes; the runs beside it account for the 270 s
+more, since the checks it added take seconds.
 
 Area
 ----
