@@ -351,8 +351,9 @@ the extraction run in a target of their own (``make studies``, above);
 ``make test`` only checks their checksums. A later ``.ci/run`` at
 c4f1fa9, pinned to 2 cores while the crossings and loop-gain studies ran
 on the other six, took 3,165 s (824 passed, 0 failed; vref run 2,360 s),
-still inside the 60 minutes; the runs beside it account for the 270 s
-more, since the checks it added take seconds.
+still inside the 60 minutes. The runs beside it are the likely cause
+of the 270 s more (its vref run took 196 s more with the same rows); the
+checks that it added take seconds.
 
 Area
 ----
