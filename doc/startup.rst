@@ -67,6 +67,11 @@ operating points. settle_time counts from the end of the ramp (from the
 release of pg in the stopped state) until VREF stays within 1 % of its
 value at the end of the 1 ms run.
 
+Every figure below is taken with the benches' load on VREF, the 1.1 pF
+gate of a 10 × 10 µm sg13_lv_nmos, and no other current. The settle time
+grows with the capacitance on VREF, and with 10 pF on VREF the startup row
+fails at ss.
+
 .. list-table:: Settle time after a 1 µs ramp to 1.2 V (the startup row, at most 500 µs)
    :header-rows: 1
 

@@ -4,14 +4,19 @@ duffle-ref is a threshold-voltage reference for IHP SG13G2, built from the
 thin-oxide devices sg13_lv_nmos and sg13_lv_pmos. Its output sits near the
 nMOS threshold voltage extrapolated to 0 K (0.460 V at tt and 27 °C on the
 schematic, dc bench), so it moves with the die's process corner and stays
-flat over temperature, and the SiGe front ends read it to learn which corner
-the die landed on. The layout is tiled from a Tcl library of Magic
-primitives (unit fingers, dummies, guard rings, an npn13G2 unit and its 1:8
-array, common-centroid pairs, mirrors and stacks) that later blocks reuse.
-The reference is a schematic netlist written from generated sizes
-(doc/sizing.rst) and a layout of thirteen arrays, each signed off on its
-own, placed and wired in the top cell vref (doc/layout.rst); every row of
-the specification is simulated on its extraction.
+flat over temperature, and the SiGe front ends read it to learn which
+corner the die landed on. VREF drives gates only. Every figure in these
+documents holds with the benches' load on VREF, a 10 × 10 µm sg13_lv_nmos
+gate (1.1 pF), and no other current. More capacitance slows start-up, and
+with 10 pF on VREF the startup row fails at ss. Every nA drawn from VREF,
+gate leakage included, is taken from M7's current and lowers VREF. The
+layout is tiled from a Tcl library of Magic primitives (unit fingers,
+dummies, guard rings, an npn13G2 unit and its 1:8 array, common-centroid
+pairs, mirrors and stacks) that later blocks reuse. The reference is a
+schematic netlist written from generated sizes (doc/sizing.rst) and a
+layout of thirteen arrays, each signed off on its own, placed and wired in
+the top cell vref (doc/layout.rst); every row of the specification is
+simulated on its extraction.
 
 ## Commands
 
