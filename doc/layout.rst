@@ -341,9 +341,9 @@ pinned to 2 cores at 5dbade8 (2026-12-26, 812 passed, 0 failed). On Magic's
 own extraction, with every finger a device, one vref run on 8 cores took
 23 min 21 s (spec 698 s, faults 702 s), over the budget; the project's
 extraction with the fingers merged (Extraction, above) brought it to
-13 min 14 s standing alone (spec 362 s, faults 431 s). Both budgets
-hold: the vref run in 12 min 46 s of its 20 minutes on 8 cores, and
-``make test`` in 48 min 15 s of its 60 on 2 cores, where the vref run
+13 min 14 s standing alone (spec 362 s, faults 431 s). In those runs
+both budgets hold: the vref run in 12 min 46 s of its 20 minutes on
+8 cores, and ``make test`` in 48 min 15 s of its 60 on 2 cores, where the vref run
 takes 36 min of it. Scaled by the ratio of the two 8-core vref runs
 (1,400 s on Magic's extraction against 793 s), the 2-core ``make test``
 on Magic's extraction would come to about 76 minutes. The studies on
@@ -354,6 +354,17 @@ on the other six, took 3,165 s (824 passed, 0 failed; vref run 2,360 s),
 still inside the 60 minutes. The runs beside it are the likely cause
 of the 270 s more (its vref run took 196 s more with the same rows); the
 checks that it added take seconds.
+
+A later machine ran the same tests slower, and on it neither budget
+holds. ``.ci/run`` at ae688bb, which changes documents only, gave
+825 passed, 0 failed in 2,252 s on 8 cores (vref run 1,391 s, spec 629 s,
+faults 761 s) and in 5,458 s pinned to 2 cores (vref run 4,342 s,
+spec 2,048 s, faults 2,293 s), both on 2026-12-26. The vref run takes
+23 min 11 s against its 20 minutes on 8 cores, and ``make test`` 91 min
+against its 60 on 2. The netlist and the rows are those of 8f0e914, so
+the difference lies with the machine. On it the psrr and noise studies on
+the extraction took 26 s against 20 s on the earlier one, and no run
+looked further into the cause.
 
 Area
 ----
